@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# Makefile   netlists, benches and tests of phase-keeper
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/phase_keeper.toml
+SWEEPS  := sweeps/sweeps.toml
+BENCH   ?= thd
+CORNER  ?= tt
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+LEAVES   := pk_iref pk_bias pk_stage1 pk_stage2 pk_cmfb
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlist sim test run settle vdd-sweep clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $*"; exit 1; }
+
+# one bench at one corner
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# own tests of the measurement and trim scripts
+test:
+	tclsh tests/run_tests.tcl
+
+# whole sign-off
+run: netlist
+	signoff run $(CONFIG)
+
+# amplify-phase residue against step size
+settle: netlist
+	for corner in tt ss_hot ss_cold; do \
+	    signoff sim $(SWEEPS) settle --corner $$corner || exit 1; \
+	done
+
+# held common mode over the supply range
+vdd-sweep: netlist
+	signoff sim $(CONFIG) cmhold --corner tt --at vdd=1.7,1.8,1.9
+
+clean:
+	rm -rf build

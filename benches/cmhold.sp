@@ -1,0 +1,54 @@
+cmhold: held output common mode in the gain-of-two stage
+* ----------------------------------------------------------------------------
+* cmhold.sp   held common mode and clock ripple, clocked
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/pk_core.spice
+.include $ROOT/spice/pk_top.spice
+.include $ROOT/benches/pk_load.spice
+.include $ROOT/benches/pk_clocks.spice
+
+* ---------------------------------------------------------------- macro and load
+vdd    vdd 0 {vdd}
+xpins  en ten trim0 trim1 trim2 trim3 trim4 itest 0 pk_pins code=18
+xdut   vdd 0 en ten trim0 trim1 trim2 trim3 trim4 itest inp inn outp outn ref p1 p2
++      pk_top
+vwell  well 0 0.9
+xload  well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load
+xclk   p1 p1b p2 p2b p1e p1eb 0 pk_clocks
+xref   ref 0 pk_ref
+
+* DC input, stepped from zero to a 0.4 V differential between the two runs
+.param difference = 0
+vinp   sinp 0 {0.9 + difference/2}
+vinn   sinn 0 {0.9 - difference/2}
+rinp   sinp vinp 1k
+rinn   sinn vinn 1k
+
+.save v(outp) v(outn)
+
+* ---------------------------------------------------------------- runs
+* The operating point leaves ctrl at ground, so the first 4 us are start-up.
+.control
+set num_threads=1
+tran 0.5n 6u
+let cm = (v(outp) + v(outn))/2
+meas tran cm_avg avg cm from=5u to=6u
+meas tran cm_max max cm from=5u to=6u
+meas tran cm_min min cm from=5u to=6u
+let error_mv = (cm_avg - 0.9)*1000
+let ripple_mv = (cm_max - cm_min)*1000
+echo "error_mv = $&error_mv"
+echo "ripple_mv = $&ripple_mv"
+
+* a differential input must leave the common mode where it was
+alterparam difference = 0.4
+reset
+tran 0.5n 6u
+let cm = (v(outp) + v(outn))/2
+meas tran cm_avg_diff avg cm from=5u to=6u
+let error_diff_mv = (cm_avg_diff - 0.9)*1000
+echo "error_diff_mv = $&error_diff_mv"
+.endc
+
+.end

@@ -1,0 +1,98 @@
+phase-keeper open-loop differential gain testbench
+* ----------------------------------------------------------------------------
+* openloop.sp   open-loop gain, amplify-phase loading
+* ----------------------------------------------------------------------------
+
+.include $ROOT/spice/pk_core.spice
+.include $ROOT/spice/pk_top.spice
+
+* ---------------------------------------------------------------- gain stage
+* Amplify phase of the gain-of-two stage, Cs = 2 pF, Cf = 1 pF and 1 pF of
+* load a side. The closed bottom-plate switch is a 200 ohm resistor, its
+* on-resistance, and open switches are left out.
+*
+* The summing nodes and the bottom plates hold their DC by charge alone.
+* The inductors give them the DC that the reset phase leaves, and are open
+* above a few hertz.
+
+.subckt gain_stage_amplify sump sumn outp outn vin vss
+xcsp1 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcsp2 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcsn1 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcsn2 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfp  sumn outp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfn  sump outn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xclp  outp vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcln  outn vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+rshort bp bn 200
+lresetp outp sumn 1e12
+lresetn outn sump 1e12
+lbottom bp   vin  1e12
+.ends gain_stage_amplify
+
+* ---------------------------------------------------------------- circuit
+
+vdd   vdd  0 {vdd}
+vinput input_source 0 0.9
+rinput input_source vin 1k
+vref  refs 0 {vref}
+rref  refs ref 1k
+
+ven   en   0 {vdd}
+vten  ten  0 0
+vt0   t0   0 0
+vt1   t1   0 {vdd}
+vt2   t2   0 0
+vt3   t3   0 0
+vt4   t4   0 {vdd}
+vtest itest 0 0.9
+
+* detector held in phase 2, as in the amplify phase
+vp1   p1   0 0
+vp2   p2   0 {vdd}
+
+xdut  vdd 0 en ten t0 t1 t2 t3 t4 itest pinp pinn outp outn ref p1 p2 pk_top
+xload sump sumn outp outn vin 0 gain_stage_amplify
+
+* ---------------------------------------------------------------- loop break
+* Sources between the summing nodes and the OTA inputs carry the test
+* signal, zero volts at DC. The OTA inputs are gates, so the loop opens there
+* and the outputs keep their whole load.
+
+vbreakp pinp sump dc 0 ac 1
+vbreakn pinn sumn dc 0 ac 1 180
+
+* ---------------------------------------------------------------- common mode
+* ctrl holds its DC by charge alone and takes it here from vbias +
+* (outp + outn)/2 - ref, which closes the loop at DC. The inductor rather
+* than a 1 Tohm resistor makes the closure exact, because junction leakage
+* on ctrl reaches 1 pA at 125 C and would move ctrl by about a volt through
+* 1 Tohm. It opens the loop above 0.1 Hz all the same.
+
+bctl ctlset 0 v = v(xdut.vbias) + (v(outp) + v(outn))/2 - v(ref)
+lctl ctlset xdut.xcore.ctrl 1e12
+
+* ---------------------------------------------------------------- run
+
+.save v(outp) v(outn) v(pinp) v(pinn)
+
+.control
+set num_threads=1
+
+op
+let out_cm = 1000*((v(outp) + v(outn))/2 - 0.9)
+echo "out_cm_mv = $&out_cm"
+
+* gain from the OTA inputs to its outputs
+ac dec 20 1 10g
+let gain = (v(outp) - v(outn))/(v(pinp) - v(pinn))
+let gain_db = db(gain)
+meas ac gain_low find gain_db at=100
+meas ac unity when gain_db=0 fall=last
+
+let ugf = unity/1e6
+echo "ugf_mhz = $&ugf"
+echo "a0_db = $&gain_low"
+.endc
+
+.end

@@ -1,0 +1,157 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# thd.tcl   THD and swing from the thd bench samples
+# ----------------------------------------------------------------------------
+
+namespace eval thd {
+    variable file_name       thd_samples.txt
+    variable sample_count    128
+    variable fundamental_bin 3
+    variable last_harmonic   10
+    variable pi              [expr {acos(-1.0)}]
+}
+
+# ---------------------------------------------------------------- sample file
+
+proc thd::read_samples {path} {
+    variable sample_count
+
+    if {![file isfile $path]} {
+        error "no sample file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # a decimal or exponent number, nothing else (no nan, inf or hex)
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    set times  {}
+    set values {}
+    set line_number 0
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            error "line $line_number of $path: expected time and value, got '$line'"
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "line $line_number of $path: '$field' is not a number"
+            }
+        }
+        lappend times  [expr {double([lindex $fields 0])}]
+        lappend values [expr {double([lindex $fields 1])}]
+    }
+
+    if {[llength $values] != $sample_count} {
+        error "$path holds [llength $values] samples, expected $sample_count"
+    }
+
+    # Require increasing times at one step. A reversed or reshuffled file
+    # would give the same spectrum magnitudes and pass unseen otherwise.
+    set step [expr {[lindex $times 1] - [lindex $times 0]}]
+    if {$step <= 0} {
+        error "sample times in $path do not increase"
+    }
+    for {set index 1} {$index < $sample_count} {incr index} {
+        set this_step [expr {[lindex $times $index] - [lindex $times [expr {$index - 1}]]}]
+        if {abs($this_step - $step) > 1e-3 * $step} {
+            error "sample times in $path are not evenly spaced at line [expr {$index + 1}]"
+        }
+    }
+    return $values
+}
+
+# ---------------------------------------------------------------- spectrum
+
+# Amplitude of one DFT bin, as the peak of the sine it stands for.
+proc thd::bin_amplitude {values bin} {
+    variable pi
+    set count [llength $values]
+    set real 0.0
+    set imaginary 0.0
+    set index 0
+    foreach value $values {
+        set angle [expr {2.0 * $pi * $bin * $index / $count}]
+        set real      [expr {$real + $value * cos($angle)}]
+        set imaginary [expr {$imaginary - $value * sin($angle)}]
+        incr index
+    }
+    set magnitude [expr {hypot($real, $imaginary) / $count}]
+    if {$bin == 0 || 2 * $bin == $count} {
+        return $magnitude
+    }
+    return [expr {2.0 * $magnitude}]
+}
+
+# Harmonic h lies at bin h x 3 folded into 0 to 64. With 3 cycles in 128
+# samples, harmonics 2 to 10 fall on bins 6 to 30 and none folds. Harmonics
+# 22 to 117 alias onto other bins, so they are not counted. Bin 0 holds the
+# output offset and is never counted.
+proc thd::harmonic_bin {harmonic count fundamental} {
+    set bin [expr {($harmonic * $fundamental) % $count}]
+    if {2 * $bin > $count} {
+        set bin [expr {$count - $bin}]
+    }
+    return $bin
+}
+
+proc thd::analyze {values} {
+    variable fundamental_bin
+    variable last_harmonic
+
+    set count [llength $values]
+    set fundamental [bin_amplitude $values $fundamental_bin]
+    if {$fundamental <= 0.0} {
+        error "no fundamental at bin $fundamental_bin"
+    }
+
+    set used [dict create 0 dc $fundamental_bin fundamental]
+    set levels [dict create]
+    set harmonic_power 0.0
+    for {set harmonic 2} {$harmonic <= $last_harmonic} {incr harmonic} {
+        set bin [harmonic_bin $harmonic $count $fundamental_bin]
+        if {[dict exists $used $bin]} {
+            error "harmonic $harmonic folds onto bin $bin, already counted as [dict get $used $bin]"
+        }
+        dict set used $bin $harmonic
+        set amplitude [bin_amplitude $values $bin]
+        set harmonic_power [expr {$harmonic_power + $amplitude * $amplitude}]
+        if {$amplitude > 0.0} {
+            dict set levels $harmonic [expr {20.0 * log10($amplitude / $fundamental)}]
+        } else {
+            dict set levels $harmonic -inf
+        }
+    }
+    if {$harmonic_power <= 0.0} {
+        error "harmonics 2 to $last_harmonic are exactly zero"
+    }
+
+    return [dict create \
+        thd_db    [expr {10.0 * log10($harmonic_power / ($fundamental * $fundamental))}] \
+        swing_vpp [expr {2.0 * $fundamental}] \
+        levels    $levels]
+}
+
+# ---------------------------------------------------------------- main
+
+proc thd::main {} {
+    variable file_name
+
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "thd.tcl: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    set path [file join $::env(SIGNOFF_DIR) $file_name]
+    if {[catch {analyze [read_samples $path]} result]} {
+        puts stderr "thd.tcl: $result"
+        exit 1
+    }
+    puts [format "thd_db = %.3f" [dict get $result thd_db]]
+    puts [format "swing_vpp = %.5f" [dict get $result swing_vpp]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    thd::main
+}
