@@ -11,7 +11,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := pk_iref pk_bias pk_stage1 pk_stage2 pk_cmfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test run settle vdd-sweep clean
+.PHONY: all netlist sim test run settle vdd-sweep generated trim-table clean
 
 all: netlist
 
@@ -44,7 +44,16 @@ settle: netlist
 
 # held common mode over the supply range
 vdd-sweep: netlist
-	signoff sim $(CONFIG) cmhold --corner tt --at vdd=1.7,1.8,1.9
+	signoff sim $(CONFIG) cmhold --corner tt --samples 0 --at vdd=1.7,1.8,1.9
+
+# generated sources, committed beside their generators
+generated:
+	tclsh scripts/make_pk_iref.tcl
+	tclsh scripts/make_symbols.tcl
+
+# design table of the trim procedure, from the pk_iref schematic at tt
+trim-table: build/netlist/pk_iref.spice
+	tclsh scripts/make_trim_table.tcl
 
 clean:
 	rm -rf build

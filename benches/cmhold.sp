@@ -1,4 +1,4 @@
-cmhold: held output common mode in the gain-of-two stage
+phase-keeper held common-mode testbench
 * ----------------------------------------------------------------------------
 * cmhold.sp   held common mode and clock ripple, clocked
 * ----------------------------------------------------------------------------
@@ -41,13 +41,22 @@ let ripple_mv = (cm_max - cm_min)*1000
 echo "error_mv = $&error_mv"
 echo "ripple_mv = $&ripple_mv"
 
-* a differential input must leave the common mode where it was
+* A differential input must leave the sampled common mode where it was. The
+* common mode is read at the sampling instants, the end of each amplify
+* phase, since the period average also holds the slewing of each step.
 alterparam difference = 0.4
 reset
 tran 0.5n 6u
 let cm = (v(outp) + v(outn))/2
-meas tran cm_avg_diff avg cm from=5u to=6u
-let error_diff_mv = (cm_avg_diff - 0.9)*1000
+let total = 0
+let k = 1
+while k <= 10
+  let at = 5u + k*100n
+  meas tran sampled find cm at=$&at
+  let total = total + sampled
+  let k = k + 1
+end
+let error_diff_mv = (total/10 - 0.9)*1000
 echo "error_diff_mv = $&error_diff_mv"
 .endc
 

@@ -1,4 +1,4 @@
-cmstep: common-mode step response in the gain-of-two stage
+phase-keeper common-mode step testbench
 * ----------------------------------------------------------------------------
 * cmstep.sp   ref step and direct common-mode kicks, clocked
 * ----------------------------------------------------------------------------

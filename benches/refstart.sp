@@ -1,4 +1,4 @@
-refstart: reference and bias start-up from a supply ramp and an enable toggle
+phase-keeper reference start-up testbench
 * ----------------------------------------------------------------------------
 * refstart.sp   reference start-up and enable toggle testbench
 * ----------------------------------------------------------------------------

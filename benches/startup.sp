@@ -1,4 +1,4 @@
-startup: output common mode from enable, two start states
+phase-keeper common-mode start-up testbench
 * ----------------------------------------------------------------------------
 * startup.sp   common-mode settling from enable
 * ----------------------------------------------------------------------------

@@ -36,17 +36,17 @@ C {lab_pin.sym} 1200 -130 0 1 {name=l7 lab=bn}
 C {lab_pin.sym} 1200 -70 0 1 {name=l8 lab=an}
 
 T {phase 1, recharge to ref less vbias} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M5 L=0.15 W=4.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 1 {name=l9 lab=ap}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=p1}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=ref}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M6 L=0.15 W=3 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M6 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 230 0 1 {name=l13 lab=ap}
 C {lab_pin.sym} 180 200 0 0 {name=l14 lab=p1b}
 C {lab_pin.sym} 220 170 0 1 {name=l15 lab=ref}
 C {lab_pin.sym} 220 200 0 1 {name=l16 lab=vdd}
-T {1.5/3 um, 10 ns with 250 fF at ss, -40 C; injection is common to both sides} 260 240 0 0 0.2 0.2 {}
+T {4.5/9 um on the output and ref side, where the swing makes the on-resistance unequal between sides}  260 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M7 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 170 0 1 {name=l17 lab=bp}
 C {lab_pin.sym} 480 200 0 0 {name=l18 lab=p1}
@@ -57,12 +57,12 @@ C {lab_pin.sym} 720 230 0 1 {name=l21 lab=bp}
 C {lab_pin.sym} 680 200 0 0 {name=l22 lab=p1b}
 C {lab_pin.sym} 720 170 0 1 {name=l23 lab=vbias}
 C {lab_pin.sym} 720 200 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M9 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M9 L=0.15 W=4.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 170 0 1 {name=l25 lab=an}
 C {lab_pin.sym} 980 200 0 0 {name=l26 lab=p1}
 C {lab_pin.sym} 1020 230 0 1 {name=l27 lab=ref}
 C {lab_pin.sym} 1020 200 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M10 L=0.15 W=3 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M10 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 230 0 1 {name=l29 lab=an}
 C {lab_pin.sym} 1180 200 0 0 {name=l30 lab=p1b}
 C {lab_pin.sym} 1220 170 0 1 {name=l31 lab=ref}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 1720 170 0 1 {name=l39 lab=vbias}
 C {lab_pin.sym} 1720 200 0 1 {name=l40 lab=vdd}
 
 T {phase 2, across the sensing capacitors} 0 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M13 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M13 L=0.15 W=4.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 470 0 1 {name=l41 lab=ap}
 C {lab_pin.sym} -20 500 0 0 {name=l42 lab=p2}
 C {lab_pin.sym} 20 530 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 20 500 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M14 L=0.15 W=3 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M14 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 530 0 1 {name=l45 lab=ap}
 C {lab_pin.sym} 180 500 0 0 {name=l46 lab=p2b}
 C {lab_pin.sym} 220 470 0 1 {name=l47 lab=outp}
@@ -100,12 +100,12 @@ C {lab_pin.sym} 680 500 0 0 {name=l54 lab=p2b}
 C {lab_pin.sym} 720 470 0 1 {name=l55 lab=ctrl}
 C {lab_pin.sym} 720 500 0 1 {name=l56 lab=vdd}
 T {gate pairs on ctrl and vbias too, since an NMOS alone has under 0.15 V of overdrive at ss, -40 C, 1.7 V} 760 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M17 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M17 L=0.15 W=4.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 470 0 1 {name=l57 lab=an}
 C {lab_pin.sym} 980 500 0 0 {name=l58 lab=p2}
 C {lab_pin.sym} 1020 530 0 1 {name=l59 lab=outn}
 C {lab_pin.sym} 1020 500 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M18 L=0.15 W=3 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M18 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 530 0 1 {name=l61 lab=an}
 C {lab_pin.sym} 1180 500 0 0 {name=l62 lab=p2b}
 C {lab_pin.sym} 1220 470 0 1 {name=l63 lab=outn}

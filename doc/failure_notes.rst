@@ -1,0 +1,82 @@
+=============================
+phase-keeper failure notes
+=============================
+
+Each design failure met while bringing up the first cut is kept here with
+its cause and fix. The runs named are ``signoff sim`` runs of the bench and
+corner given, on the schematics of the day.
+
+1. Bias block drew current with en low
+======================================
+
+refstart at tt printed 48 uA of supply current with en low. The vbias
+clamp pulled vbias to ground while the replica drain, and with it the
+amplifier's non-inverting gate, sat at vdd. The pair then conducted from
+the diode-connected load through the reversed output device into the
+clamp. A pull-up on the load gate only moved the path. A PMOS head switch
+now opens the amplifier's supply while en is low, and refstart prints
+0.0005 uA.
+
+2. Reference start-up slowed by its output mirror
+=================================================
+
+With all 16 output units on the core's own gate node, about 6 pF, the time
+from en to a settled reference was 2.57 us at ss_hot against a 2 us
+design target. The output units now hang on their own PMOS diode, fed by a
+10 uA NMOS copy of the core, and the figure is under 1.2 us at every
+corner.
+
+3. Test-load switches off at mid-rail
+=====================================
+
+With the bodies of the load's transmission gates at the rails, both
+devices of a gate were nearly off at 0.9 V at ss_cold (24 kohm for a
+10/20 um gate), and THD on an ideal stand-in OTA fell to -18 dB. The
+bench-only load now biases the switch bodies at 0.9 V and its input and
+reset switches are 80/160 um. The macro's own switches keep their bodies
+at the rails.
+
+4. Detector switches too slow at ss_cold
+========================================
+
+The detector's first transmission gates (0.84/1.68 um) measured 440 kohm
+at 0.9 V at ss_cold, a 110 ns time constant with the 250 fF switched
+capacitor against a 47 ns phase. They are now 1.5/3 um. Charge injection
+is common to both sides and falls into the held-error budget.
+
+5. Latched common mode caught by the start-up bench
+===================================================
+
+A first wiring of the startup bench tied the load's switch bodies to vdd.
+The output common mode settled in 1.6 us to 1.002 V and stayed there. The
+settling time alone would have passed. The bench prints a settling time
+only when the final common mode is within 15 mV of ref, so the row failed
+as intended. With the bodies at 0.9 V, the final common mode is 0.3 mV
+from ref.
+
+6. Step-response figures read clock ripple
+==========================================
+
+The first cmstep compared a run with the ref step and two common-mode kicks
+against a quiet run. After the ref step the two runs had different ripple,
+so the kick overshoot read 26 to 36 %. The kicks are now compared with a
+run that has the same ref step, the ref step is judged on clock-period
+averages, and each kick is read only up to the next clock edge, since
+edge timing moves a little between runs. The kick overshoot then reads
+under 0.2 % at tt.
+
+7. Reference current rang in the start-up bench
+===============================================
+
+Trapezoidal integration left a period-two oscillation of about 1 % on the
+reference current after the en toggle, so the settling time read 6.3 us.
+The refstart bench uses gear integration and reads 0.79 us at tt.
+
+8. Open ctrl node in the .ac benches
+====================================
+
+Closing ctrl at DC through 1 Tohm from a bench source did not hold it in
+ngspice. Junction leakage of about 1 pA at 125 C moved ctrl by more than a
+volt, and at tt the default gmin put the output common mode 297 mV low. The
+.ac benches close ctrl through a 1e12 H inductor from the same source,
+which is exact at DC and still opens the loop above 0.1 Hz.
