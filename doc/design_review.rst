@@ -46,16 +46,17 @@ The findings of the plan review are listed in the following table.
      - cmhold at ff, -40 C: a sink replica that ignores the PMOS side leaves
        9 to 14 mV of systematic error.
      - serious
-     - vbias from a replica of a whole stage-2 leg (a quarter leg) held at
+     - vbias from a replica of a whole stage-2 leg (half a leg) held at
        ref by a five-transistor loop, three quarters of each sink on ctrl.
      - cmhold with 10 samples at every corner, replica_pm, ``make
        vdd-sweep``. Run at tt: 0.16 mV nominal, -8.8 to 12.2 mV over 10
        samples, replica loop margin 82.5 degrees, 0.45 to -0.21 mV from
        1.7 to 1.9 V.
-       The replica devices are 7.2 um^2 (PMOS) and 10 um^2 (sink), not the
-       planned 64 um^2, because a stage-2 PMOS ten times that size would put
-       the second pole under the unity-gain frequency. The mismatch sigma is
-       6.5 mV at tt against the 9 mV (3 sigma) budget.
+       The replica devices are 14.4 um^2 (PMOS) and 20 um^2 (sink), not the
+       planned 64 um^2, because a stage-2 PMOS of that size would put the
+       second pole under the unity-gain frequency. Over 30 samples at tt the
+       held error has a sigma of 3.4 mV (4.7 mV with a quarter-leg replica),
+       against the 9 mV (3 sigma) budget.
    * - DR-4
      - openloop at tt: ctrl held from a fixed source through 1 Tohm leaves the
        output common mode open at DC, so every .ac figure is taken at the

@@ -80,3 +80,15 @@ ngspice. Junction leakage of about 1 pA at 125 C moved ctrl by more than a
 volt, and at tt the default gmin put the output common mode 297 mV low. The
 .ac benches close ctrl through a 1e12 H inductor from the same source,
 which is exact at DC and still opens the loop above 0.1 Hz.
+
+9. Held common mode close to its limit over mismatch
+====================================================
+
+With a replica of one eighth of a leg, cmhold over 10 samples reached
+13.2 mV at ss_hot and ss_cold against the 15 mV limit, always in the same
+sample. Thirty samples at tt gave a sigma of 4.7 mV with a quarter-leg
+replica. The error follows the current mismatch between the replica and
+the main legs, so the replica is now half a leg (four of the eight units
+on each side), which gave 3.4 mV over the same 30 samples for 100 uA more
+supply current. Longer sinks (L = 1 um) gave 3.6 mV as well, but their
+gate capacitance on ctrl cut the common-mode margin to 32 degrees.

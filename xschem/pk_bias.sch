@@ -33,18 +33,18 @@ C {lab_pin.sym} 420 -100 0 1 {name=l8 lab=vss}
 T {holds every mirror off while en is low} 460 -60 0 0 0.2 0.2 {}
 
 T {leg replica} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M3 L=0.18 W=40 nf=4 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M3 L=0.18 W=80 nf=8 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 230 0 1 {name=l9 lab=rep}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=o1cm}
 C {lab_pin.sym} 20 170 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=vdd}
-T {two of the eight units of a stage-2 PMOS, a quarter leg, for 3.6 mV of held-CM sigma} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M4 L=0.5 W=20 nf=4 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {four of the eight units of a stage-2 PMOS, half a leg, for 3.4 mV of held-CM sigma} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M4 L=0.5 W=40 nf=8 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 1 {name=l13 lab=rep}
 C {lab_pin.sym} -20 400 0 0 {name=l14 lab=vbias}
 C {lab_pin.sym} 20 430 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vss}
-T {two of the eight sink units of a stage-2 leg} 60 440 0 0 0.2 0.2 {}
+T {four of the eight sink units of a stage-2 leg} 60 440 0 0 0.2 0.2 {}
 
 T {replica amplifier} 800 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M5 L=0.5 W=7.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -1,0 +1,92 @@
+=======================
+phase-keeper datasheet
+=======================
+
+1. Description
+==============
+
+phase-keeper is a fully differential two-stage Miller OTA for the
+switched-capacitor sample-and-hold and gain stages of data converters on
+SKY130. An NMOS-input first stage with PMOS current-source loads drives a
+PMOS common-source second stage with NMOS sinks, Miller capacitors and
+nulling resistors. A switched-capacitor detector holds the output common
+mode at ref, and a constant-gm reference with a 5-bit trim biases the
+macro. It uses nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only.
+
+2. Operation
+============
+
+The detector places a 500 fF sensing capacitor from each output to ctrl.
+On p1 a 250 fF switched capacitor is charged to ref less vbias, and on p2
+it is placed across its sensing capacitor. In steady state ctrl therefore
+sits at vbias plus the output common mode less ref. ctrl drives three
+quarters of each second-stage sink and vbias the remaining quarter.
+
+vbias comes from a replica of half of one second-stage leg: a PMOS
+gated from the first stage's common-mode node o1cm over a sink unit. A
+five-transistor amplifier with a Miller capacitor across the sink unit
+holds the replica's drain at ref. The main legs then balance with their
+outputs at ref when ctrl equals vbias, and the detector only corrects
+mismatch.
+
+While en is low every current is off, the reference start-up branch draws
+nothing and PMOS pull-ups park outp and outn at vdd. When en rises, the
+reference starts, and a clamp pulls the first-stage outputs down while both
+outputs sit below about 0.5 V, so the output common mode cannot latch low.
+
+The reference is a beta multiplier with K = 4 whose resistor spans 0.792 to
+1.288 of its code-18 value. A set trim bit shorts its binary segment, so
+code 0 gives the lowest current, about 0.60 of nominal, and code 31 about
+1.58. Code 18 is nominal (20 uA at tt, 27 C, 1.8 V). With ten high a 1:1
+copy of the reference current is sourced into itest, which the tester holds
+at 0.9 V. The trim procedure (scripts/trim.tcl) reads the untrimmed copy,
+computes the code from the design's table of current against code, applies
+it, measures again and steps once to the nearer code.
+
+3. Pins
+=======
+
+The macro pins are listed in the following table.
+
+=========== ====== ================ =========================================
+pin         dir    level            function
+=========== ====== ================ =========================================
+vdd, vss    supply 1.7 to 1.9 V     one supply for all blocks
+inp, inn    in     0.9 V CM         OTA inputs, the gain stage's summing nodes
+outp, outn  out    0.9 V +/- 0.4 V  OTA outputs, 1.6 Vpp differential
+ref         in     0.9 V            common mode to hold, capacitive load only
+p1, p2      in     CMOS             10 MHz non-overlapping phases
+en          in     CMOS             enable, low turns every current off
+trim[4:0]   in     CMOS             reference trim code, 18 is nominal
+ten         in     CMOS             connects the reference copy to itest
+itest       out    forced 0.9 V     1:1 copy of the 20 uA reference current
+=========== ====== ================ =========================================
+
+outp rises with inp, so the feedback capacitors go from outp to inn and
+from outn to inp.
+
+4. Operating conditions
+=======================
+
+The conditions under which the figures of the results table hold are
+listed in the following table.
+
+==================== =======================================================
+item                 value
+==================== =======================================================
+supply               1.7 to 1.9 V
+temperature          -40 to 125 C
+clock                10 MHz, 2.5 ns non-overlap, 0.3 ns edges
+load                 gain-of-two stage, 2 pF sampling and 1 pF feedback a
+                     side, 1 pF load a side
+ref                  0.9 V behind 1 kohm
+trim                 code 18 in every bench except trim
+==================== =======================================================
+
+5. Results
+==========
+
+The results are in the table of the README, section 2, each with the run
+that made it. Figures there come from the schematics with estimated wire
+loads. The core is not drawn yet, so no figure comes from an extracted
+layout.
