@@ -28,7 +28,10 @@ rinn   sinn vinn 1k
 .save v(outp) v(outn)
 
 * ---------------------------------------------------------------- runs
-* The operating point leaves ctrl at ground, so the first 4 us are start-up.
+* ctrl holds its DC by charge alone, so with mismatch the operating point
+* often needs ngspice's transient fallback and may leave ctrl anywhere. The
+* first 5 us are therefore start-up, which the startup bench shows settles
+* within 2.4 us from outputs and ctrl at 0 V.
 .control
 set num_threads=1
 tran 0.5n 6u

@@ -25,13 +25,14 @@ mismatch.
    | 5-bit trim         |         | and its loop  |   |   | phase inverters  |
    +--+-----------------+         +--+------------+   |   +--+---------^-----+
       | itest                  ntail |                |  ctrl|         | outp outn
-      v                 +------------v-----+  o1p o1n +v-----v--------+|
-                        | pk_stage1        |--------->| pk_stage2      |+--> outp outn
-          inp inn ----->| NMOS pair, PMOS  |   o1cm   | PMOS CS, sinks |
-                        | loads, CM resistors|--+     | 1/4 vbias 3/4  |
-                        +--------------------+  |     | ctrl, Cc + Rz, |
-                                                +---->| parking, clamp |
-                                                      +----------------+
+      v                 +------------v-------+ o1p o1n +-----v-------+ |
+                        | pk_stage1          |-------->| pk_stage2   |-+--> outp outn
+          inp inn ----->| NMOS pair, PMOS    |         | PMOS CS,    |
+                        | loads, CM resistors|         | split sinks,|
+                        +---------+----------+         | Cc and Rz,  |
+                                  |                    | parking,    |
+                                  o1cm to pk_bias      | CM clamp    |
+                                                       +-------------+
 ```
 
 pk_top (spice/pk_top.spice) holds pk_iref, pk_bias and pk_core, and pk_core
@@ -42,7 +43,55 @@ scripts/make_pk_iref.tcl.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone of
+commit bcf1f98, which ran `signoff run signoff/phase_keeper.toml` over the
+corners tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V, -40 C) and ff_cold
+(1.9 V, -40 C). The netlist is the schematic of every block with estimated
+wire loads. No figure comes from an extracted layout yet, because the core
+is not drawn. Each row gives the worst figure over the corners it is
+judged at, the bench that printed it and where.
+
+| row | limit | worst figure | bench | where |
+|---|---|---|---|---|
+| thd_typical | at most -60 dB | -84.1 dB | thd | tt |
+| thd | at most -60 dB | -66.6 dB | thd | ss_cold |
+| ugf | at least 40 MHz | 70.1 MHz | openloop | ss_cold |
+| power | at most 2.8 mW | 2.46 mW | thd | tt |
+| diff_pm_sample | at least 45 deg | 85.9 deg | stability | ss_cold |
+| diff_pm_amplify | at least 60 deg | 91.4 deg | stability | ss_cold |
+| replica_pm | at least 60 deg | 82.6 deg | stability | ss_hot |
+| cm_pm_phase1 | at least 45 deg | 63.1 deg | cmloop | ss_hot |
+| cm_pm_phase2 | at least 45 deg | 68.9 deg | cmloop | ss_hot |
+| cm_held | within 15 mV | 10.0 mV | cmhold | ss_hot, sample 10 of 10 |
+| cm_ringing | at most 5 % | 0.14 % | cmstep | ff_cold |
+| cm_settle | at most 10 us | 2.4 us | startup | ss_cold |
+| iref_trimmed | within 4 % | 2.27 % | trim | tt, 27 C, 1.8 V, sample 5 of 10 |
+| ref_startup | at most 5 us | 0 us | refstart | every corner |
+| cm_ripple (stretch) | at most 2 mV | 30.9 mV, unmet | cmhold | ff_cold |
+| input_noise (stretch) | at most 15 nV/rtHz | 84.6 nV/rtHz, unmet | noise | ss_hot |
+
+The project's own rows, from the same run, are listed in the following
+table. They check that a settled value is the right one and that the trim
+span and the common-mode step response hold.
+
+| row | limit | worst figure | bench | where |
+|---|---|---|---|---|
+| thd_swing | at least 1.6 V | 1.602 V | thd | ff_cold |
+| cm_start_final_ramp | within 15 mV | 1.71 mV | startup | ss_hot |
+| cm_start_final_low | within 15 mV | 1.71 mV | startup | ss_hot |
+| cm_held_diff_input | within 15 mV | 10.2 mV | cmhold | ss_cold |
+| cm_kick_phase1 | at most 5 % | 0.30 % | cmstep | ff_cold |
+| cm_kick_phase2 | at most 5 % | 0.60 % | cmstep | ff_cold |
+| trim_span_low | at most 0.65 | 0.607 | trim | ss_cold, 27 C, 1.8 V |
+| trim_span_high | at least 1.45 | 1.508 | trim | ff_cold, 27 C, 1.8 V |
+
+The model, pk_ctrl and its flow are not built yet, so their rows
+(model_agreement, logic_bench, logic_reset, the four slack rows and
+route_violations) have no figure and stand in signoff/pending with the
+drawn core, its configuration of kind analog and the planted faults. The
+ref_startup row reads 0 because the reference is settled before the supply
+ramp ends. From en rising again it takes 0.74 to 1.12 us (refstart, same
+run).
 
 ## 3. Set-up and use
 
