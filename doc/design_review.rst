@@ -10,9 +10,8 @@ it at the worst corners. Every finding below was fixed in the plan and
 built into the first-cut circuit. Unless a row says otherwise, the
 figures quoted come from the sign-off run of commit bcf1f98 (``.ci/run`` on
 a clean clone), on the schematics with estimated wire loads. The make
-targets ran on the schematics of commit 8a44d17, whose replica was a
-quarter leg. Layout and extraction have not been run, because the core is
-not drawn yet.
+targets ran on the same schematics. Layout and extraction have not been
+run, because the core is not drawn yet.
 
 The findings of the plan review are listed in the following table.
 
@@ -52,8 +51,8 @@ The findings of the plan review are listed in the following table.
        ref by a five-transistor loop, three quarters of each sink on ctrl.
      - cmhold with 10 samples at every corner, replica_pm, ``make
        vdd-sweep``. Run: -7.4 to 10.0 mV over the samples of all four
-       corners, replica loop margin 82.6 degrees or more, and 0.45 to
-       -0.21 mV from 1.7 to 1.9 V at tt.
+       corners, replica loop margin 82.6 degrees or more, and 0.43 to
+       -0.25 mV from 1.7 to 1.9 V at tt.
        The replica devices are 14.4 um^2 (PMOS) and 20 um^2 (sink), not the
        planned 64 um^2, because a stage-2 PMOS of that size would put the
        second pole under the unity-gain frequency. Over 30 samples at tt the
@@ -176,18 +175,17 @@ the figures in the following table.
      - Run
      - Printed
    * - DR-1
-     - ``make settle`` (settle bench at tt, commit 8a44d17)
-     - residue -0.019, -0.039, -0.059, -0.081, -0.103, -0.128, -0.156,
-       -0.189 mV for steps of 0.1 to 0.8 V
+     - ``make settle`` (settle bench at tt)
+     - residue -0.019, -0.039, -0.058, -0.079, -0.102, -0.127, -0.154,
+       -0.186 mV for steps of 0.1 to 0.8 V
    * - DR-2
      - startup at tt
      - cm_settle_us_1 1.6, cm_settle_us_0 1.5, cm_final_mv_1 0.067,
        cm_final_mv_0 0.087
    * - DR-3
      - cmhold at tt with 10 samples, stability at tt, ``make vdd-sweep``
-       (commit 8a44d17)
      - error_mv -6.6 to 8.9 (samples), pm_replica_deg 84.1, and error_mv
-       0.45, 0.11, -0.21 at vdd 1.7, 1.8, 1.9 V
+       0.43, 0.10, -0.25 at vdd 1.7, 1.8, 1.9 V
    * - DR-4
      - openloop, stability, cmloop, noise, cmhold at tt
      - out_cm_mv 0.131 in each .ac bench, error_mv 0.096 in cmhold
