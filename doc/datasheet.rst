@@ -36,8 +36,11 @@ outputs sit below about 0.5 V, so the output common mode cannot latch low.
 
 The reference is a beta multiplier with K = 4 whose resistor spans 0.792 to
 1.288 of its code-18 value. A set trim bit shorts its binary segment, so
-code 0 gives the lowest current, about 0.60 of nominal, and code 31 about
-1.58. Code 18 is nominal (20 uA at tt, 27 C, 1.8 V). With ten high a 1:1
+code 0 gives the lowest current and code 31 the highest. The trim bench of
+the sign-off run of commit bcf1f98 gives 0.599 to 0.607 of the code-18
+current at code 0 and 1.508 to 1.595 at code 31, at 27 C and 1.8 V over
+the tt, ss and ff processes. Code 18 is nominal, designed for 20 uA at tt,
+27 C, 1.8 V. With ten high a 1:1
 copy of the reference current is sourced into itest, which the tester holds
 at 0.9 V. The trim procedure (scripts/trim.tcl) reads the untrimmed copy,
 computes the code from the design's table of current against code, applies

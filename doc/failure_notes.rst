@@ -92,3 +92,30 @@ the main legs, so the replica is now half a leg (four of the eight units
 on each side), which gave 3.4 mV over the same 30 samples for 100 uA more
 supply current. Longer sinks (L = 1 um) gave 3.6 mV as well, but their
 gate capacitance on ctrl cut the common-mode margin to 32 degrees.
+
+10. Input pair above its gm/ID bound
+====================================
+
+An operating-point run at tt put the first-cut pair (16 um, L 0.3) at a
+gm/ID of 13.8, above the 13 that keeps 0.15 V of linear input range. The
+pair is now 13 um, which gives about 12.8 and a unity-gain frequency of
+104 MHz at tt.
+
+11. THD taken below 1.6 Vpp at ff_cold
+======================================
+
+With 0.2025 V a side at the input, thd at ff_cold printed a swing of
+1.582 V, because the open-loop gain there (42.5 dB) leaves a 2 % gain
+error. The new row thd_swing caught it. The input is now 0.205 V a side,
+and the swing is 1.602 V at ff_cold.
+
+12. Common mode moved by a differential input at ss_cold
+========================================================
+
+cmhold with a 0.4 V differential input printed a period-average common mode
+24 mV high at ss_cold. Part of it was the detector's output-side gates,
+whose on-resistance differs between the high and the low output, and part
+was the slewing of each 0.8 V step, which the period average includes.
+The output- and ref-side gates are now 4.5/9 um, and the row reads the
+common mode at the sampling instants, where the next stage takes it. It
+prints 10.2 mV at ss_cold.
