@@ -53,17 +53,18 @@ lbottom bp   vinp 1e12
 
 .subckt macro_split_output vdd vss en ten t0 t1 t2 t3 t4 itest inp inn
 + outp outn drvp drvn ref p1 p2 ctrl vbias
-xiref   vdd vss en ten t0 t1 t2 t3 t4 ntail itest             pk_iref
-xbias   vdd vss en ntail o1cm ref vbias vrep vrep              pk_bias
+xiref   vdd vss en ten t0 t1 t2 t3 t4 ncas itest              pk_iref
+xbias   vdd vss en ncas o1cm ref ntail vbias vrep vrep         pk_bias
 xstage1 vdd vss inp inn o1p o1n o1cm ntail                     pk_stage1
-xstage2 vdd vss en o1p o1n drvp drvn vbias ctrl                pk_stage2
-xcmfb   vdd vss outp outn ref vbias p1 p2 ctrl                 pk_cmfb
+xstage2 vdd vss en o1p o1n drvp drvn vbias ncas ctrl           pk_stage2
+xcmfb   vdd vss en outp outn ref vbias p1 p2 ctrl              pk_cmfb
 cw_outp  outp  vss 30f
 cw_outn  outn  vss 30f
 cw_o1p   o1p   vss 15f
 cw_o1n   o1n   vss 15f
 cw_o1cm  o1cm  vss 10f
 cw_ctrl  ctrl  vss 10f
+cw_ncas  ncas  vss 40f
 cw_ntail ntail vss 40f
 cw_vbias vbias vss 40f
 cw_o1cm_top o1cm vss 30f

@@ -3,6 +3,8 @@ phase-keeper open-loop differential gain testbench
 * openloop.sp   open-loop gain, amplify-phase loading
 * ----------------------------------------------------------------------------
 
+.include $ROOT/build/netlist/pk_iref.spice
+.include $ROOT/build/netlist/pk_bias.spice
 .include $ROOT/spice/pk_core.spice
 .include $ROOT/spice/pk_top.spice
 

@@ -18,11 +18,11 @@ rtest  tsrc   itest  1k
 xref   vdd 0 en 0 0 vdd 0 0 vdd ibias itest pk_iref
 
 * ---------------------------------------------------------------- bias block
-* pk_bias takes ibias into its diode. o1cm stands in for the first stage at
+* pk_bias takes ibias into its cascode master. o1cm stands in for the first stage at
 * its typical level, 0.9 V under the supply.
 
 vib    ibias  ibd    0
-xbias  vdd 0 en ibd o1cm ref vbias vrep vrep pk_bias
+xbias  vdd 0 en ibd o1cm ref ntail vbias vrep vrep pk_bias
 bo1cm  o1cm   0      v = max(v(vdd) - 0.9, 0)
 vref   rsrc   0      {vref}
 rref   rsrc   ref    1k

@@ -106,12 +106,13 @@ ibreakn_amplify 0 sumn_amplify dc 0 ac 0 180
 rref_rsample refs ref_rsample  1k
 rinp_rsample cmp  vinp_rsample 1k
 rinn_rsample cmn  vinn_rsample 1k
-xiref_rsample vdd 0 en ten t0 t1 t2 t3 t4 ntail_rsample itest pk_iref
-xbias_rsample vdd 0 en ntail_rsample o1cm_rsample ref_rsample vbias_rsample
+xiref_rsample vdd 0 en ten t0 t1 t2 t3 t4 ncas_rsample itest pk_iref
+xbias_rsample vdd 0 en ncas_rsample o1cm_rsample ref_rsample ntail_rsample vbias_rsample
 +             rep_rsample sense_rsample pk_bias
-xcore_rsample vdd 0 en sump_rsample sumn_rsample outp_rsample outn_rsample
-+             ref_rsample p1_sample p2_sample ntail_rsample vbias_rsample
+xcore_rsample vdd 0 en sump_rsample sumn_rsample outp_rsample outn_rsample outp_rsample outn_rsample
++             ref_rsample p1_sample p2_sample ntail_rsample ncas_rsample vbias_rsample
 +             o1cm_rsample pk_core
+cw_ncas_rsample  ncas_rsample  0 40f
 cw_ntail_rsample ntail_rsample 0 40f
 cw_vbias_rsample vbias_rsample 0 40f
 cw_o1cm_rsample  o1cm_rsample  0 30f
@@ -125,12 +126,13 @@ ibreak_rsample 0 rep_rsample dc 0 ac 0
 rref_ramplify refs ref_ramplify  1k
 rinp_ramplify cmp  vinp_ramplify 1k
 rinn_ramplify cmn  vinn_ramplify 1k
-xiref_ramplify vdd 0 en ten t0 t1 t2 t3 t4 ntail_ramplify itest pk_iref
-xbias_ramplify vdd 0 en ntail_ramplify o1cm_ramplify ref_ramplify vbias_ramplify
+xiref_ramplify vdd 0 en ten t0 t1 t2 t3 t4 ncas_ramplify itest pk_iref
+xbias_ramplify vdd 0 en ncas_ramplify o1cm_ramplify ref_ramplify ntail_ramplify vbias_ramplify
 +              rep_ramplify sense_ramplify pk_bias
-xcore_ramplify vdd 0 en sump_ramplify sumn_ramplify outp_ramplify outn_ramplify
-+              ref_ramplify p1_amplify p2_amplify ntail_ramplify vbias_ramplify
+xcore_ramplify vdd 0 en sump_ramplify sumn_ramplify outp_ramplify outn_ramplify outp_ramplify outn_ramplify
++              ref_ramplify p1_amplify p2_amplify ntail_ramplify ncas_ramplify vbias_ramplify
 +              o1cm_ramplify pk_core
+cw_ncas_ramplify  ncas_ramplify  0 40f
 cw_ntail_ramplify ntail_ramplify 0 40f
 cw_vbias_ramplify vbias_ramplify 0 40f
 cw_o1cm_ramplify  o1cm_ramplify  0 30f

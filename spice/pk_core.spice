@@ -1,15 +1,18 @@
 * ----------------------------------------------------------------------------
 * pk_core.spice   OTA core: stages and common-mode detector
 * ----------------------------------------------------------------------------
+* drvp and drvn are the stage-2 drains. pk_top joins them to outp and outn;
+* the common-mode loop bench breaks the loop between them.
 
-.subckt pk_core vdd vss en inp inn outp outn ref p1 p2 ntail vbias o1cm
+.subckt pk_core vdd vss en inp inn drvp drvn outp outn ref p1 p2
++               ntail ncas vbias o1cm
 
 * amplifier
-xstage1  vdd vss inp inn o1p o1n o1cm ntail                pk_stage1
-xstage2  vdd vss en o1p o1n outp outn vbias ctrl           pk_stage2
+xstage1  vdd vss inp inn o1p o1n o1cm ntail                   pk_stage1
+xstage2  vdd vss en o1p o1n drvp drvn vbias ncas ctrl         pk_stage2
 
 * common-mode detector
-xcmfb    vdd vss outp outn ref vbias p1 p2 ctrl            pk_cmfb
+xcmfb    vdd vss en outp outn ref vbias p1 p2 ctrl            pk_cmfb
 
 * estimated wire loads
 cw_outp  outp  vss  30f

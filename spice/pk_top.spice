@@ -6,13 +6,15 @@
 +              inp inn outp outn ref p1 p2
 
 * reference and bias
-xiref  vdd vss en ten trim0 trim1 trim2 trim3 trim4 ntail itest   pk_iref
-xbias  vdd vss en ntail o1cm ref vbias vrep vrep                  pk_bias
+xiref  vdd vss en ten trim0 trim1 trim2 trim3 trim4 ncas itest   pk_iref
+xbias  vdd vss en ncas o1cm ref ntail vbias vrep vrep            pk_bias
 
-* core
-xcore  vdd vss en inp inn outp outn ref p1 p2 ntail vbias o1cm    pk_core
+* core, stage-2 drains joined to the outputs
+xcore  vdd vss en inp inn outp outn outp outn ref p1 p2
++      ntail ncas vbias o1cm                                     pk_core
 
 * estimated wire loads
+cw_ncas   ncas   vss  40f
 cw_ntail  ntail  vss  40f
 cw_vbias  vbias  vss  40f
 cw_o1cm   o1cm   vss  30f

@@ -5,100 +5,126 @@ V {}
 S {}
 E {}
 T {-------------------------------------------------------------------} 0 -680 0 0 0.3 0.3 {}
-T {pk_bias.sch   tail bias and leg replica loop for vbias} 0 -650 0 0 0.3 0.3 {}
+T {pk_bias.sch   cascoded master, cascode gate and leg replica loop} 0 -650 0 0 0.3 0.3 {}
 T {-------------------------------------------------------------------} 0 -620 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -550 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -520 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -490 0 0 {name=p3 lab=en}
-C {iopin.sym} -400 -460 0 0 {name=p4 lab=ibias}
+C {iopin.sym} -400 -460 0 0 {name=p4 lab=ncas}
 C {ipin.sym} -400 -430 0 0 {name=p5 lab=o1cm}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=ref}
-C {opin.sym} -400 -370 0 0 {name=p7 lab=vbias}
-C {opin.sym} -400 -340 0 0 {name=p8 lab=rep}
-C {ipin.sym} -400 -310 0 0 {name=p9 lab=sense}
-T {rep and sense are joined one level up; a loop-gain bench breaks them} -400 -280 0 0 0.2 0.2 {}
+C {opin.sym} -400 -370 0 0 {name=p7 lab=ntail}
+C {opin.sym} -400 -340 0 0 {name=p8 lab=vbias}
+C {opin.sym} -400 -310 0 0 {name=p9 lab=rep}
+C {ipin.sym} -400 -280 0 0 {name=p10 lab=sense}
+T {the reference current enters at ncas; rep and sense are joined one level up, where a loop-gain bench breaks them} -400 -240 0 0 0.2 0.2 {}
 
-T {reference diode, also the stage-1 tail gate} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.5 W=15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=ibias}
-C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vss}
-T {20 uA; the tail is 13x at equal L} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M2 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -130 0 1 {name=l5 lab=ibias}
-C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=enb}
-C {lab_pin.sym} 420 -70 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 420 -100 0 1 {name=l8 lab=vss}
-T {holds every mirror off while en is low} 460 -60 0 0 0.2 0.2 {}
+T {self-biased cascode master} 0 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -130 0 1 {name=l1 lab=ncas}
+C {lab_pin.sym} 0 -70 0 1 {name=l2 lab=ntail}
+C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=vss}
+T {IR near 0.17 V sets the sinks one saturation voltage plus 50 mV above ground; tracks the overdrive under constant gm} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M1 L=0.15 W=4 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 -130 0 1 {name=l4 lab=ntail}
+C {lab_pin.sym} 380 -100 0 0 {name=l5 lab=ncas}
+C {lab_pin.sym} 420 -70 0 1 {name=l6 lab=nm}
+C {lab_pin.sym} 420 -100 0 1 {name=l7 lab=vss}
+T {cascode at the stage-2 cascode density, 5 uA/um} 460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M2 L=0.5 W=15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 70 0 1 {name=l8 lab=nm}
+C {lab_pin.sym} 380 100 0 0 {name=l9 lab=ntail}
+C {lab_pin.sym} 420 130 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 420 100 0 1 {name=l11 lab=vss}
+T {20 uA; the stage-1 tail is a copy of it} 460 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M3 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 -130 0 1 {name=l12 lab=ncas}
+C {lab_pin.sym} 780 -100 0 0 {name=l13 lab=enb}
+C {lab_pin.sym} 820 -70 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 820 -100 0 1 {name=l15 lab=vss}
+T {holds the cascodes off while en is low} 860 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M4 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 70 0 1 {name=l16 lab=ntail}
+C {lab_pin.sym} 780 100 0 0 {name=l17 lab=enb}
+C {lab_pin.sym} 820 130 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 820 100 0 1 {name=l19 lab=vss}
+T {holds every mirror off while en is low} 860 140 0 0 0.2 0.2 {}
 
-T {leg replica} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M3 L=0.18 W=80 nf=8 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 230 0 1 {name=l9 lab=rep}
-C {lab_pin.sym} -20 200 0 0 {name=l10 lab=o1cm}
-C {lab_pin.sym} 20 170 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 20 200 0 1 {name=l12 lab=vdd}
-T {four of the eight units of a stage-2 PMOS, half a leg, for 3.4 mV of held-CM sigma} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M4 L=0.5 W=40 nf=8 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 370 0 1 {name=l13 lab=rep}
-C {lab_pin.sym} -20 400 0 0 {name=l14 lab=vbias}
-C {lab_pin.sym} 20 430 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l16 lab=vss}
-T {four of the eight sink units of a stage-2 leg} 60 440 0 0 0.2 0.2 {}
+T {leg replica, half a stage-2 leg} 0 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 L=0.18 W=80 nf=8 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 370 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l21 lab=o1cm}
+C {lab_pin.sym} 20 430 0 1 {name=l22 lab=rep}
+C {lab_pin.sym} 20 400 0 1 {name=l23 lab=vdd}
+T {eight of the sixteen fingers of a stage-2 PMOS} 60 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6 L=0.15 W=40 nf=8 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 570 0 1 {name=l24 lab=rep}
+C {lab_pin.sym} -20 600 0 0 {name=l25 lab=ncas}
+C {lab_pin.sym} 20 630 0 1 {name=l26 lab=rs}
+C {lab_pin.sym} 20 600 0 1 {name=l27 lab=vss}
+T {half of a stage-2 cascode} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M7 L=0.5 W=60 nf=12 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 770 0 1 {name=l28 lab=rs}
+C {lab_pin.sym} -20 800 0 0 {name=l29 lab=vbias}
+C {lab_pin.sym} 20 830 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l31 lab=vss}
+T {half of the sink units of a stage-2 leg} 60 840 0 0 0.2 0.2 {}
 
-T {replica amplifier} 800 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=M5 L=0.5 W=7.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 470 0 1 {name=l17 lab=atail}
-C {lab_pin.sym} 780 500 0 0 {name=l18 lab=ibias}
-C {lab_pin.sym} 820 530 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 820 500 0 1 {name=l20 lab=vss}
-T {10 uA tail} 860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M6 L=1 W=4 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 270 0 1 {name=l21 lab=adiode}
-C {lab_pin.sym} 780 300 0 0 {name=l22 lab=sense}
-C {lab_pin.sym} 820 330 0 1 {name=l23 lab=atail}
-C {lab_pin.sym} 820 300 0 1 {name=l24 lab=vss}
-T {long pair, low gm sets a slow loop} 860 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M7 L=1 W=4 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 270 0 1 {name=l25 lab=vbias}
-C {lab_pin.sym} 1180 300 0 0 {name=l26 lab=ref}
-C {lab_pin.sym} 1220 330 0 1 {name=l27 lab=atail}
-C {lab_pin.sym} 1220 300 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M8 L=1 W=2 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 130 0 1 {name=l29 lab=adiode}
-C {lab_pin.sym} 780 100 0 0 {name=l30 lab=adiode}
-C {lab_pin.sym} 820 70 0 1 {name=l31 lab=ahead}
-C {lab_pin.sym} 820 100 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=M9 L=1 W=2 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 130 0 1 {name=l33 lab=vbias}
-C {lab_pin.sym} 1180 100 0 0 {name=l34 lab=adiode}
-C {lab_pin.sym} 1220 70 0 1 {name=l35 lab=ahead}
-C {lab_pin.sym} 1220 100 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 270 0 1 {name=l37 lab=vbias}
-C {lab_pin.sym} 1600 330 0 1 {name=l38 lab=rep}
-T {1 pF Miller capacitor across the replica sink makes vbias the dominant pole} 1640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M10 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 470 0 1 {name=l39 lab=vbias}
-C {lab_pin.sym} 1580 500 0 0 {name=l40 lab=enb}
-C {lab_pin.sym} 1620 530 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1620 500 0 1 {name=l42 lab=vss}
-T {vbias low while en is low} 1660 540 0 0 0.2 0.2 {}
+T {replica amplifier} 800 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M8 L=0.5 W=7.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 870 0 1 {name=l32 lab=atail}
+C {lab_pin.sym} 780 900 0 0 {name=l33 lab=ntail}
+C {lab_pin.sym} 820 930 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 820 900 0 1 {name=l35 lab=vss}
+T {10 uA; a single wide tail, since the pair sits at ref and leaves no room for a cascode} 860 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M9 L=1 W=4 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 670 0 1 {name=l36 lab=adiode}
+C {lab_pin.sym} 780 700 0 0 {name=l37 lab=sense}
+C {lab_pin.sym} 820 730 0 1 {name=l38 lab=atail}
+C {lab_pin.sym} 820 700 0 1 {name=l39 lab=vss}
+T {long pair, low gm sets a slow loop} 860 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M10 L=1 W=4 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 670 0 1 {name=l40 lab=vbias}
+C {lab_pin.sym} 1180 700 0 0 {name=l41 lab=ref}
+C {lab_pin.sym} 1220 730 0 1 {name=l42 lab=atail}
+C {lab_pin.sym} 1220 700 0 1 {name=l43 lab=vss}
+T {matched to M9} 1260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=M11 L=1 W=2 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 470 0 1 {name=l44 lab=ahead}
+C {lab_pin.sym} 780 500 0 0 {name=l45 lab=adiode}
+C {lab_pin.sym} 820 530 0 1 {name=l46 lab=adiode}
+C {lab_pin.sym} 820 500 0 1 {name=l47 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M12 L=1 W=2 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 470 0 1 {name=l48 lab=ahead}
+C {lab_pin.sym} 1180 500 0 0 {name=l49 lab=adiode}
+C {lab_pin.sym} 1220 530 0 1 {name=l50 lab=vbias}
+C {lab_pin.sym} 1220 500 0 1 {name=l51 lab=vdd}
+T {matched to M11} 1260 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M13 L=0.15 W=4 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 270 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 1180 300 0 0 {name=l53 lab=enb}
+C {lab_pin.sym} 1220 330 0 1 {name=l54 lab=ahead}
+C {lab_pin.sym} 1220 300 0 1 {name=l55 lab=vdd}
+T {head switch, opens the amplifier while en is low so that nothing flows into the vbias clamp} 1260 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 670 0 1 {name=l56 lab=vbias}
+C {lab_pin.sym} 1600 730 0 1 {name=l57 lab=rep}
+T {1 pF Miller capacitor across the replica sink makes vbias the dominant pole} 1640 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M14 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 870 0 1 {name=l58 lab=vbias}
+C {lab_pin.sym} 1580 900 0 0 {name=l59 lab=enb}
+C {lab_pin.sym} 1620 930 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 1620 900 0 1 {name=l61 lab=vss}
+T {vbias low while en is low} 1660 940 0 0 0.2 0.2 {}
 
-T {local enable inverter} 0 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=M11 L=0.15 W=1 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 730 0 1 {name=l43 lab=enb}
-C {lab_pin.sym} -20 700 0 0 {name=l44 lab=en}
-C {lab_pin.sym} 20 670 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 20 700 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=M12 L=0.15 W=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 820 0 1 {name=l47 lab=enb}
-C {lab_pin.sym} -20 850 0 0 {name=l48 lab=en}
-C {lab_pin.sym} 20 880 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 20 850 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M13 L=0.15 W=4 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -70 0 1 {name=l100 lab=ahead}
-C {lab_pin.sym} 1180 -100 0 0 {name=l101 lab=enb}
-C {lab_pin.sym} 1220 -130 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 1220 -100 0 1 {name=l103 lab=vdd}
-T {head switch, opens the amplifier while en is low so that nothing flows into the vbias clamp} 1260 -60 0 0 0.2 0.2 {}
+T {local enable inverter} 0 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M15 L=0.15 W=1 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1070 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} -20 1100 0 0 {name=l63 lab=en}
+C {lab_pin.sym} 20 1130 0 1 {name=l64 lab=enb}
+C {lab_pin.sym} 20 1100 0 1 {name=l65 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=M16 L=0.15 W=0.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1220 0 1 {name=l66 lab=enb}
+C {lab_pin.sym} -20 1250 0 0 {name=l67 lab=en}
+C {lab_pin.sym} 20 1280 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 20 1250 0 1 {name=l69 lab=vss}

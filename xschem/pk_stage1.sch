@@ -21,13 +21,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.3 W=13 nf=4 model=nfet_01v
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=o1n}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=tail}
-C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
-T {gm/ID of 12.8 at 100 uA keeps 0.15 V of linear input range} 60 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 200 0 1 {name=l4 lab=tail}
+T {gm/ID of 12.8 at 100 uA keeps 0.15 V of linear input range; body on the source in an isolated p-well, for tail headroom} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M2 L=0.3 W=13 nf=4 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 170 0 1 {name=l5 lab=o1p}
 C {lab_pin.sym} 380 200 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 420 230 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 420 200 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 420 200 0 1 {name=l8 lab=tail}
 T {matched to M1} 460 240 0 0 0.2 0.2 {}
 
 T {tail} 0 380 0 0 0.3 0.3 {}
