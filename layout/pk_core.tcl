@@ -1,0 +1,769 @@
+# ----------------------------------------------------------------------------
+# pk_core.tcl   Magic layout of the OTA core and detector
+# ----------------------------------------------------------------------------
+
+# ---------------------------------------------------------------- sizes
+# MOS groups as in the schematics: total W, L and fingers (um)
+#                      W       L       nf
+set mos(pair)      {  13      0.3      4 }  ;# stage 1 M1 M2, two units each
+set mos(tail)      { 200      0.5     20 }  ;# stage 1 M3, two units
+set mos(load)      {  40      0.18     4 }  ;# stage 1 M4 M5, one interleaved device
+set mos(drive)     { 160      0.18    16 }  ;# stage 2 M1 M2
+set mos(cascode)   {  80      0.15    16 }  ;# stage 2 M3 M4
+set mos(sinkbias)  {  30      0.5      6 }  ;# stage 2 M5 M7
+set mos(sinkctrl)  {  90      0.5     18 }  ;# stage 2 M6 M8
+set mos(park)      {   2      0.15     1 }  ;# stage 2 M9 M10
+set mos(inv2p)     {   1      0.15     1 }  ;# stage 2 M11
+set mos(inv2n)     {   0.5    0.15     1 }  ;# stage 2 M12
+set mos(detin)     {   1      0.5      1 }  ;# stage 2 M13 M14
+set mos(detload)   {   0.42  16        1 }  ;# stage 2 M15
+set mos(clamp)     {   2      0.15     1 }  ;# stage 2 M16 M17
+set mos(refn)      {   4.5    0.15     1 }  ;# detector M1 M5 M9 M13
+set mos(refp)      {   9      0.15     1 }  ;# detector M2 M6 M10 M14
+set mos(biasn)     {   1.5    0.15     1 }  ;# detector M3 M7 M11 M15
+set mos(biasp)     {   3      0.15     1 }  ;# detector M4 M8 M12 M16
+set mos(logn)      {   0.5    0.15     1 }  ;# detector M18 M21 M22 M24 M30
+set mos(logn1)     {   1      0.15     1 }  ;# detector M27 M28 M31
+set mos(logp)      {   1      0.15     1 }  ;# detector M17 M23 M25 M26 M29
+set mos(logp2)     {   2      0.15     1 }  ;# detector M19 M20
+
+# units as drawn
+set mos(pairunit)  [list [expr {[lindex $mos(pair) 0] / 2.0}] [lindex $mos(pair) 1] [expr {[lindex $mos(pair) 2] / 2}]]
+set mos(tailunit)  [list [expr {[lindex $mos(tail) 0] / 2.0}] [lindex $mos(tail) 1] [expr {[lindex $mos(tail) 2] / 2}]]
+set mos(loads)     [list [expr {[lindex $mos(load) 0] * 2.0}] [lindex $mos(load) 1] [expr {[lindex $mos(load) 2] * 2}]]
+
+# MIM capacitors: W, L and units a capacitor (the kit's cell stops at 30 um)
+#                      W       L       units
+set cap(miller)    {  31      32       4 }  ;# stage 2 C1 C2
+set cap(sense)     {  15.8    15.8     1 }  ;# detector C1 C2
+set cap(switch)    {  11.2    11.2     1 }  ;# detector C3 C4
+set cap(cm)        {   5       5       1 }  ;# stage 1 C1 C2
+
+# res_high_po: W, L and series segments
+#                      W       L       segments
+set res(cm)        {   0.35  270      10 }  ;# stage 1 R1 R2
+set res(zero)      {   1.41    1.3     1 }  ;# stage 2 R1 R2
+
+# ---------------------------------------------------------------- grid
+set track_pitch  0.8
+set track_width  0.4
+set lane_pitch   1.0
+set row_margin   1.6
+set item_gap     1.0
+
+# ---------------------------------------------------------------- set-up
+file mkdir build/layout
+foreach stale [glob -nocomplain build/layout/*] { file delete $stale }
+cd build/layout
+drc off
+snap internal
+load pk_core
+
+proc u {value} { return [expr {int(round($value * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+               [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# via1 stretched along y, so both metals take the 0.085 um end enclosure there
+proc via1 {x y {height 0.26}} {
+    set h [expr {max($height, 0.26) / 2.0}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - $h}] [expr {$x + 0.13}] [expr {$y + $h}]
+    rect m1   [expr {$x - 0.13}] [expr {$y - $h - 0.05}] [expr {$x + 0.13}] [expr {$y + $h + 0.05}]
+    rect m2   [expr {$x - 0.13}] [expr {$y - $h - 0.05}] [expr {$x + 0.13}] [expr {$y + $h + 0.05}]
+}
+
+proc via2 {x y} {
+    box values [u [expr {$x - 0.14}]] [u [expr {$y - 0.14}]] [u [expr {$x + 0.14}]] [u [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box values [u [expr {$x - 0.16}]] [u [expr {$y - 0.16}]] [u [expr {$x + 0.16}]] [u [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# ---------------------------------------------------------------- device cells
+# One generated cell a parameter set; instances are placed by their origin.
+proc device_cell {kind args} {
+    global cells cellsize
+    set key [list $kind {*}$args]
+    if {![info exists cells($key)]} {
+        box values [u -500] [u -500] [u -500] [u -500]
+        magic::gencell sky130::$kind scratch {*}$args
+        set cells($key) [instance list celldef scratch]
+        set bbox [instance list abutment scratch]
+        set cellsize($cells($key)) [list [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}] \
+                                         [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]]
+        select cell scratch
+        delete
+    }
+    return $cells($key)
+}
+
+proc place {name cell x y {flip 0}} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$flip} { getcell $cell child 0 0 v } else { getcell $cell child 0 0 }
+    identify $name
+}
+
+# ---------------------------------------------------------------- pins
+# A pin is an m2 stub (m4 for capacitor plates) from a device to its
+# net's track in a channel.
+proc pin {channel net x y {layer m2} {width 0.26}} {
+    global pins
+    lappend pins($channel) [list $net $x $y $layer $width]
+}
+
+# ---------------------------------------------------------------- MOS
+# Item: name group type orient side gate even odd toward_even toward_odd
+# orient +1 puts the gate contacts up. Column nets go toward the gate side
+# (1) or away from it (-1); even and odd may be lists taken column by
+# column. Gate "tie" ties the gate to the even columns (dummies).
+proc mos_geometry {type group} {
+    global mos
+    lassign $mos($group) total l nf
+    set w [expr {$total / double($nf)}]
+    return [list $w $l $nf]
+}
+
+proc mos_pitch {l nf} {
+    set effective $l
+    if {$nf > 1 && $l < 0.185} { set effective 0.185 }
+    return [expr {$effective + 0.29}]
+}
+
+proc mos_cell {type w l nf} {
+    set kind sky130_fd_pr__${type}fet_01v8
+    return [device_cell $kind w $w l $l nf $nf guard 0 topc 1 botc 1]
+}
+
+proc mos_extent {type w l nf} {
+    global cellsize
+    set cell [mos_cell $type $w $l $nf]
+    lassign $cellsize($cell) cw ch
+    return [list [expr {$cw / 2.0}] [expr {$ch / 2.0}]]
+}
+
+proc column_net {nets j} {
+    set index [expr {$j / 2}]
+    return [lindex $nets [expr {$index % [llength $nets]}]]
+}
+
+proc mos {name type w l nf x y orient side row gate even odd toward_even toward_odd} {
+    set cell [mos_cell $type $w $l $nf]
+    place $name $cell $x $y [expr {$orient < 0}]
+    set p    [mos_pitch $l $nf]
+    set gtp  [expr {$type eq "p" ? 0.32 : 0.275}]
+    set intc [expr {$nf > 1 && $l < 0.26}]
+    set hw   [expr {$w / 2.0}]
+    set bar  [expr {$hw + $gtp}]
+    set first [expr {$x - $nf * $p / 2.0}]
+    set last  [expr {$x + $nf * $p / 2.0}]
+    set exit  [expr {$side > 0 ? $last + 0.45 : $first - 0.45}]
+
+    # columns
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$first + $j * $p}]
+        via1 $cx $y [expr {$w - 0.1}]
+        if {$j % 2 == 0} {
+            set net [column_net $even $j]
+            set dir [expr {$orient * $toward_even}]
+        } else {
+            set net [column_net $odd [expr {$j - 1}]]
+            set dir [expr {$orient * $toward_odd}]
+        }
+        pin [expr {$dir > 0 ? $row : $row - 1}] $net $cx $y
+    }
+
+    # gate bar
+    set fx1 [expr {$first + $p / 2.0 - 0.145}]
+    set fx2 [expr {$last - $p / 2.0 + 0.145}]
+    set gy  [expr {$y + $orient * $bar}]
+    if {$gate eq "tie"} {
+        rect m1 [expr {$first - 0.115}] [expr {$gy - 0.115}] [expr {$last + 0.115}] [expr {$gy + 0.115}]
+        for {set j 0} {$j <= $nf} {incr j 2} {
+            set cx [expr {$first + $j * $p}]
+            rect m1 [expr {$cx - 0.115}] [expr {$y + $orient * $hw}] [expr {$cx + 0.115}] $gy
+        }
+        return
+    }
+    rect m1 [expr {min($fx1, $exit - 0.13)}] [expr {$gy - 0.115}] \
+            [expr {max($fx2, $exit + 0.13)}] [expr {$gy + 0.115}]
+    # Alternate fingers have their contact on the far side below 0.26 um.
+    if {$intc} {
+        set by [expr {$y - $orient * $bar}]
+        rect m1 [expr {min($fx1, $exit - 0.115)}] [expr {$by - 0.115}] \
+                [expr {max($fx2, $exit + 0.115)}] [expr {$by + 0.115}]
+        rect m1 [expr {$exit - 0.115}] [expr {min($by, $gy)}] [expr {$exit + 0.115}] [expr {max($by, $gy)}]
+    }
+    set vy [expr {$gy + $orient * 0.1}]
+    via1 $exit $vy
+    pin [expr {$orient > 0 ? $row : $row - 1}] $gate $exit $vy
+}
+
+# ---------------------------------------------------------------- capacitors
+# Pins leave downward on m4: top plate, then bottom plate.
+proc cap_unit {group} {
+    global cap
+    lassign $cap($group) w l units
+    set cols [expr {$units >= 2 ? 2 : 1}]
+    set rows [expr {$units >= 4 ? 2 : 1}]
+    return [list [expr {$w / double($cols)}] [expr {$l / double($rows)}]]
+}
+
+proc capacitor {name group x y row top bottom} {
+    lassign [cap_unit $group] w l
+    set cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    place $name $cell $x $y
+    set tx [expr {$x - 0.73}]
+    set ty [expr {$y - $l / 2.0 + 0.195}]
+    set bx [expr {$x + $w / 2.0 + 0.67}]
+    set by [expr {$y - $l / 2.0 - 0.14}]
+    pin [expr {$row - 1}] $top $tx $ty m4 1.0
+    pin [expr {$row - 1}] $bottom $bx $by m4 0.48
+}
+
+# ---------------------------------------------------------------- resistors
+# Segments in series by m1 links; the first net is on the left segment.
+proc resistor {name group x y row first second} {
+    global res
+    lassign $res($group) w l segments
+    set length [expr {$l / double($segments)}]
+    set kind sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set cell [device_cell $kind l $length nx $segments guard 0]
+    place $name $cell $x $y
+    set pitch [expr {$w + 0.48}]
+    set pad   [expr {$length / 2.0 + 1.0}]
+    set x0    [expr {$x - ($segments - 1) * $pitch / 2.0}]
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set py [expr {$k % 2 == 0 ? $y + $pad : $y - $pad}]
+        set xa [expr {$x0 + $k * $pitch}]
+        rect m1 [expr {$xa - 0.125}] [expr {$py - 0.4}] [expr {$xa + $pitch + 0.125}] [expr {$py + 0.4}]
+    }
+    set xb [expr {$x0 + ($segments - 1) * $pitch}]
+    via1 $x0 [expr {$y - $pad}] 1.2
+    pin [expr {$row - 1}] $first $x0 [expr {$y - $pad}]
+    if {$segments % 2 == 0} {
+        via1 $xb [expr {$y - $pad}] 1.2
+        pin [expr {$row - 1}] $second $xb [expr {$y - $pad}]
+    } else {
+        via1 $xb [expr {$y + $pad}] 1.2
+        pin $row $second $xb [expr {$y + $pad}]
+    }
+}
+
+# ---------------------------------------------------------------- rows
+# Items are placed left to right, centred on x = 0. Each item:
+#   mos  NAME GROUP TYPE ORIENT SIDE GATE EVEN ODD TOWARD_EVEN TOWARD_ODD
+#   cap  NAME GROUP TOP BOTTOM
+#   res  NAME GROUP FIRST SECOND
+#   gap  WIDTH
+proc item_extent {item} {
+    global cap res
+    switch [lindex $item 0] {
+        mos {
+            lassign $item kind name group type orient side
+            lassign [mos_geometry $type $group] w l nf
+            lassign [mos_extent $type $w $l $nf] hx hy
+            set left  [expr {$hx + ($side < 0 ? 0.6 : 0.0)}]
+            set right [expr {$hx + ($side > 0 ? 0.6 : 0.0)}]
+            return [list $left $right $hy]
+        }
+        cap {
+            lassign $item kind name group
+            lassign [cap_unit $group] w l
+            return [list [expr {$w / 2.0 + 0.93}] [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}]]
+        }
+        res {
+            lassign $item kind name group
+            lassign $res($group) w l segments
+            set half [expr {(($segments - 1) * ($w + 0.48) + $w) / 2.0 + 0.2}]
+            return [list $half $half [expr {$l / $segments / 2.0 + 2.2}]]
+        }
+        gap {
+            set half [expr {[lindex $item 1] / 2.0}]
+            return [list $half $half 0]
+        }
+    }
+}
+
+# Places a row above the current top. The centre line runs through the
+# middle of the axis items, or of the whole row.
+proc row {index items {margin {}} {axis {}}} {
+    global ytop row_margin item_gap rowbox
+    if {$margin eq {}} { set margin $row_margin }
+    set x 0.0
+    set height 0.0
+    set placed {}
+    foreach item $items {
+        lassign [item_extent $item] left right half
+        set cx [expr {$x + $left}]
+        lappend placed [list $item $cx $left $right $half]
+        set x [expr {$cx + $right + $item_gap}]
+        set height [expr {max($height, $half)}]
+    }
+    set width [expr {$x - $item_gap}]
+    set shift [expr {-$width / 2.0}]
+    if {$axis ne {}} {
+        set sum 0.0
+        foreach entry $placed {
+            if {[lindex $entry 0 1] in $axis} { set sum [expr {$sum + [lindex $entry 1]}] }
+        }
+        set shift [expr {-$sum / [llength $axis]}]
+    }
+    set y [expr {$ytop + $margin + $height}]
+    set x1 1e9
+    set x2 -1e9
+    foreach entry $placed {
+        lassign $entry item cx left right half
+        set cx [expr {$cx + $shift}]
+        set x1 [expr {min($x1, $cx - $left)}]
+        set x2 [expr {max($x2, $cx + $right)}]
+        if {[lindex $item 0] eq "gap"} { continue }
+        set name [lindex $item 1]
+        switch [lindex $item 0] {
+            mos {
+                lassign $item kind name group type orient side gate even odd te to
+                lassign [mos_geometry $type $group] w l nf
+                mos $name $type $w $l $nf $cx $y $orient $side $index $gate $even $odd $te $to
+            }
+            cap {
+                lassign $item kind name group top bottom
+                capacitor $name $group $cx $y $index $top $bottom
+            }
+            res {
+                lassign $item kind name group first second
+                resistor $name $group $cx $y $index $first $second
+            }
+        }
+        set rowbox($name) [list [expr {$cx - $left}] [expr {$y - $half}] [expr {$cx + $right}] [expr {$y + $half}]]
+    }
+    set rowbox(row$index) [list $x1 [expr {$y - $height}] $x2 [expr {$y + $height}]]
+    set ytop [expr {$y + $height + $margin}]
+    return $y
+}
+
+# Bounding box of named items
+proc span {args} {
+    global rowbox
+    set box {}
+    foreach name $args {
+        lassign $rowbox($name) x1 y1 x2 y2
+        if {$box eq {}} { set box [list $x1 $y1 $x2 $y2]; continue }
+        set box [list [expr {min([lindex $box 0], $x1)}] [expr {min([lindex $box 1], $y1)}] \
+                      [expr {max([lindex $box 2], $x2)}] [expr {max([lindex $box 3], $y2)}]]
+    }
+    return $box
+}
+
+proc grow {box d} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
+}
+
+# ---------------------------------------------------------------- channels
+# Tracks in order from the bottom. Nets in the upper list get a second
+# track above the others, for the row above, so that stubs from the two
+# rows never cross.
+proc channel {index nets {extra 0.0} {upper {}}} {
+    global ytop track_pitch channel_nets track_y channel_box
+    set keys $nets
+    foreach net $upper { lappend keys $net^ }
+    set channel_nets($index) $keys
+    set y0 [expr {$ytop + $extra / 2.0 + 0.6}]
+    set k 0
+    foreach key $keys {
+        set track_y($index,$key) [expr {$y0 + $k * $track_pitch}]
+        incr k
+    }
+    set bottom $ytop
+    set ytop [expr {$y0 + ($k - 1) * $track_pitch + 0.6 + $extra / 2.0}]
+    set channel_box($index) [list $bottom $ytop]
+}
+
+# ---------------------------------------------------------------- guard rings
+# Tap ring around a box; pins on the named sides go to their channel.
+proc ring {type box clearance net {pinsides {}}} {
+    lassign $box x1 y1 x2 y2
+    set gx1 [expr {$x1 - $clearance}]
+    set gy1 [expr {$y1 - $clearance}]
+    set gx2 [expr {$x2 + $clearance}]
+    set gy2 [expr {$y2 + $clearance}]
+    if {$type eq "p"} {
+        set kit [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
+    } else {
+        set kit [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
+    }
+    set parameters [dict merge $sky130::ruleset $kit \
+        [dict create full_metal 1 viagt 100 viagb 100 viagl 100 viagr 100]]
+    box values [u [expr {($gx1 + $gx2) / 2.0}]] [u [expr {($gy1 + $gy2) / 2.0}]] \
+               [u [expr {($gx1 + $gx2) / 2.0}]] [u [expr {($gy1 + $gy2) / 2.0}]]
+    sky130::guard_ring [expr {$gx2 - $gx1}] [expr {$gy2 - $gy1}] $parameters
+    foreach {side channel} $pinsides {
+        set ry [expr {$side eq "top" ? $gy2 : $gy1}]
+        ring_pins $channel $net $gx1 $gx2 $ry [expr {$side eq "top" ? -1 : 1}]
+    }
+    return [list $gx1 $gy1 $gx2 $gy2]
+}
+
+# Ring pins every 3 um, clear of the stubs that cross that ring side
+proc ring_pins {channel net x1 x2 y from} {
+    global pins
+    set taken {}
+    if {[info exists pins($channel)]} {
+        foreach p $pins($channel) {
+            lassign $p other px py
+            if {$other ne $net && ($py - $y) * $from > 0} { lappend taken $px }
+        }
+    }
+    for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 1.0} {set x [expr {$x + 3.0}]} {
+        set clear 1
+        foreach t $taken { if {abs($t - $x) < 0.7} { set clear 0 } }
+        if {!$clear} { continue }
+        via1 $x $y
+        pin $channel $net $x $y
+        set placed 1
+    }
+    if {![info exists placed]} { error "no room for $net pins on the ring side at y = $y" }
+}
+
+# ---------------------------------------------------------------- routing
+# Every pin's stub runs to its net's track, and every net that spans
+# channels rises on an m4 lane at the side of the block.
+proc route {} {
+    global pins channel_nets track_y track_width lane_x channel_box track_reach
+    set reach {}
+    foreach channel [lsort -integer [array names channel_nets]] {
+        if {![info exists pins($channel)]} { set pins($channel) {} }
+        set top [lindex $channel_box($channel) 1]
+        set stubs {}
+        foreach p $pins($channel) {
+            lassign $p net x y layer width
+            set order [expr {$y > $top ? [list $net^ $net] : [list $net $net^]}]
+            set key {}
+            foreach candidate $order {
+                if {[info exists track_y($channel,$candidate)]} { set key $candidate; break }
+            }
+            if {$key eq {}} { error "net $net has no track in channel $channel" }
+            set ty $track_y($channel,$key)
+            set hw [expr {$width / 2.0}]
+            rect $layer [expr {$x - $hw}] $y [expr {$x + $hw}] $ty
+            if {$layer eq "m2"} { via2 $x $ty } else { via3 $x $ty }
+            lappend stubs [list $net $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] $layer $hw]
+            dict lappend reach "$channel,$key" $x
+        }
+        check_stubs $channel $stubs
+
+        # join the two tracks of a net that has no lane
+        foreach key $channel_nets($channel) {
+            if {[string index $key end] ne "^"} { continue }
+            set net [string range $key 0 end-1]
+            if {[info exists lane_x($net)] || ![info exists track_y($channel,$net)]} { continue }
+            set lo $track_y($channel,$net)
+            set hi $track_y($channel,$key)
+            set xs [lsort -real [concat [dict get $reach "$channel,$net"] [dict get $reach "$channel,$key"]]]
+            set x [free_x $stubs [lindex $xs 0] [lindex $xs end] $lo $hi]
+            rect m2 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $hi
+            via2 $x $lo
+            via2 $x $hi
+            lappend stubs [list $net $x $lo $hi m2 0.13]
+            dict lappend reach "$channel,$net" $x
+            dict lappend reach "$channel,$key" $x
+        }
+    }
+    foreach net [array names lane_x] {
+        set ys {}
+        foreach channel [array names channel_nets] {
+            foreach key [list $net $net^] {
+                if {[info exists track_y($channel,$key)]} {
+                    dict lappend reach "$channel,$key" $lane_x($net)
+                    lappend ys $track_y($channel,$key)
+                    via3 $lane_x($net) $track_y($channel,$key)
+                }
+            }
+        }
+        set ys [lsort -real $ys]
+        rect m4 [expr {$lane_x($net) - 0.2}] [expr {[lindex $ys 0] - 0.2}] \
+                [expr {$lane_x($net) + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    }
+    foreach key [dict keys $reach] {
+        set xs [lsort -real [dict get $reach $key]]
+        set track_reach($key) $xs
+        set ty $track_y($key)
+        set hw [expr {$track_width / 2.0}]
+        rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$ty - $hw}] [expr {[lindex $xs end] + 0.25}] [expr {$ty + $hw}]
+    }
+    foreach key [array names track_y] {
+        if {![dict exists $reach $key]} { error "track $key has no pin" }
+    }
+}
+
+# An x near the span, clear of every m2 stub between the two heights
+proc free_x {stubs x1 x2 lo hi} {
+    for {set step 0} {$step < 200} {incr step} {
+        foreach x [list [expr {$x1 - 0.6 - $step * 0.1}] [expr {$x2 + 0.6 + $step * 0.1}]] {
+            set clear 1
+            foreach stub $stubs {
+                lassign $stub net sx slo shi layer hw
+                if {$layer ne "m2" || abs($sx - $x) >= $hw + 0.13 + 0.2} { continue }
+                if {$slo > $hi + 0.3 || $shi < $lo - 0.3} { continue }
+                set clear 0
+            }
+            if {$clear} { return $x }
+        }
+    }
+    error "no room to join tracks between $x1 and $x2"
+}
+
+# Stubs of different nets on one layer must not meet.
+proc check_stubs {channel stubs} {
+    set clashes {}
+    set n [llength $stubs]
+    for {set a 0} {$a < $n} {incr a} {
+        lassign [lindex $stubs $a] net1 x1 lo1 hi1 layer1 hw1
+        for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+            lassign [lindex $stubs $b] net2 x2 lo2 hi2 layer2 hw2
+            if {$net1 eq $net2 || $layer1 ne $layer2} { continue }
+            if {abs($x1 - $x2) >= $hw1 + $hw2 + 0.16} { continue }
+            if {$lo1 > $hi2 + 0.2 || $lo2 > $hi1 + 0.2} { continue }
+            lappend clashes "$net1 at $x1 ($lo1 to $hi1), $net2 at $x2 ($lo2 to $hi2)"
+        }
+    }
+    if {[llength $clashes]} {
+        error "channel $channel: stubs meet: [join $clashes {; }]"
+    }
+}
+
+# label at the left end of the net's lowest track
+proc port_label {net index} {
+    global track_y channel_nets track_reach
+    foreach channel [lsort -integer [array names channel_nets]] {
+        if {[info exists track_y($channel,$net)]} {
+            set y $track_y($channel,$net)
+            set x [expr {[lindex [lsort -real $track_reach($channel,$net)] 0] - 0.2}]
+            box values [u $x] [u [expr {$y - 0.2}]] [u [expr {$x + 0.4}]] [u [expr {$y + 0.2}]]
+            label $net c metal3
+            port make $index
+            return
+        }
+    }
+    error "port $net has no track"
+}
+
+# ================================================================ floorplan
+set ytop 0.0
+channel 0 {vss vbias ctrl}
+
+# stage 2 sinks, mirrored about the centre line
+row 1 {
+    {mos M6s2 sinkctrl n -1 -1 ctrl     vss   sp     1 -1}
+    {mos M5s2 sinkbias n -1 -1 vbias    vss   sp     1 -1}
+    {mos M7s2 sinkbias n -1  1 vbias    vss   sn     1 -1}
+    {mos M8s2 sinkctrl n -1  1 ctrl     vss   sn     1 -1}
+}
+channel 1 {sp sn o1p o1n vss ncas}
+
+# cascodes, output detector and its clamps
+row 2 {
+    {mos M13s2 detin   n  1 -1 drvp     det   vss    1 -1}
+    {mos M16s2 clamp   n  1 -1 det      o1p   vss   -1 -1}
+    {mos M3s2  cascode n -1 -1 ncas     drvp  sp    -1  1}
+    {mos M4s2  cascode n -1  1 ncas     drvn  sn    -1  1}
+    {mos M17s2 clamp   n  1  1 det      o1n   vss   -1 -1}
+    {mos M14s2 detin   n  1  1 drvn     det   vss    1 -1}
+    {mos M12s2 inv2n   n  1  1 en       enb2  vss    1 -1}
+} {} {M3s2 M4s2}
+ring p [span row1 row2] 0.8 vss {bottom 0}
+channel 2 {det drvp drvn enb2 en o1cm o1p o1n}
+
+# PMOS of both stages; the loads share one device, ABBA on its drains
+row 3 {
+    {mos M15s2 detload p -1 -1 enb2     det   vdd    1 -1}
+    {mos M11s2 inv2p   p -1 -1 en       enb2  vdd    1 -1}
+    {mos M9s2  park    p -1 -1 en       drvp  vdd    1 -1}
+    {mos M1s2  drive   p -1 -1 o1n      vdd   drvp  -1  1}
+    {mos M45s1 loads   p -1  1 o1cm     vdd   {o1n o1p o1p o1n} -1 1}
+    {mos M2s2  drive   p -1  1 o1p      vdd   drvn  -1  1}
+    {mos M10s2 park    p -1  1 en       drvn  vdd    1 -1}
+} {} M45s1
+set well [ring n [span row3] 0.8 vdd {top 3}]
+rect nwell {*}[grow $well 0.6]
+channel 3 {vdd o1n o1p vss} 4.0
+
+# stage 1: tail units beside the common-centroid pair in its own p-well
+row 4 {
+    {mos M3as1 tailunit n  1 -1 ntail    vss   tail  -1  1}
+    {gap 8.0}
+    {mos MDas1 pairunit n 1 -1 tie      tail  tail   1  1}
+    {mos M1as1 pairunit n 1 -1 inp      tail  o1n    1 -1}
+    {mos M2as1 pairunit n 1 -1 inn      tail  o1p    1 -1}
+    {mos M2bs1 pairunit n 1  1 inn      tail  o1p    1 -1}
+    {mos M1bs1 pairunit n 1  1 inp      tail  o1n    1 -1}
+    {mos MDbs1 pairunit n 1  1 tie      tail  tail   1  1}
+    {gap 8.0}
+    {mos M3bs1 tailunit n  1  1 ntail    vss   tail  -1  1}
+} 3.8 {M2as1 M2bs1}
+ring p [span M3as1] 0.8 vss {bottom 3}
+ring p [span M3bs1] 0.8 vss {bottom 3}
+
+# Isolated p-well of the pair: p-tap ring on tail inside a deep n-well,
+# whose n-well ring on vdd overlaps its edge.
+set pair  [ring p [span MDas1 MDbs1] 0.4 tail]
+
+# ring tied to the outer columns of the dummies
+lassign $rowbox(MDas1) x1 y1 x2 y2
+set yc [expr {($y1 + $y2) / 2.0}]
+rect m1 [lindex $pair 0] [expr {$yc - 0.2}] [expr {$x1 + 0.745}] [expr {$yc + 0.2}]
+lassign $rowbox(MDbs1) x1 y1 x2 y2
+rect m1 [expr {$x2 - 0.745}] [expr {$yc - 0.2}] [lindex $pair 2] [expr {$yc + 0.2}]
+
+# GDS carries p-well only near diffusion, so tap stripes between the units
+# keep the isolated well in one piece for extraction.
+set units {MDas1 M1as1 M2as1 M2bs1 M1bs1 MDbs1}
+for {set k 0} {$k < [llength $units] - 1} {incr k} {
+    set xm [expr {([lindex $rowbox([lindex $units $k]) 2] + [lindex $rowbox([lindex $units $k+1]) 0]) / 2.0}]
+    rect psd [expr {$xm - 0.15}] [lindex $pair 1] [expr {$xm + 0.15}] [lindex $pair 3]
+}
+set ntap  [ring n [grow $pair 1.9] 0.0 vdd {bottom 3}]
+lassign [grow $pair 3.0] ox1 oy1 ox2 oy2
+lassign [grow $pair 0.8] ix1 iy1 ix2 iy2
+rect nwell $ox1 $oy1 $ox2 $iy1
+rect nwell $ox1 $iy2 $ox2 $oy2
+rect nwell $ox1 $iy1 $ix1 $iy2
+rect nwell $ix2 $iy1 $ox2 $iy2
+rect pwell $ix1 $iy1 $ix2 $iy2
+rect dnwell {*}[grow $pair 2.6]
+channel 4 {tail inp inn ntail vss}
+
+# detector switches and phase logic, NMOS
+row 5 {
+    {mos M1c   refn    n  1 -1 q1       ap    ref    1  1}
+    {mos M3c   biasn   n  1 -1 q1       bp    vbias  1  1}
+    {mos M9c   refn    n  1 -1 q2       ap    outp   1  1}
+    {mos M11c  biasn   n  1 -1 q2       bp    ctrl   1  1}
+    {mos M18c  logn    n  1  1 en       enb   vss    1 -1}
+    {mos M21c  logn    n  1  1 p1       q1b   vss    1 -1}
+    {mos M22c  logn    n  1  1 enb      q1b   vss    1 -1}
+    {mos M24c  logn    n  1  1 q1b      q1    vss    1 -1}
+    {mos M27c  logn1   n  1  1 p2       q2b   nand2  1  1}
+    {mos M28c  logn1   n  1  1 en       nand2 vss    1 -1}
+    {mos M30c  logn    n  1  1 q2b      q2    vss    1 -1}
+    {mos M31c  logn1   n  1  1 enb      ctrl  vss    1 -1}
+    {mos M15c  biasn   n  1  1 q2       bn    ctrl   1  1}
+    {mos M13c  refn    n  1  1 q2       an    outn   1  1}
+    {mos M7c   biasn   n  1  1 q1       bn    vbias  1  1}
+    {mos M5c   refn    n  1  1 q1       an    ref    1  1}
+}
+ring p [span row5] 0.8 vss {bottom 4}
+channel 5 {nand2 q1 q2 q1b q2b ap bp an bn ref vbias outp outn ctrl en enb p1 p2} 0.0 {ap bp an bn ref vbias outp outn ctrl en enb p1 p2 q1b q2b q1 q2 nor1}
+
+# detector switches and phase logic, PMOS
+row 6 {
+    {mos M2c   refp    p -1 -1 q1b      ap    ref    1  1}
+    {mos M4c   biasp   p -1 -1 q1b      bp    vbias  1  1}
+    {mos M10c  refp    p -1 -1 q2b      ap    outp   1  1}
+    {mos M12c  biasp   p -1 -1 q2b      bp    ctrl   1  1}
+    {gap 1.5}
+    {mos M17c  logp    p -1  1 en       enb   vdd    1 -1}
+    {mos M19c  logp2   p -1  1 p1       nor1  vdd    1 -1}
+    {mos M20c  logp2   p -1  1 enb      q1b   nor1   1  1}
+        {mos M25c  logp    p -1  1 p2       q2b   vdd    1 -1}
+    {mos M23c  logp    p -1  1 q1b      q1    vdd    1 -1}
+    {mos M29c  logp    p -1  1 q2b      q2    vdd    1 -1}
+    {mos M26c  logp    p -1  1 en       q2b   vdd    1 -1}
+    {gap 1.5}
+    {mos M16c  biasp   p -1  1 q2b      bn    ctrl   1  1}
+    {mos M14c  refp    p -1  1 q2b      an    outn   1  1}
+    {mos M8c   biasp   p -1  1 q1b      bn    vbias  1  1}
+    {mos M6c   refp    p -1  1 q1b      an    ref    1  1}
+}
+set well [ring n [span row6] 0.8 vdd {top 6}]
+rect nwell {*}[grow $well 0.6]
+channel 6 {vdd vss o1cm o1p o1n drvp drvn}
+
+# resistors of both stages, mirrored
+row 7 {
+    {res R1s1  cm      o1p   o1cm}
+    {res R1s2  zero    drvp  zp}
+    {res R2s2  zero    drvn  zn}
+    {res R2s1  cm      o1cm  o1n}
+}
+ring p [span row7] 0.8 vss {bottom 6}
+channel 7 {zp zn o1n o1p}
+
+# Miller capacitors, common centroid over two rows
+row 8 {
+    {cap C1as2 miller  o1n   zp}
+    {cap C2as2 miller  o1p   zn}
+    {cap C2bs2 miller  o1p   zn}
+    {cap C1bs2 miller  o1n   zp}
+}
+channel 8 {o1n zp o1p zn}
+row 9 {
+    {cap C2cs2 miller  o1p   zn}
+    {cap C1cs2 miller  o1n   zp}
+    {cap C1ds2 miller  o1n   zp}
+    {cap C2ds2 miller  o1p   zn}
+}
+channel 9 {ctrl outp outn vss}
+
+# sensing capacitors between dummies
+row 10 {
+    {cap CDac  sense   vss   vss}
+    {cap C1c   sense   ctrl  outp}
+    {cap C2c   sense   ctrl  outn}
+    {cap CDbc  sense   vss   vss}
+}
+channel 10 {bp ap bn an vss o1p o1cm o1n}
+
+# switched capacitors between dummies, stage 1 capacitors outside
+row 11 {
+    {cap C1s1  cm      o1p   o1cm}
+    {cap CDcc  switch  vss   vss}
+    {cap C3c   switch  bp    ap}
+    {cap C4c   switch  bn    an}
+    {cap CDdc  switch  vss   vss}
+    {cap C2s1  cm      o1n   o1cm}
+}
+
+# ---------------------------------------------------------------- lanes
+set edge 0.0
+foreach name [array names rowbox row*] {
+    set edge [expr {max($edge, [lindex $rowbox($name) 2])}]
+}
+set edge [expr {$edge + 2.5}]
+set k 0
+foreach {left right} {o1n o1p  zp zn  drvp drvn  vss vdd  en ctrl  vbias o1cm  ap an  bp bn  outp outn} {
+    set lane_x($left)  [expr {-$edge - $k * $lane_pitch}]
+    set lane_x($right) [expr { $edge + $k * $lane_pitch}]
+    incr k
+}
+
+route
+
+# ---------------------------------------------------------------- ports
+set index 1
+foreach net {vdd vss en inp inn drvp drvn outp outn ref p1 p2 ntail ncas vbias o1cm} {
+    port_label $net $index
+    incr index
+}
+
+# ---------------------------------------------------------------- checks
+select top cell
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "pk_core DRC errors: $errors"
+box values {*}[select bbox]
+puts "pk_core size: [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
+writeall force
+gds write pk_core
+if {$errors != 0} {
+    puts [drc listall why]
+    exit 1
+}
+quit -noprompt
