@@ -72,7 +72,7 @@ proc via1 {x y {height 0.26}} {
     set h [expr {max($height, 0.26) / 2.0}]
     rect via1 [expr {$x - 0.13}] [expr {$y - $h}] [expr {$x + 0.13}] [expr {$y + $h}]
     rect m1   [expr {$x - 0.13}] [expr {$y - $h - 0.05}] [expr {$x + 0.13}] [expr {$y + $h + 0.05}]
-    rect m2   [expr {$x - 0.13}] [expr {$y - $h - 0.05}] [expr {$x + 0.13}] [expr {$y + $h + 0.05}]
+    rect m2   [expr {$x - 0.14}] [expr {$y - $h - 0.05}] [expr {$x + 0.14}] [expr {$y + $h + 0.05}]
 }
 
 proc via2 {x y} {
@@ -112,7 +112,7 @@ proc place {name cell x y {flip 0}} {
 # ---------------------------------------------------------------- pins
 # A pin is an m2 stub (m4 for capacitor plates) from a device to its
 # net's track in a channel.
-proc pin {channel net x y {layer m2} {width 0.26}} {
+proc pin {channel net x y {layer m2} {width 0.28}} {
     global pins
     lappend pins($channel) [list $net $x $y $layer $width]
 }
@@ -182,6 +182,17 @@ proc mos {name type w l nf x y orient side row gate even odd toward_even toward_
     set fx1 [expr {$first + $p / 2.0 - 0.145}]
     set fx2 [expr {$last - $p / 2.0 + 0.145}]
     set gy  [expr {$y + $orient * $bar}]
+
+    # far-side contacts: joined below 0.26 um, where alternate fingers
+    # have them alone, and otherwise only grown to the m1 minimum area
+    set by [expr {$y - $orient * $bar}]
+    if {$intc && $gate ne "tie"} {
+        rect m1 [expr {min($fx1, $exit - 0.115)}] [expr {$by - 0.115}] \
+                [expr {max($fx2, $exit + 0.115)}] [expr {$by + 0.115}]
+        rect m1 [expr {$exit - 0.115}] [expr {min($by, $gy)}] [expr {$exit + 0.115}] [expr {max($by, $gy)}]
+    } else {
+        rect m1 [expr {$fx1 - 0.06}] [expr {$by - 0.115}] [expr {$fx2 + 0.06}] [expr {$by + 0.115}]
+    }
     if {$gate eq "tie"} {
         rect m1 [expr {$first - 0.115}] [expr {$gy - 0.115}] [expr {$last + 0.115}] [expr {$gy + 0.115}]
         for {set j 0} {$j <= $nf} {incr j 2} {
@@ -192,13 +203,7 @@ proc mos {name type w l nf x y orient side row gate even odd toward_even toward_
     }
     rect m1 [expr {min($fx1, $exit - 0.13)}] [expr {$gy - 0.115}] \
             [expr {max($fx2, $exit + 0.13)}] [expr {$gy + 0.115}]
-    # Alternate fingers have their contact on the far side below 0.26 um.
-    if {$intc} {
-        set by [expr {$y - $orient * $bar}]
-        rect m1 [expr {min($fx1, $exit - 0.115)}] [expr {$by - 0.115}] \
-                [expr {max($fx2, $exit + 0.115)}] [expr {$by + 0.115}]
-        rect m1 [expr {$exit - 0.115}] [expr {min($by, $gy)}] [expr {$exit + 0.115}] [expr {max($by, $gy)}]
-    }
+
     set vy [expr {$gy + $orient * 0.1}]
     via1 $exit $vy
     pin [expr {$orient > 0 ? $row : $row - 1}] $gate $exit $vy
@@ -275,7 +280,7 @@ proc item_extent {item} {
         cap {
             lassign $item kind name group
             lassign [cap_unit $group] w l
-            return [list [expr {$w / 2.0 + 0.93}] [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}]]
+            return [list [expr {$w / 2.0 + 1.3}] [expr {$w / 2.0 + 1.3}] [expr {$l / 2.0 + 0.2}]]
         }
         res {
             lassign $item kind name group
@@ -398,7 +403,7 @@ proc ring {type box clearance net {pinsides {}}} {
         set kit [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
     }
     set parameters [dict merge $sky130::ruleset $kit \
-        [dict create full_metal 1 viagt 100 viagb 100 viagl 100 viagr 100]]
+        [dict create full_metal 1 viagt 100 viagb 100]]
     box values [u [expr {($gx1 + $gx2) / 2.0}]] [u [expr {($gy1 + $gy2) / 2.0}]] \
                [u [expr {($gx1 + $gx2) / 2.0}]] [u [expr {($gy1 + $gy2) / 2.0}]]
     sky130::guard_ring [expr {$gx2 - $gx1}] [expr {$gy2 - $gy1}] $parameters
@@ -409,23 +414,48 @@ proc ring {type box clearance net {pinsides {}}} {
     return [list $gx1 $gy1 $gx2 $gy2]
 }
 
-# Ring pins every 3 um, clear of the stubs that cross that ring side
+# Ring pins 3 um apart, clear of the other stubs in the channel
 proc ring_pins {channel net x1 x2 y from} {
     global pins
-    set taken {}
-    if {[info exists pins($channel)]} {
+    set crossing {}
+    if {![info exists pins($channel)]} { set pins($channel) {} }
+    if {1} {
         foreach p $pins($channel) {
-            lassign $p other px py
-            if {$other ne $net && ($py - $y) * $from > 0} { lappend taken $px }
+            if {([lindex $p 2] - $y) * $from > 0} { lappend crossing $p }
         }
     }
-    for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 1.0} {set x [expr {$x + 3.0}]} {
+    set candidates {}
+    for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 1.0} {set x [expr {$x + 0.25}]} { lappend candidates $x }
+    foreach p $pins($channel) {
+        set px [lindex $p 1]
+        if {[lindex $p 0] eq $net && $px > $x1 + 1.0 && $px < $x2 - 1.0} { lappend candidates $px }
+    }
+    set last -1e9
+    foreach x [lsort -real $candidates] {
+        if {$x - $last < 3.0} { continue }
         set clear 1
-        foreach t $taken { if {abs($t - $x) < 0.7} { set clear 0 } }
+        set own {}
+        foreach p $crossing {
+            lassign $p other px
+            if {$other eq $net && abs($px - $x) < 0.7} { set own $px }
+        }
+        # a stub of the ring's own net takes a via where it crosses
+        if {$own ne {}} {
+            via1 $own $y
+            set placed 1
+            set last $x
+            continue
+        }
+        foreach p $pins($channel) {
+            lassign $p other px
+            if {$other eq $net && abs($px - $x) < 0.001} { continue }
+            if {abs($px - $x) < 0.7} { set clear 0 }
+        }
         if {!$clear} { continue }
         via1 $x $y
         pin $channel $net $x $y
         set placed 1
+        set last $x
     }
     if {![info exists placed]} { error "no room for $net pins on the ring side at y = $y" }
 }
@@ -466,10 +496,10 @@ proc route {} {
             set hi $track_y($channel,$key)
             set xs [lsort -real [concat [dict get $reach "$channel,$net"] [dict get $reach "$channel,$key"]]]
             set x [free_x $stubs [lindex $xs 0] [lindex $xs end] $lo $hi]
-            rect m2 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $hi
+            rect m2 [expr {$x - 0.14}] $lo [expr {$x + 0.14}] $hi
             via2 $x $lo
             via2 $x $hi
-            lappend stubs [list $net $x $lo $hi m2 0.13]
+            lappend stubs [list $net $x $lo $hi m2 0.14]
             dict lappend reach "$channel,$net" $x
             dict lappend reach "$channel,$key" $x
         }
@@ -508,7 +538,7 @@ proc free_x {stubs x1 x2 lo hi} {
             set clear 1
             foreach stub $stubs {
                 lassign $stub net sx slo shi layer hw
-                if {$layer ne "m2" || abs($sx - $x) >= $hw + 0.13 + 0.2} { continue }
+                if {$layer ne "m2" || abs($sx - $x) >= $hw + 0.14 + 0.2} { continue }
                 if {$slo > $hi + 0.3 || $shi < $lo - 0.3} { continue }
                 set clear 0
             }
@@ -526,9 +556,11 @@ proc check_stubs {channel stubs} {
         lassign [lindex $stubs $a] net1 x1 lo1 hi1 layer1 hw1
         for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
             lassign [lindex $stubs $b] net2 x2 lo2 hi2 layer2 hw2
-            if {$net1 eq $net2 || $layer1 ne $layer2} { continue }
-            if {abs($x1 - $x2) >= $hw1 + $hw2 + 0.16} { continue }
+            if {$layer1 ne $layer2} { continue }
+            if {abs($x1 - $x2) >= $hw1 + $hw2 + 0.15} { continue }
             if {$lo1 > $hi2 + 0.2 || $lo2 > $hi1 + 0.2} { continue }
+            # one net may share an x, but not come close
+            if {$net1 eq $net2 && abs($x1 - $x2) < 0.001} { continue }
             lappend clashes "$net1 at $x1 ($lo1 to $hi1), $net2 at $x2 ($lo2 to $hi2)"
         }
     }
@@ -564,7 +596,7 @@ row 1 {
     {mos M7s2 sinkbias n -1  1 vbias    vss   sn     1 -1}
     {mos M8s2 sinkctrl n -1  1 ctrl     vss   sn     1 -1}
 }
-channel 1 {sp sn o1p o1n vss ncas}
+channel 1 {sp sn o1p o1n vss ncas} 0.0 {sp sn}
 
 # cascodes, output detector and its clamps
 row 2 {
@@ -577,7 +609,7 @@ row 2 {
     {mos M12s2 inv2n   n  1  1 en       enb2  vss    1 -1}
 } {} {M3s2 M4s2}
 ring p [span row1 row2] 0.8 vss {bottom 0}
-channel 2 {det drvp drvn enb2 en o1cm o1p o1n}
+channel 2 {det drvp drvn enb2 en o1cm o1p o1n} 0.0 {drvp drvn det enb2 en}
 
 # PMOS of both stages; the loads share one device, ABBA on its drains
 row 3 {
@@ -616,9 +648,9 @@ set pair  [ring p [span MDas1 MDbs1] 0.4 tail]
 # ring tied to the outer columns of the dummies
 lassign $rowbox(MDas1) x1 y1 x2 y2
 set yc [expr {($y1 + $y2) / 2.0}]
-rect m1 [lindex $pair 0] [expr {$yc - 0.2}] [expr {$x1 + 0.745}] [expr {$yc + 0.2}]
+rect li [lindex $pair 0] [expr {$yc - 0.2}] [expr {$x1 + 0.745}] [expr {$yc + 0.2}]
 lassign $rowbox(MDbs1) x1 y1 x2 y2
-rect m1 [expr {$x2 - 0.745}] [expr {$yc - 0.2}] [lindex $pair 2] [expr {$yc + 0.2}]
+rect li [expr {$x2 - 0.745}] [expr {$yc - 0.2}] [lindex $pair 2] [expr {$yc + 0.2}]
 
 # GDS carries p-well only near diffusion, so tap stripes between the units
 # keep the isolated well in one piece for extraction.
