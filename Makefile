@@ -55,5 +55,20 @@ generated:
 trim-table: build/netlist/pk_iref.spice
 	tclsh scripts/make_trim_table.tcl
 
+# drawn core; fails on a script error or any DRC error
+.PHONY: layout layout-png
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pk_core.tcl </dev/null >build/layout.log 2>&1; \
+	    status=$$?; grep '^pk_core ' build/layout.log; \
+	    grep -q '^pk_core DRC errors: 0$$' build/layout.log && test $$status -eq 0 && test -s build/layout/pk_core.gds \
+	    || { grep -v '^Diagnostic' build/layout.log | tail -20; echo "layout failed"; exit 1; }
+
+# picture of the drawn core
+layout-png: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/pk_core.gds -rd png=doc/pk_core_layout.png
+
 clean:
 	rm -rf build
