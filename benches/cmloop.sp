@@ -46,24 +46,16 @@ lbottom bp   vinp 1e12
 .ends gain_stage_amplify
 
 * ---------------------------------------------------------------- macro
-* pk_top and pk_core rebuilt from their blocks, with their wire loads, so
-* that the probes can split each output between the stage-2 drains (drvp,
-* drvn) and everything that they drive. sense and rep are joined as in
-* pk_top.
+* pk_top with the stage-2 drains (drvp, drvn) of pk_core kept apart from
+* the outputs, so that the probes can split each output between the drains
+* and everything that they drive. sense and rep are joined as in pk_top.
 
 .subckt macro_split_output vdd vss en ten t0 t1 t2 t3 t4 itest inp inn
 + outp outn drvp drvn ref p1 p2 ctrl vbias
 xiref   vdd vss en ten t0 t1 t2 t3 t4 ncas itest              pk_iref
 xbias   vdd vss en ncas o1cm ref ntail vbias vrep vrep         pk_bias
-xstage1 vdd vss inp inn o1p o1n o1cm ntail                     pk_stage1
-xstage2 vdd vss en o1p o1n drvp drvn vbias ncas ctrl           pk_stage2
-xcmfb   vdd vss en outp outn ref vbias p1 p2 ctrl              pk_cmfb
-cw_outp  outp  vss 30f
-cw_outn  outn  vss 30f
-cw_o1p   o1p   vss 15f
-cw_o1n   o1n   vss 15f
-cw_o1cm  o1cm  vss 10f
-cw_ctrl  ctrl  vss 10f
+xcore   vdd vss en inp inn drvp drvn outp outn ref p1 p2
++       ntail ncas vbias o1cm ctrl                             pk_core
 cw_ncas  ncas  vss 40f
 cw_ntail ntail vss 40f
 cw_vbias vbias vss 40f
@@ -138,6 +130,13 @@ bctl2 ctl2 0 v = v(vbias2) + (v(outp2) + v(outn2))/2 - v(ref2)
 lctl2 ctl2 ctrl2 1e12
 
 * ---------------------------------------------------------------- run
+* Without these hints the operating point falls back to a transient one,
+* where the 1e12 H closures act as open circuits and leave ctrl where the
+* ramp puts it (40 mV of output common mode at tt).
+.nodeset v(ctrl1)=0.72 v(ctrl2)=0.72 v(vbias1)=0.72 v(vbias2)=0.72
+.nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
+.nodeset v(xdut1.o1cm)={vdd-0.9} v(xdut2.o1cm)={vdd-0.9}
+
 
 .save v(outp1) v(outn1) v(drvp1) v(drvn1) i(vbreak1p) i(vbreak1n)
 .save v(outp2) v(outn2) v(drvp2) v(drvn2) i(vbreak2p) i(vbreak2n)

@@ -71,7 +71,7 @@ einn  pinn sumn diff 0 -0.5
 * 1 Tohm. It opens the loop above 0.1 Hz all the same.
 
 bctl ctlset 0 v = v(xdut.vbias) + (v(outp) + v(outn))/2 - v(ref)
-lctl ctlset xdut.xcore.ctrl 1e12
+lctl ctlset xdut.ctrl 1e12
 
 * ---------------------------------------------------------------- run
 * KLU gives wrong .noise results, so the sparse solver is selected. The deck

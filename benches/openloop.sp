@@ -72,7 +72,7 @@ vbreakn pinn sumn dc 0 ac 1 180
 * 1 Tohm. It opens the loop above 0.1 Hz all the same.
 
 bctl ctlset 0 v = v(xdut.vbias) + (v(outp) + v(outn))/2 - v(ref)
-lctl ctlset xdut.xcore.ctrl 1e12
+lctl ctlset xdut.ctrl 1e12
 
 * ---------------------------------------------------------------- run
 

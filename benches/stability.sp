@@ -111,7 +111,7 @@ xbias_rsample vdd 0 en ncas_rsample o1cm_rsample ref_rsample ntail_rsample vbias
 +             rep_rsample sense_rsample pk_bias
 xcore_rsample vdd 0 en sump_rsample sumn_rsample outp_rsample outn_rsample outp_rsample outn_rsample
 +             ref_rsample p1_sample p2_sample ntail_rsample ncas_rsample vbias_rsample
-+             o1cm_rsample pk_core
++             o1cm_rsample ctrl_rsample pk_core
 cw_ncas_rsample  ncas_rsample  0 40f
 cw_ntail_rsample ntail_rsample 0 40f
 cw_vbias_rsample vbias_rsample 0 40f
@@ -131,7 +131,7 @@ xbias_ramplify vdd 0 en ncas_ramplify o1cm_ramplify ref_ramplify ntail_ramplify 
 +              rep_ramplify sense_ramplify pk_bias
 xcore_ramplify vdd 0 en sump_ramplify sumn_ramplify outp_ramplify outn_ramplify outp_ramplify outn_ramplify
 +              ref_ramplify p1_amplify p2_amplify ntail_ramplify ncas_ramplify vbias_ramplify
-+              o1cm_ramplify pk_core
++              o1cm_ramplify ctrl_ramplify pk_core
 cw_ncas_ramplify  ncas_ramplify  0 40f
 cw_ntail_ramplify ntail_ramplify 0 40f
 cw_vbias_ramplify vbias_ramplify 0 40f
@@ -151,16 +151,16 @@ ibreak_ramplify 0 rep_ramplify dc 0 ac 0
 
 bctl_sample   ctl_sample   0 v = v(xdut_sample.vbias)
 + + (v(outp_sample) + v(outn_sample))/2 - v(ref_sample)
-lctl_sample   ctl_sample   xdut_sample.xcore.ctrl 1e12
+lctl_sample   ctl_sample   xdut_sample.ctrl 1e12
 bctl_amplify  ctl_amplify  0 v = v(xdut_amplify.vbias)
 + + (v(outp_amplify) + v(outn_amplify))/2 - v(ref_amplify)
-lctl_amplify  ctl_amplify  xdut_amplify.xcore.ctrl 1e12
+lctl_amplify  ctl_amplify  xdut_amplify.ctrl 1e12
 bctl_rsample  ctl_rsample  0 v = v(vbias_rsample)
 + + (v(outp_rsample) + v(outn_rsample))/2 - v(ref_rsample)
-lctl_rsample  ctl_rsample  xcore_rsample.ctrl 1e12
+lctl_rsample  ctl_rsample  ctrl_rsample 1e12
 bctl_ramplify ctl_ramplify 0 v = v(vbias_ramplify)
 + + (v(outp_ramplify) + v(outn_ramplify))/2 - v(ref_ramplify)
-lctl_ramplify ctl_ramplify xcore_ramplify.ctrl 1e12
+lctl_ramplify ctl_ramplify ctrl_ramplify 1e12
 
 * ---------------------------------------------------------------- run
 

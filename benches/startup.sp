@@ -15,7 +15,7 @@ phase-keeper common-mode start-up testbench
 .param ten  = {ramp*12u + (1-ramp)*100n}
 vdd    vdd 0 pwl(0 0 {ramp*10u + 1n} {vdd})
 ven    en  0 pwl(0 0 {ten} 0 {ten + 0.3n} {vdd})
-.ic v(outp)=0 v(outn)=0 v(xdut.xcore.ctrl)=0
+.ic v(outp)=0 v(outn)=0 v(xdut.ctrl)=0
 
 * ---------------------------------------------------------------- macro and load
 vten   ten 0 0

@@ -2,10 +2,11 @@
 * pk_core.spice   OTA core: stages and common-mode detector
 * ----------------------------------------------------------------------------
 * drvp and drvn are the stage-2 drains. pk_top joins them to outp and outn;
-* the common-mode loop bench breaks the loop between them.
+* the common-mode loop bench breaks the loop between them. ctrl is brought
+* out for the DC closure of the .ac benches.
 
 .subckt pk_core vdd vss en inp inn drvp drvn outp outn ref p1 p2
-+               ntail ncas vbias o1cm
++               ntail ncas vbias o1cm ctrl
 
 * amplifier
 xstage1  vdd vss inp inn o1p o1n o1cm ntail                   pk_stage1

@@ -11,7 +11,7 @@ xbias  vdd vss en ncas o1cm ref ntail vbias vrep vrep            pk_bias
 
 * core, stage-2 drains joined to the outputs
 xcore  vdd vss en inp inn outp outn outp outn ref p1 p2
-+      ntail ncas vbias o1cm                                     pk_core
++      ntail ncas vbias o1cm ctrl                                pk_core
 
 * estimated wire loads
 cw_ncas   ncas   vss  40f

@@ -20,7 +20,7 @@ C {ipin.sym} -400 -280 0 0 {name=p10 lab=sense}
 T {the reference current enters at ncas; rep and sense are joined one level up, where a loop-gain bench breaks them} -400 -240 0 0 0.2 0.2 {}
 
 T {self-biased cascode master} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l1 lab=ncas}
 C {lab_pin.sym} 0 -70 0 1 {name=l2 lab=ntail}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=vss}
@@ -31,12 +31,12 @@ C {lab_pin.sym} 380 -100 0 0 {name=l5 lab=ncas}
 C {lab_pin.sym} 420 -70 0 1 {name=l6 lab=nm}
 C {lab_pin.sym} 420 -100 0 1 {name=l7 lab=vss}
 T {cascode at the stage-2 cascode density, 5 uA/um} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M2 L=0.5 W=15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M2 L=0.5 W=30 nf=4 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 70 0 1 {name=l8 lab=nm}
 C {lab_pin.sym} 380 100 0 0 {name=l9 lab=ntail}
 C {lab_pin.sym} 420 130 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l11 lab=vss}
-T {20 uA; the stage-1 tail is a copy of it} 460 140 0 0 0.2 0.2 {}
+T {20 uA; the stage-1 tail is a 13x copy of it} 460 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M3 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -130 0 1 {name=l12 lab=ncas}
 C {lab_pin.sym} 780 -100 0 0 {name=l13 lab=enb}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 20 800 0 1 {name=l31 lab=vss}
 T {half of the sink units of a stage-2 leg} 60 840 0 0 0.2 0.2 {}
 
 T {replica amplifier} 800 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M8 L=0.5 W=7.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M8 L=0.5 W=15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 870 0 1 {name=l32 lab=atail}
 C {lab_pin.sym} 780 900 0 0 {name=l33 lab=ntail}
 C {lab_pin.sym} 820 930 0 1 {name=l34 lab=vss}

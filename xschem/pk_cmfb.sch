@@ -37,17 +37,17 @@ C {lab_pin.sym} 1200 -130 0 1 {name=l85 lab=bn}
 C {lab_pin.sym} 1200 -70 0 1 {name=l86 lab=an}
 
 T {phase 1, recharge to ref less vbias} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=4.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=12 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 1 {name=l87 lab=ap}
-C {lab_pin.sym} -20 200 0 0 {name=l88 lab=q1}
+C {lab_pin.sym} -20 200 0 0 {name=l88 lab=q1d}
 C {lab_pin.sym} 20 230 0 1 {name=l89 lab=ref}
 C {lab_pin.sym} 20 200 0 1 {name=l90 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M2 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M2 L=0.15 W=24 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 170 0 1 {name=l91 lab=ref}
-C {lab_pin.sym} 180 200 0 0 {name=l92 lab=q1b}
+C {lab_pin.sym} 180 200 0 0 {name=l92 lab=q1db}
 C {lab_pin.sym} 220 230 0 1 {name=l93 lab=ap}
 C {lab_pin.sym} 220 200 0 1 {name=l94 lab=vdd}
-T {4.5/9 um on the output and ref side, where the swing makes the on-resistance unequal between sides} 260 240 0 0 0.2 0.2 {}
+T {12/24 um on ref, so CS recharges fully at mid-rail at ss, -40 C, 1.7 V} 260 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M3 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 170 0 1 {name=l95 lab=bp}
 C {lab_pin.sym} 480 200 0 0 {name=l96 lab=q1}
@@ -58,14 +58,14 @@ C {lab_pin.sym} 720 170 0 1 {name=l99 lab=vbias}
 C {lab_pin.sym} 680 200 0 0 {name=l100 lab=q1b}
 C {lab_pin.sym} 720 230 0 1 {name=l101 lab=bp}
 C {lab_pin.sym} 720 200 0 1 {name=l102 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M5 L=0.15 W=4.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M5 L=0.15 W=12 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 170 0 1 {name=l103 lab=an}
-C {lab_pin.sym} 980 200 0 0 {name=l104 lab=q1}
+C {lab_pin.sym} 980 200 0 0 {name=l104 lab=q1d}
 C {lab_pin.sym} 1020 230 0 1 {name=l105 lab=ref}
 C {lab_pin.sym} 1020 200 0 1 {name=l106 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M6 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M6 L=0.15 W=24 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 170 0 1 {name=l107 lab=ref}
-C {lab_pin.sym} 1180 200 0 0 {name=l108 lab=q1b}
+C {lab_pin.sym} 1180 200 0 0 {name=l108 lab=q1db}
 C {lab_pin.sym} 1220 230 0 1 {name=l109 lab=an}
 C {lab_pin.sym} 1220 200 0 1 {name=l110 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M7 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,12 +82,12 @@ C {lab_pin.sym} 1720 200 0 1 {name=l118 lab=vdd}
 T {phase 2, across the sensing capacitors} 0 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M9 L=0.15 W=4.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 470 0 1 {name=l119 lab=ap}
-C {lab_pin.sym} -20 500 0 0 {name=l120 lab=q2}
+C {lab_pin.sym} -20 500 0 0 {name=l120 lab=q2d}
 C {lab_pin.sym} 20 530 0 1 {name=l121 lab=outp}
 C {lab_pin.sym} 20 500 0 1 {name=l122 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M10 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 470 0 1 {name=l123 lab=outp}
-C {lab_pin.sym} 180 500 0 0 {name=l124 lab=q2b}
+C {lab_pin.sym} 180 500 0 0 {name=l124 lab=q2db}
 C {lab_pin.sym} 220 530 0 1 {name=l125 lab=ap}
 C {lab_pin.sym} 220 500 0 1 {name=l126 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=M11 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 720 500 0 1 {name=l134 lab=vdd}
 T {gate pairs on ctrl and vbias too, since an NMOS alone has under 0.15 V of overdrive at ss, -40 C, 1.7 V} 760 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M13 L=0.15 W=4.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1020 470 0 1 {name=l135 lab=an}
-C {lab_pin.sym} 980 500 0 0 {name=l136 lab=q2}
+C {lab_pin.sym} 980 500 0 0 {name=l136 lab=q2d}
 C {lab_pin.sym} 1020 530 0 1 {name=l137 lab=outn}
 C {lab_pin.sym} 1020 500 0 1 {name=l138 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M14 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 470 0 1 {name=l139 lab=outn}
-C {lab_pin.sym} 1180 500 0 0 {name=l140 lab=q2b}
+C {lab_pin.sym} 1180 500 0 0 {name=l140 lab=q2db}
 C {lab_pin.sym} 1220 530 0 1 {name=l141 lab=an}
 C {lab_pin.sym} 1220 500 0 1 {name=l142 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M15 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -203,3 +203,45 @@ C {lab_pin.sym} -20 1300 0 0 {name=l208 lab=enb}
 C {lab_pin.sym} 20 1330 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l210 lab=vss}
 T {ctrl low while en is low, so no sink conducts against the parked outputs} 60 1340 0 0 0.2 0.2 {}
+
+T {delayed phases for the output and ref side, which opens after the ctrl and vbias side so that its charge injection cannot reach CS} 0 1450 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1550 0 0 {name=M32 L=0.15 W=2 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1520 0 1 {name=l901 lab=vdd}
+C {lab_pin.sym} -20 1550 0 0 {name=l902 lab=q1}
+C {lab_pin.sym} 20 1580 0 1 {name=l903 lab=q1db}
+C {lab_pin.sym} 20 1550 0 1 {name=l904 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=M33 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 1670 0 1 {name=l905 lab=q1db}
+C {lab_pin.sym} -20 1700 0 0 {name=l906 lab=q1}
+C {lab_pin.sym} 20 1730 0 1 {name=l907 lab=vss}
+C {lab_pin.sym} 20 1700 0 1 {name=l908 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1550 0 0 {name=M34 L=0.15 W=2 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 1520 0 1 {name=l909 lab=vdd}
+C {lab_pin.sym} 280 1550 0 0 {name=l910 lab=q1db}
+C {lab_pin.sym} 320 1580 0 1 {name=l911 lab=q1d}
+C {lab_pin.sym} 320 1550 0 1 {name=l912 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1700 0 0 {name=M35 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 1670 0 1 {name=l913 lab=q1d}
+C {lab_pin.sym} 280 1700 0 0 {name=l914 lab=q1db}
+C {lab_pin.sym} 320 1730 0 1 {name=l915 lab=vss}
+C {lab_pin.sym} 320 1700 0 1 {name=l916 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1550 0 0 {name=M36 L=0.15 W=2 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 1520 0 1 {name=l917 lab=vdd}
+C {lab_pin.sym} 580 1550 0 0 {name=l918 lab=q2}
+C {lab_pin.sym} 620 1580 0 1 {name=l919 lab=q2db}
+C {lab_pin.sym} 620 1550 0 1 {name=l920 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1700 0 0 {name=M37 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 1670 0 1 {name=l921 lab=q2db}
+C {lab_pin.sym} 580 1700 0 0 {name=l922 lab=q2}
+C {lab_pin.sym} 620 1730 0 1 {name=l923 lab=vss}
+C {lab_pin.sym} 620 1700 0 1 {name=l924 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1550 0 0 {name=M38 L=0.15 W=2 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 1520 0 1 {name=l925 lab=vdd}
+C {lab_pin.sym} 880 1550 0 0 {name=l926 lab=q2db}
+C {lab_pin.sym} 920 1580 0 1 {name=l927 lab=q2d}
+C {lab_pin.sym} 920 1550 0 1 {name=l928 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=M39 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 920 1670 0 1 {name=l929 lab=q2d}
+C {lab_pin.sym} 880 1700 0 0 {name=l930 lab=q2db}
+C {lab_pin.sym} 920 1730 0 1 {name=l931 lab=vss}
+C {lab_pin.sym} 920 1700 0 1 {name=l932 lab=vss}

@@ -17,13 +17,13 @@ C {opin.sym} -400 -170 0 0 {name=p7 lab=o1cm}
 C {ipin.sym} -400 -140 0 0 {name=p8 lab=ntail}
 
 T {input pair} 0 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.3 W=13 nf=4 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.3 W=52 nf=16 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=o1n}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=tail}
 T {gm/ID of 12.8 at 100 uA keeps 0.15 V of linear input range; body on the source in an isolated p-well, for tail headroom} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M2 L=0.3 W=13 nf=4 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M2 L=0.3 W=52 nf=16 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 170 0 1 {name=l5 lab=o1p}
 C {lab_pin.sym} 380 200 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 420 230 0 1 {name=l7 lab=tail}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 420 200 0 1 {name=l8 lab=tail}
 T {matched to M1} 460 240 0 0 0.2 0.2 {}
 
 T {tail} 0 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M3 L=0.5 W=200 nf=20 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M3 L=0.5 W=400 nf=40 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 470 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} -20 500 0 0 {name=l10 lab=ntail}
 C {lab_pin.sym} 20 530 0 1 {name=l11 lab=vss}
@@ -39,13 +39,13 @@ C {lab_pin.sym} 20 500 0 1 {name=l12 lab=vss}
 T {200 uA, 13x the bias diode; wide so it keeps saturation with about 0.1 V across it at ss, -40 C} 60 540 0 0 0.2 0.2 {}
 
 T {PMOS loads} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M4 L=0.18 W=40 nf=4 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M4 L=0.18 W=60 nf=6 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=o1n}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=o1cm}
 C {lab_pin.sym} 20 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l16 lab=vdd}
 T {quarter of a stage-2 PMOS at equal L, so both sit at one VSG} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M5 L=0.18 W=40 nf=4 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M5 L=0.18 W=60 nf=6 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 30 0 1 {name=l17 lab=o1p}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=o1cm}
 C {lab_pin.sym} 420 -30 0 1 {name=l19 lab=vdd}
