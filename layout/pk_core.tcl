@@ -3,34 +3,36 @@
 # ----------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- sizes
-# MOS groups as in the schematics: total W, L and fingers (um)
-#                      W       L       nf
-set mos(pair)      {  13      0.3      4 }  ;# stage 1 M1 M2, two units each
-set mos(tail)      { 200      0.5     20 }  ;# stage 1 M3, two units
-set mos(load)      {  40      0.18     4 }  ;# stage 1 M4 M5, one interleaved device
-set mos(drive)     { 160      0.18    16 }  ;# stage 2 M1 M2
-set mos(cascode)   {  80      0.15    16 }  ;# stage 2 M3 M4
-set mos(sinkbias)  {  30      0.5      6 }  ;# stage 2 M5 M7
-set mos(sinkctrl)  {  90      0.5     18 }  ;# stage 2 M6 M8
-set mos(park)      {   2      0.15     1 }  ;# stage 2 M9 M10
-set mos(inv2p)     {   1      0.15     1 }  ;# stage 2 M11
-set mos(inv2n)     {   0.5    0.15     1 }  ;# stage 2 M12
-set mos(detin)     {   1      0.5      1 }  ;# stage 2 M13 M14
-set mos(detload)   {   0.42  16        1 }  ;# stage 2 M15
-set mos(clamp)     {   2      0.15     1 }  ;# stage 2 M16 M17
-set mos(refn)      {   4.5    0.15     1 }  ;# detector M1 M5 M9 M13
-set mos(refp)      {   9      0.15     1 }  ;# detector M2 M6 M10 M14
-set mos(biasn)     {   1.5    0.15     1 }  ;# detector M3 M7 M11 M15
-set mos(biasp)     {   3      0.15     1 }  ;# detector M4 M8 M12 M16
-set mos(logn)      {   0.5    0.15     1 }  ;# detector M18 M21 M22 M24 M30
-set mos(logn1)     {   1      0.15     1 }  ;# detector M27 M28 M31
-set mos(logp)      {   1      0.15     1 }  ;# detector M17 M23 M25 M26 M29
-set mos(logp2)     {   2      0.15     1 }  ;# detector M19 M20
+# MOS groups: total W, L and nf of one schematic device, then the units it
+# is drawn as and the fingers of a unit (0.5 units: two devices share one)
+#                      W       L       nf    units  fingers
+set mos(pair)      {  52      0.3     16     2      8 }  ;# stage 1 M1 M2
+set mos(tail)      { 400      0.5     40     2     20 }  ;# stage 1 M3
+set mos(load)      {  60      0.18     6     0.5   12 }  ;# stage 1 M4 M5
+set mos(drive)     { 160      0.18    16     1     16 }  ;# stage 2 M1 M2
+set mos(cascode)   {  80      0.15    16     1     16 }  ;# stage 2 M3 M4
+set mos(sinkbias)  {  30      0.5      6     1      6 }  ;# stage 2 M5 M7
+set mos(sinkctrl)  {  90      0.5     18     1     18 }  ;# stage 2 M6 M8
+set mos(park)      {   2      0.15     1     1      1 }  ;# stage 2 M9 M10
+set mos(inv2p)     {   1      0.15     1     1      1 }  ;# stage 2 M11
+set mos(inv2n)     {   0.5    0.15     1     1      1 }  ;# stage 2 M12
+set mos(detin)     {   1      0.5      1     1      1 }  ;# stage 2 M13 M14
+set mos(detload)   {   0.42  16        1     1      1 }  ;# stage 2 M15
+set mos(clamp)     {   2      0.15     1     1      1 }  ;# stage 2 M16 M17
+set mos(refn)      {  12      0.15     1     1      2 }  ;# detector M1 M5
+set mos(refp)      {  24      0.15     1     1      4 }  ;# detector M2 M6
+set mos(biasn)     {   1.5    0.15     1     1      1 }  ;# detector M3 M7 M11 M15
+set mos(biasp)     {   3      0.15     1     1      1 }  ;# detector M4 M8 M12 M16
+set mos(outn)      {   4.5    0.15     1     1      1 }  ;# detector M9 M13
+set mos(outp)      {   9      0.15     1     1      2 }  ;# detector M10 M14
+set mos(logn)      {   0.5    0.15     1     1      1 }  ;# detector M18 M21 M22 M24 M30
+set mos(logn1)     {   1      0.15     1     1      1 }  ;# detector M27 M28 M31 M33 M35 M37 M39
+set mos(logp)      {   1      0.15     1     1      1 }  ;# detector M17 M23 M25 M26 M29
+set mos(logp2)     {   2      0.15     1     1      1 }  ;# detector M19 M20 M32 M34 M36 M38
 
-# units as drawn
-set mos(pairunit)  [list [expr {[lindex $mos(pair) 0] / 2.0}] [lindex $mos(pair) 1] [expr {[lindex $mos(pair) 2] / 2}]]
-set mos(tailunit)  [list [expr {[lindex $mos(tail) 0] / 2.0}] [lindex $mos(tail) 1] [expr {[lindex $mos(tail) 2] / 2}]]
-set mos(loads)     [list [expr {[lindex $mos(load) 0] * 2.0}] [lindex $mos(load) 1] [expr {[lindex $mos(load) 2] * 2}]]
+# pair dummies: two fingers of the pair's own
+set mos(dummy) [list [expr {2.0 * [lindex $mos(pair) 0] / ([lindex $mos(pair) 3] * [lindex $mos(pair) 4])}] \
+                     [lindex $mos(pair) 1] 2 1 2]
 
 # MIM capacitors: W, L and units a capacitor (the kit's cell stops at 30 um)
 #                      W       L       units
@@ -124,9 +126,8 @@ proc pin {channel net x y {layer m2} {width 0.28}} {
 # column. Gate "tie" ties the gate to the even columns (dummies).
 proc mos_geometry {type group} {
     global mos
-    lassign $mos($group) total l nf
-    set w [expr {$total / double($nf)}]
-    return [list $w $l $nf]
+    lassign $mos($group) total l nf units fingers
+    return [list [expr {double($total) / ($units * $fingers)}] $l $fingers]
 }
 
 proc mos_pitch {l nf} {
@@ -611,13 +612,13 @@ row 2 {
 ring p [span row1 row2] 0.8 vss {bottom 0}
 channel 2 {det drvp drvn enb2 en o1cm o1p o1n} 0.0 {drvp drvn det enb2 en}
 
-# PMOS of both stages; the loads share one device, ABBA on its drains
+# PMOS of both stages; the loads share one device, alternating drains
 row 3 {
     {mos M15s2 detload p -1 -1 enb2     det   vdd    1 -1}
     {mos M11s2 inv2p   p -1 -1 en       enb2  vdd    1 -1}
     {mos M9s2  park    p -1 -1 en       drvp  vdd    1 -1}
     {mos M1s2  drive   p -1 -1 o1n      vdd   drvp  -1  1}
-    {mos M45s1 loads   p -1  1 o1cm     vdd   {o1n o1p o1p o1n} -1 1}
+    {mos M45s1 load    p -1  1 o1cm     {o1n o1p}  vdd   1 -1}
     {mos M2s2  drive   p -1  1 o1p      vdd   drvn  -1  1}
     {mos M10s2 park    p -1  1 en       drvn  vdd    1 -1}
 } {} M45s1
@@ -627,16 +628,16 @@ channel 3 {vdd o1n o1p vss} 4.0
 
 # stage 1: tail units beside the common-centroid pair in its own p-well
 row 4 {
-    {mos M3as1 tailunit n  1 -1 ntail    vss   tail  -1  1}
+    {mos M3as1 tail    n  1 -1 ntail    vss   tail  -1  1}
     {gap 8.0}
-    {mos MDas1 pairunit n 1 -1 tie      tail  tail   1  1}
-    {mos M1as1 pairunit n 1 -1 inp      tail  o1n    1 -1}
-    {mos M2as1 pairunit n 1 -1 inn      tail  o1p    1 -1}
-    {mos M2bs1 pairunit n 1  1 inn      tail  o1p    1 -1}
-    {mos M1bs1 pairunit n 1  1 inp      tail  o1n    1 -1}
-    {mos MDbs1 pairunit n 1  1 tie      tail  tail   1  1}
+    {mos MDas1 dummy   n  1 -1 tie      tail  tail   1  1}
+    {mos M1as1 pair    n  1 -1 inp      tail  o1n    1 -1}
+    {mos M2as1 pair    n  1 -1 inn      tail  o1p    1 -1}
+    {mos M2bs1 pair    n  1  1 inn      tail  o1p    1 -1}
+    {mos M1bs1 pair    n  1  1 inp      tail  o1n    1 -1}
+    {mos MDbs1 dummy   n  1  1 tie      tail  tail   1  1}
     {gap 8.0}
-    {mos M3bs1 tailunit n  1  1 ntail    vss   tail  -1  1}
+    {mos M3bs1 tail    n  1  1 ntail    vss   tail  -1  1}
 } 3.8 {M2as1 M2bs1}
 ring p [span M3as1] 0.8 vss {bottom 3}
 ring p [span M3bs1] 0.8 vss {bottom 3}
@@ -672,45 +673,54 @@ channel 4 {tail inp inn ntail vss}
 
 # detector switches and phase logic, NMOS
 row 5 {
-    {mos M1c   refn    n  1 -1 q1       ap    ref    1  1}
+    {mos M1c   refn    n  1 -1 q1d      ap    ref    1  1}
     {mos M3c   biasn   n  1 -1 q1       bp    vbias  1  1}
-    {mos M9c   refn    n  1 -1 q2       ap    outp   1  1}
+    {mos M9c   outn    n  1 -1 q2d      ap    outp   1  1}
     {mos M11c  biasn   n  1 -1 q2       bp    ctrl   1  1}
     {mos M18c  logn    n  1  1 en       enb   vss    1 -1}
     {mos M21c  logn    n  1  1 p1       q1b   vss    1 -1}
     {mos M22c  logn    n  1  1 enb      q1b   vss    1 -1}
     {mos M24c  logn    n  1  1 q1b      q1    vss    1 -1}
+    {mos M33c  logn1   n  1  1 q1       q1db  vss    1 -1}
+    {mos M35c  logn1   n  1  1 q1db     q1d   vss    1 -1}
     {mos M27c  logn1   n  1  1 p2       q2b   nand2  1  1}
     {mos M28c  logn1   n  1  1 en       nand2 vss    1 -1}
     {mos M30c  logn    n  1  1 q2b      q2    vss    1 -1}
+    {mos M37c  logn1   n  1  1 q2       q2db  vss    1 -1}
+    {mos M39c  logn1   n  1  1 q2db     q2d   vss    1 -1}
     {mos M31c  logn1   n  1  1 enb      ctrl  vss    1 -1}
     {mos M15c  biasn   n  1  1 q2       bn    ctrl   1  1}
-    {mos M13c  refn    n  1  1 q2       an    outn   1  1}
+    {mos M13c  outn    n  1  1 q2d      an    outn   1  1}
     {mos M7c   biasn   n  1  1 q1       bn    vbias  1  1}
-    {mos M5c   refn    n  1  1 q1       an    ref    1  1}
+    {mos M5c   refn    n  1  1 q1d      an    ref    1  1}
 }
 ring p [span row5] 0.8 vss {bottom 4}
-channel 5 {nand2 q1 q2 q1b q2b ap bp an bn ref vbias outp outn ctrl en enb p1 p2} 0.0 {ap bp an bn ref vbias outp outn ctrl en enb p1 p2 q1b q2b q1 q2 nor1}
+channel 5 {nand2 q1 q2 q1b q2b q1d q2d q1db q2db ap bp an bn ref vbias outp outn ctrl en enb p1 p2} 0.0 \
+          {ap bp an bn ref vbias outp outn ctrl en enb p1 p2 q1b q2b q1 q2 q1d q2d q1db q2db nor1}
 
 # detector switches and phase logic, PMOS
 row 6 {
-    {mos M2c   refp    p -1 -1 q1b      ap    ref    1  1}
+    {mos M2c   refp    p -1 -1 q1db     ap    ref    1  1}
     {mos M4c   biasp   p -1 -1 q1b      bp    vbias  1  1}
-    {mos M10c  refp    p -1 -1 q2b      ap    outp   1  1}
+    {mos M10c  outp    p -1 -1 q2db     ap    outp   1  1}
     {mos M12c  biasp   p -1 -1 q2b      bp    ctrl   1  1}
     {gap 1.5}
     {mos M17c  logp    p -1  1 en       enb   vdd    1 -1}
     {mos M19c  logp2   p -1  1 p1       nor1  vdd    1 -1}
     {mos M20c  logp2   p -1  1 enb      q1b   nor1   1  1}
-        {mos M25c  logp    p -1  1 p2       q2b   vdd    1 -1}
+    {mos M25c  logp    p -1  1 p2       q2b   vdd    1 -1}
     {mos M23c  logp    p -1  1 q1b      q1    vdd    1 -1}
+    {mos M32c  logp2   p -1  1 q1       q1db  vdd    1 -1}
+    {mos M34c  logp2   p -1  1 q1db     q1d   vdd    1 -1}
     {mos M29c  logp    p -1  1 q2b      q2    vdd    1 -1}
     {mos M26c  logp    p -1  1 en       q2b   vdd    1 -1}
+    {mos M36c  logp2   p -1  1 q2       q2db  vdd    1 -1}
+    {mos M38c  logp2   p -1  1 q2db     q2d   vdd    1 -1}
     {gap 1.5}
     {mos M16c  biasp   p -1  1 q2b      bn    ctrl   1  1}
-    {mos M14c  refp    p -1  1 q2b      an    outn   1  1}
+    {mos M14c  outp    p -1  1 q2db     an    outn   1  1}
     {mos M8c   biasp   p -1  1 q1b      bn    vbias  1  1}
-    {mos M6c   refp    p -1  1 q1b      an    ref    1  1}
+    {mos M6c   refp    p -1  1 q1db     an    ref    1  1}
 }
 set well [ring n [span row6] 0.8 vdd {top 6}]
 rect nwell {*}[grow $well 0.6]
@@ -778,7 +788,7 @@ route
 
 # ---------------------------------------------------------------- ports
 set index 1
-foreach net {vdd vss en inp inn drvp drvn outp outn ref p1 p2 ntail ncas vbias o1cm} {
+foreach net {vdd vss en inp inn drvp drvn outp outn ref p1 p2 ntail ncas vbias o1cm ctrl} {
     port_label $net $index
     incr index
 }
