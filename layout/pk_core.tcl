@@ -43,7 +43,7 @@ set cap(cm)        {   5       5       1 }  ;# stage 1 C1 C2
 
 # res_high_po: W, L and series segments
 #                      W       L       segments
-set res(cm)        {   0.35  270      10 }  ;# stage 1 R1 R2
+set res(cm)        {   0.35  270      20 }  ;# stage 1 R1 R2
 set res(zero)      {   1.41    1.3     1 }  ;# stage 2 R1 R2
 
 # ---------------------------------------------------------------- grid
@@ -726,12 +726,14 @@ set well [ring n [span row6] 0.8 vdd {top 6}]
 rect nwell {*}[grow $well 0.6]
 channel 6 {vdd vss o1cm o1p o1n drvp drvn}
 
-# resistors of both stages, mirrored
+# resistors of both stages and the stage 1 capacitors, mirrored
 row 7 {
+    {cap C1s1  cm      o1p   o1cm}
     {res R1s1  cm      o1p   o1cm}
     {res R1s2  zero    drvp  zp}
     {res R2s2  zero    drvn  zn}
     {res R2s1  cm      o1cm  o1n}
+    {cap C2s1  cm      o1n   o1cm}
 }
 ring p [span row7] 0.8 vss {bottom 6}
 channel 7 {zp zn o1n o1p}
@@ -759,16 +761,14 @@ row 10 {
     {cap C2c   sense   ctrl  outn}
     {cap CDbc  sense   vss   vss}
 }
-channel 10 {bp ap bn an vss o1p o1cm o1n}
+channel 10 {bp ap bn an vss}
 
-# switched capacitors between dummies, stage 1 capacitors outside
+# switched capacitors between dummies
 row 11 {
-    {cap C1s1  cm      o1p   o1cm}
     {cap CDcc  switch  vss   vss}
     {cap C3c   switch  bp    ap}
     {cap C4c   switch  bn    an}
     {cap CDdc  switch  vss   vss}
-    {cap C2s1  cm      o1n   o1cm}
 }
 
 # ---------------------------------------------------------------- lanes
