@@ -54,6 +54,7 @@ set row_margin   1.6
 set item_gap     1.0
 
 # ---------------------------------------------------------------- set-up
+# Generated cells carry hashed names, so the layout is built afresh each run.
 file mkdir build/layout
 foreach stale [glob -nocomplain build/layout/*] { file delete $stale }
 cd build/layout
@@ -69,7 +70,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 stretched along y, so both metals take the 0.085 um end enclosure there
+# via1 stretched along y, so both metals take the 0.085 um end enclosure
+# there and keep to the 0.44 um pitch of the diffusion columns
 proc via1 {x y {height 0.26}} {
     set h [expr {max($height, 0.26) / 2.0}]
     rect via1 [expr {$x - 0.13}] [expr {$y - $h}] [expr {$x + 0.13}] [expr {$y + $h}]
@@ -88,7 +90,7 @@ proc via3 {x y} {
 }
 
 # ---------------------------------------------------------------- device cells
-# One generated cell a parameter set; instances are placed by their origin.
+# one generated cell a parameter set, placed by its origin
 proc device_cell {kind args} {
     global cells cellsize
     set key [list $kind {*}$args]
@@ -112,18 +114,17 @@ proc place {name cell x y {flip 0}} {
 }
 
 # ---------------------------------------------------------------- pins
-# A pin is an m2 stub (m4 for capacitor plates) from a device to its
-# net's track in a channel.
+# stub from a device to its net's track (m4 from capacitor plates)
 proc pin {channel net x y {layer m2} {width 0.28}} {
     global pins
     lappend pins($channel) [list $net $x $y $layer $width]
 }
 
 # ---------------------------------------------------------------- MOS
-# Item: name group type orient side gate even odd toward_even toward_odd
-# orient +1 puts the gate contacts up. Column nets go toward the gate side
-# (1) or away from it (-1); even and odd may be lists taken column by
-# column. Gate "tie" ties the gate to the even columns (dummies).
+# orient 1 puts the gate bar up and -1 down; side 1 or -1 puts the gate
+# exit right or left. Even and odd diffusion columns take their nets in
+# turn from the lists given, and their stubs go toward the gate bar (1) or
+# away from it (-1). Gate "tie" shorts a dummy to its even columns.
 proc mos_geometry {type group} {
     global mos
     lassign $mos($group) total l nf units fingers
@@ -179,13 +180,14 @@ proc mos {name type w l nf x y orient side row gate even odd toward_even toward_
         pin [expr {$dir > 0 ? $row : $row - 1}] $net $cx $y
     }
 
-    # gate bar
+    # gate bars
     set fx1 [expr {$first + $p / 2.0 - 0.145}]
     set fx2 [expr {$last - $p / 2.0 + 0.145}]
     set gy  [expr {$y + $orient * $bar}]
 
-    # far-side contacts: joined below 0.26 um, where alternate fingers
-    # have them alone, and otherwise only grown to the m1 minimum area
+    # Below 0.26 um the kit puts alternate gate contacts on the far side,
+    # so a second bar joins them. Elsewhere the far contacts only need the
+    # m1 minimum area.
     set by [expr {$y - $orient * $bar}]
     if {$intc && $gate ne "tie"} {
         rect m1 [expr {min($fx1, $exit - 0.115)}] [expr {$by - 0.115}] \
@@ -211,7 +213,7 @@ proc mos {name type w l nf x y orient side row gate even odd toward_even toward_
 }
 
 # ---------------------------------------------------------------- capacitors
-# Pins leave downward on m4: top plate, then bottom plate.
+# units above 30 um split in two along each side needed
 proc cap_unit {group} {
     global cap
     lassign $cap($group) w l units
@@ -220,6 +222,7 @@ proc cap_unit {group} {
     return [list [expr {$w / double($cols)}] [expr {$l / double($rows)}]]
 }
 
+# top plate, then the kit's m4 strap of the bottom plate, both downward
 proc capacitor {name group x y row top bottom} {
     lassign [cap_unit $group] w l
     set cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l]
@@ -233,7 +236,7 @@ proc capacitor {name group x y row top bottom} {
 }
 
 # ---------------------------------------------------------------- resistors
-# Segments in series by m1 links; the first net is on the left segment.
+# segments in series by m1 links, first net on the left segment
 proc resistor {name group x y row first second} {
     global res
     lassign $res($group) w l segments
@@ -262,7 +265,7 @@ proc resistor {name group x y row first second} {
 }
 
 # ---------------------------------------------------------------- rows
-# Items are placed left to right, centred on x = 0. Each item:
+# row items, placed left to right:
 #   mos  NAME GROUP TYPE ORIENT SIDE GATE EVEN ODD TOWARD_EVEN TOWARD_ODD
 #   cap  NAME GROUP TOP BOTTOM
 #   res  NAME GROUP FIRST SECOND
@@ -296,8 +299,7 @@ proc item_extent {item} {
     }
 }
 
-# Places a row above the current top. The centre line runs through the
-# middle of the axis items, or of the whole row.
+# row above the current top, centred on the axis items or on itself
 proc row {index items {margin {}} {axis {}}} {
     global ytop row_margin item_gap rowbox
     if {$margin eq {}} { set margin $row_margin }
@@ -352,7 +354,7 @@ proc row {index items {margin {}} {axis {}}} {
     return $y
 }
 
-# Bounding box of named items
+# bounding box of named items
 proc span {args} {
     global rowbox
     set box {}
@@ -371,9 +373,9 @@ proc grow {box d} {
 }
 
 # ---------------------------------------------------------------- channels
-# Tracks in order from the bottom. Nets in the upper list get a second
-# track above the others, for the row above, so that stubs from the two
-# rows never cross.
+# Tracks run from the bottom in the order given. Nets in the upper list
+# get a second track on top for the row above, so that stubs coming from
+# the two rows never cross.
 proc channel {index nets {extra 0.0} {upper {}}} {
     global ytop track_pitch channel_nets track_y channel_box
     set keys $nets
@@ -391,7 +393,7 @@ proc channel {index nets {extra 0.0} {upper {}}} {
 }
 
 # ---------------------------------------------------------------- guard rings
-# Tap ring around a box; pins on the named sides go to their channel.
+# tap ring around a box, pins from the named sides
 proc ring {type box clearance net {pinsides {}}} {
     lassign $box x1 y1 x2 y2
     set gx1 [expr {$x1 - $clearance}]
@@ -415,15 +417,13 @@ proc ring {type box clearance net {pinsides {}}} {
     return [list $gx1 $gy1 $gx2 $gy2]
 }
 
-# Ring pins 3 um apart, clear of the other stubs in the channel
+# ring pins 3 um apart, clear of other stubs
 proc ring_pins {channel net x1 x2 y from} {
     global pins
-    set crossing {}
     if {![info exists pins($channel)]} { set pins($channel) {} }
-    if {1} {
-        foreach p $pins($channel) {
-            if {([lindex $p 2] - $y) * $from > 0} { lappend crossing $p }
-        }
+    set crossing {}
+    foreach p $pins($channel) {
+        if {([lindex $p 2] - $y) * $from > 0} { lappend crossing $p }
     }
     set candidates {}
     for {set x [expr {$x1 + 1.0}]} {$x < $x2 - 1.0} {set x [expr {$x + 0.25}]} { lappend candidates $x }
@@ -440,7 +440,7 @@ proc ring_pins {channel net x1 x2 y from} {
             lassign $p other px
             if {$other eq $net && abs($px - $x) < 0.7} { set own $px }
         }
-        # a stub of the ring's own net takes a via where it crosses
+        # own net's stub crossing the ring
         if {$own ne {}} {
             via1 $own $y
             set placed 1
@@ -462,8 +462,8 @@ proc ring_pins {channel net x1 x2 y from} {
 }
 
 # ---------------------------------------------------------------- routing
-# Every pin's stub runs to its net's track, and every net that spans
-# channels rises on an m4 lane at the side of the block.
+# Stubs on m2 (m4 from capacitors) down or up to the tracks on m3, and m4
+# lanes at the sides for nets in several channels
 proc route {} {
     global pins channel_nets track_y track_width lane_x channel_box track_reach
     set reach {}
@@ -488,7 +488,7 @@ proc route {} {
         }
         check_stubs $channel $stubs
 
-        # join the two tracks of a net that has no lane
+        # two tracks of a net without a lane
         foreach key $channel_nets($channel) {
             if {[string index $key end] ne "^"} { continue }
             set net [string range $key 0 end-1]
@@ -532,7 +532,7 @@ proc route {} {
     }
 }
 
-# An x near the span, clear of every m2 stub between the two heights
+# x beside the span, clear of m2 between two heights
 proc free_x {stubs x1 x2 lo hi} {
     for {set step 0} {$step < 200} {incr step} {
         foreach x [list [expr {$x1 - 0.6 - $step * 0.1}] [expr {$x2 + 0.6 + $step * 0.1}]] {
@@ -549,7 +549,7 @@ proc free_x {stubs x1 x2 lo hi} {
     error "no room to join tracks between $x1 and $x2"
 }
 
-# Stubs of different nets on one layer must not meet.
+# stub clashes on one layer
 proc check_stubs {channel stubs} {
     set clashes {}
     set n [llength $stubs]
@@ -560,7 +560,7 @@ proc check_stubs {channel stubs} {
             if {$layer1 ne $layer2} { continue }
             if {abs($x1 - $x2) >= $hw1 + $hw2 + 0.15} { continue }
             if {$lo1 > $hi2 + 0.2 || $lo2 > $hi1 + 0.2} { continue }
-            # one net may share an x, but not come close
+            # one net may share an x
             if {$net1 eq $net2 && abs($x1 - $x2) < 0.001} { continue }
             lappend clashes "$net1 at $x1 ($lo1 to $hi1), $net2 at $x2 ($lo2 to $hi2)"
         }
@@ -570,7 +570,7 @@ proc check_stubs {channel stubs} {
     }
 }
 
-# label at the left end of the net's lowest track
+# port label at the left end of the lowest track
 proc port_label {net index} {
     global track_y channel_nets track_reach
     foreach channel [lsort -integer [array names channel_nets]] {
@@ -587,6 +587,8 @@ proc port_label {net index} {
 }
 
 # ================================================================ floorplan
+# Rows and channels from the bottom. Device names end in s1, s2 or c for
+# stage 1, stage 2 and the detector; units of one device add a, b, ...
 set ytop 0.0
 channel 0 {vss vbias ctrl}
 
@@ -624,29 +626,29 @@ row 3 {
 } {} M45s1
 set well [ring n [span row3] 0.8 vdd {top 3}]
 rect nwell {*}[grow $well 0.6]
-channel 3 {vdd o1n o1p vss} 4.0
+channel 3 {vdd o1n o1p vss}
 
-# stage 1: tail units beside the common-centroid pair in its own p-well
+# Stage 1: tail units beside the common-centroid pair. The margin and the
+# gaps leave room for the pair's deep n-well and its rings.
 row 4 {
     {mos M3as1 tail    n  1 -1 ntail    vss   tail  -1  1}
-    {gap 8.0}
+    {gap 5.0}
     {mos MDas1 dummy   n  1 -1 tie      tail  tail   1  1}
     {mos M1as1 pair    n  1 -1 inp      tail  o1n    1 -1}
     {mos M2as1 pair    n  1 -1 inn      tail  o1p    1 -1}
     {mos M2bs1 pair    n  1  1 inn      tail  o1p    1 -1}
     {mos M1bs1 pair    n  1  1 inp      tail  o1n    1 -1}
     {mos MDbs1 dummy   n  1  1 tie      tail  tail   1  1}
-    {gap 8.0}
+    {gap 5.0}
     {mos M3bs1 tail    n  1  1 ntail    vss   tail  -1  1}
 } 3.8 {M2as1 M2bs1}
 ring p [span M3as1] 0.8 vss {bottom 3}
 ring p [span M3bs1] 0.8 vss {bottom 3}
 
-# Isolated p-well of the pair: p-tap ring on tail inside a deep n-well,
-# whose n-well ring on vdd overlaps its edge.
+# isolated p-well: p-tap ring on tail, n-well ring on vdd, deep n-well
 set pair  [ring p [span MDas1 MDbs1] 0.4 tail]
 
-# ring tied to the outer columns of the dummies
+# p-tap ring to the dummies' outer columns
 lassign $rowbox(MDas1) x1 y1 x2 y2
 set yc [expr {($y1 + $y2) / 2.0}]
 rect li [lindex $pair 0] [expr {$yc - 0.2}] [expr {$x1 + 0.745}] [expr {$yc + 0.2}]
@@ -655,9 +657,11 @@ rect li [expr {$x2 - 0.745}] [expr {$yc - 0.2}] [lindex $pair 2] [expr {$yc + 0.
 
 # GDS carries p-well only near diffusion, so tap stripes between the units
 # keep the isolated well in one piece for extraction.
-set units {MDas1 M1as1 M2as1 M2bs1 M1bs1 MDbs1}
-for {set k 0} {$k < [llength $units] - 1} {incr k} {
-    set xm [expr {([lindex $rowbox([lindex $units $k]) 2] + [lindex $rowbox([lindex $units $k+1]) 0]) / 2.0}]
+set pairunits {MDas1 M1as1 M2as1 M2bs1 M1bs1 MDbs1}
+for {set k 0} {$k < [llength $pairunits] - 1} {incr k} {
+    set left  $rowbox([lindex $pairunits $k])
+    set right $rowbox([lindex $pairunits $k+1])
+    set xm [expr {([lindex $left 2] + [lindex $right 0]) / 2.0}]
     rect psd [expr {$xm - 0.15}] [lindex $pair 1] [expr {$xm + 0.15}] [lindex $pair 3]
 }
 set ntap  [ring n [grow $pair 1.9] 0.0 vdd {bottom 3}]
@@ -704,7 +708,6 @@ row 6 {
     {mos M4c   biasp   p -1 -1 q1b      bp    vbias  1  1}
     {mos M10c  outp    p -1 -1 q2db     ap    outp   1  1}
     {mos M12c  biasp   p -1 -1 q2b      bp    ctrl   1  1}
-    {gap 1.5}
     {mos M17c  logp    p -1  1 en       enb   vdd    1 -1}
     {mos M19c  logp2   p -1  1 p1       nor1  vdd    1 -1}
     {mos M20c  logp2   p -1  1 enb      q1b   nor1   1  1}
@@ -716,7 +719,6 @@ row 6 {
     {mos M26c  logp    p -1  1 en       q2b   vdd    1 -1}
     {mos M36c  logp2   p -1  1 q2       q2db  vdd    1 -1}
     {mos M38c  logp2   p -1  1 q2db     q2d   vdd    1 -1}
-    {gap 1.5}
     {mos M16c  biasp   p -1  1 q2b      bn    ctrl   1  1}
     {mos M14c  outp    p -1  1 q2db     an    outn   1  1}
     {mos M8c   biasp   p -1  1 q1b      bn    vbias  1  1}
@@ -772,6 +774,7 @@ row 11 {
 }
 
 # ---------------------------------------------------------------- lanes
+# pairs mirrored about the centre line, outward from the widest row
 set edge 0.0
 foreach name [array names rowbox row*] {
     set edge [expr {max($edge, [lindex $rowbox($name) 2])}]
@@ -802,6 +805,7 @@ set errors [drc list count total]
 puts "pk_core DRC errors: $errors"
 box values {*}[select bbox]
 puts "pk_core size: [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
+catch {cellname delete (UNNAMED)}
 writeall force
 gds write pk_core
 if {$errors != 0} {
