@@ -55,7 +55,7 @@ generated:
 trim-table: build/netlist/pk_iref.spice
 	tclsh scripts/make_trim_table.tcl
 
-# drawn core; fails on a script error or any DRC error
+# drawn core, failing on a script error or a DRC error
 .PHONY: layout layout-png
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 
 # ---------------------------------------------------------------- sizes
-# MOS groups: total W, L and nf of one schematic device, then the units it
-# is drawn as and the fingers of a unit (0.5 units: two devices share one)
+# MOS groups: W, L and nf of one schematic device, then the units it is
+# drawn as and the fingers of a unit (0.5 units: two devices share one).
+# The floorplan places as many units as given here.
 #                      W       L       nf    units  fingers
 set mos(pair)      {  52      0.3     16     2      8 }  ;# stage 1 M1 M2
 set mos(tail)      { 400      0.5     40     2     20 }  ;# stage 1 M3
@@ -19,12 +20,12 @@ set mos(inv2n)     {   0.5    0.15     1     1      1 }  ;# stage 2 M12
 set mos(detin)     {   1      0.5      1     1      1 }  ;# stage 2 M13 M14
 set mos(detload)   {   0.42  16        1     1      1 }  ;# stage 2 M15
 set mos(clamp)     {   2      0.15     1     1      1 }  ;# stage 2 M16 M17
-set mos(refn)      {  12      0.15     1     1      2 }  ;# detector M1 M5
-set mos(refp)      {  24      0.15     1     1      4 }  ;# detector M2 M6
+set mos(refn)      {  12      0.15     1     1      2 }  ;# detector M1 M5, folded to the row height
+set mos(refp)      {  24      0.15     1     1      4 }  ;# detector M2 M6, folded to the row height
 set mos(biasn)     {   1.5    0.15     1     1      1 }  ;# detector M3 M7 M11 M15
 set mos(biasp)     {   3      0.15     1     1      1 }  ;# detector M4 M8 M12 M16
 set mos(outn)      {   4.5    0.15     1     1      1 }  ;# detector M9 M13
-set mos(outp)      {   9      0.15     1     1      2 }  ;# detector M10 M14
+set mos(outp)      {   9      0.15     1     1      2 }  ;# detector M10 M14, folded to the row height
 set mos(logn)      {   0.5    0.15     1     1      1 }  ;# detector M18 M21 M22 M24 M30
 set mos(logn1)     {   1      0.15     1     1      1 }  ;# detector M27 M28 M31 M33 M35 M37 M39
 set mos(logp)      {   1      0.15     1     1      1 }  ;# detector M17 M23 M25 M26 M29
@@ -34,7 +35,8 @@ set mos(logp2)     {   2      0.15     1     1      1 }  ;# detector M19 M20 M32
 set mos(dummy) [list [expr {2.0 * [lindex $mos(pair) 0] / ([lindex $mos(pair) 3] * [lindex $mos(pair) 4])}] \
                      [lindex $mos(pair) 1] 2 1 2]
 
-# MIM capacitors: W, L and units a capacitor (the kit's cell stops at 30 um)
+# MIM capacitors: W, L and units a capacitor (the kit's cell stops at 30 um,
+# and the Miller rows place four units)
 #                      W       L       units
 set cap(miller)    {  31      32       4 }  ;# stage 2 C1 C2
 set cap(sense)     {  15.8    15.8     1 }  ;# detector C1 C2
@@ -43,7 +45,7 @@ set cap(cm)        {   5       5       1 }  ;# stage 1 C1 C2
 
 # res_high_po: W, L and series segments
 #                      W       L       segments
-set res(cm)        {   0.35  270      20 }  ;# stage 1 R1 R2
+set res(cm)        {   0.35  270      20 }  ;# stage 1 R1 R2, 13.5 um segments
 set res(zero)      {   1.41    1.3     1 }  ;# stage 2 R1 R2
 
 # ---------------------------------------------------------------- grid
