@@ -45,7 +45,7 @@ set cap(cm)        {   5       5       1 }  ;# stage 1 C1 C2
 
 # res_high_po: W, L and series segments
 #                      W       L       segments
-set res(cm)        {   0.35  270      20 }  ;# stage 1 R1 R2, 13.5 um segments
+set res(cm)        {   0.35  270      20 }  ;# stage 1 R1 R2, segments set the row height
 set res(zero)      {   1.41    1.3     1 }  ;# stage 2 R1 R2
 
 # ---------------------------------------------------------------- grid
