@@ -130,14 +130,6 @@ bctl2 ctl2 0 v = v(vbias2) + (v(outp2) + v(outn2))/2 - v(ref2)
 lctl2 ctl2 ctrl2 1e12
 
 * ---------------------------------------------------------------- run
-* Without these hints the operating point falls back to a transient one,
-* where the 1e12 H closures act as open circuits and leave ctrl where the
-* ramp puts it (40 mV of output common mode at tt).
-.nodeset v(ctrl1)=0.72 v(ctrl2)=0.72 v(vbias1)=0.72 v(vbias2)=0.72
-.nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
-.nodeset v(xdut1.o1cm)={vdd-0.9} v(xdut2.o1cm)={vdd-0.9}
-
-
 .save v(outp1) v(outn1) v(drvp1) v(drvn1) i(vbreak1p) i(vbreak1n)
 .save v(outp2) v(outn2) v(drvp2) v(drvn2) i(vbreak2p) i(vbreak2n)
 
@@ -152,6 +144,13 @@ if abs(out_cm2) > abs(out_cm1)
   let out_cm = out_cm2
 end
 echo "out_cm_mv = $&out_cm"
+
+* A transient fallback of the operating point leaves the 1e12 H closures
+* open and the output common mode off ref, so the run stops there.
+if abs(out_cm) > 5
+  echo "Error: operating point off ref, no margin printed"
+  quit
+end
 
 * voltage injection
 ac dec 20 1 10g
