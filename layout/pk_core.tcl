@@ -31,7 +31,7 @@ set mos(logn1)     {   1      0.15     1     1      1 }  ;# detector M27 M28 M31
 set mos(logp)      {   1      0.15     1     1      1 }  ;# detector M17 M23 M25 M26 M29
 set mos(logp2)     {   2      0.15     1     1      1 }  ;# detector M19 M20 M32 M34 M36 M38
 
-# pair dummies: two fingers of the pair's own
+# pair dummies: two fingers of the pair's width and length
 set mos(dummy) [list [expr {2.0 * [lindex $mos(pair) 0] / ([lindex $mos(pair) 3] * [lindex $mos(pair) 4])}] \
                      [lindex $mos(pair) 1] 2 1 2]
 
@@ -215,7 +215,7 @@ proc mos {name type w l nf x y orient side row gate even odd toward_even toward_
 }
 
 # ---------------------------------------------------------------- capacitors
-# units above 30 um split in two along each side needed
+# unit size, halved along W and then L as the unit count asks
 proc cap_unit {group} {
     global cap
     lassign $cap($group) w l units
