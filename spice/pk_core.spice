@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * drvp and drvn are the stage-2 drains. pk_top joins them to outp and outn;
 * the common-mode loop bench breaks the loop between them. ctrl is brought
-* out for the DC closure of the .ac benches.
+* out for the DC closure of the .ac benches. The core is drawn
+* (layout/pk_core.tcl), so its wiring comes from the extraction.
 
 .subckt pk_core vdd vss en inp inn drvp drvn outp outn ref p1 p2
 +               ntail ncas vbias o1cm ctrl
@@ -14,13 +15,5 @@ xstage2  vdd vss en o1p o1n drvp drvn vbias ncas ctrl         pk_stage2
 
 * common-mode detector
 xcmfb    vdd vss en outp outn ref vbias p1 p2 ctrl            pk_cmfb
-
-* estimated wire loads
-cw_outp  outp  vss  30f
-cw_outn  outn  vss  30f
-cw_o1p   o1p   vss  15f
-cw_o1n   o1n   vss  15f
-cw_o1cm  o1cm  vss  10f
-cw_ctrl  ctrl  vss  10f
 
 .ends pk_core

@@ -31,12 +31,12 @@ C {lab_pin.sym} 380 -100 0 0 {name=l5 lab=ncas}
 C {lab_pin.sym} 420 -70 0 1 {name=l6 lab=nm}
 C {lab_pin.sym} 420 -100 0 1 {name=l7 lab=vss}
 T {cascode at the stage-2 cascode density, 5 uA/um} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M2 L=0.5 W=30 nf=4 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M2[2:0] L=0.5 W=10 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 70 0 1 {name=l8 lab=nm}
 C {lab_pin.sym} 380 100 0 0 {name=l9 lab=ntail}
 C {lab_pin.sym} 420 130 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l11 lab=vss}
-T {20 uA; the stage-1 tail is a 13x copy of it} 460 140 0 0 0.2 0.2 {}
+T {20 uA in three 10 um fingers; the stage-1 tail is a 13x copy of it} 460 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M3 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -130 0 1 {name=l12 lab=ncas}
 C {lab_pin.sym} 780 -100 0 0 {name=l13 lab=enb}
@@ -51,24 +51,24 @@ C {lab_pin.sym} 820 100 0 1 {name=l19 lab=vss}
 T {holds every mirror off while en is low} 860 140 0 0 0.2 0.2 {}
 
 T {leg replica, half a stage-2 leg} 0 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5 L=0.18 W=80 nf=8 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5[7:0] L=0.18 W=10 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l21 lab=o1cm}
 C {lab_pin.sym} 20 430 0 1 {name=l22 lab=rep}
 C {lab_pin.sym} 20 400 0 1 {name=l23 lab=vdd}
-T {eight of the sixteen fingers of a stage-2 PMOS} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6 L=0.15 W=40 nf=8 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {eight of the sixteen fingers of a stage-2 PMOS, drawn as single fingers like the extracted core, since the models give a multi-finger device up to 3 % less current at fs, 125 C} 60 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6[7:0] L=0.15 W=5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 570 0 1 {name=l24 lab=rep}
 C {lab_pin.sym} -20 600 0 0 {name=l25 lab=ncas}
 C {lab_pin.sym} 20 630 0 1 {name=l26 lab=rs}
 C {lab_pin.sym} 20 600 0 1 {name=l27 lab=vss}
-T {half of a stage-2 cascode} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M7 L=0.5 W=60 nf=12 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {half of a stage-2 cascode, single fingers} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M7[11:0] L=0.5 W=5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 770 0 1 {name=l28 lab=rs}
 C {lab_pin.sym} -20 800 0 0 {name=l29 lab=vbias}
 C {lab_pin.sym} 20 830 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l31 lab=vss}
-T {half of the sink units of a stage-2 leg} 60 840 0 0 0.2 0.2 {}
+T {half of the sink units of a stage-2 leg, single fingers} 60 840 0 0 0.2 0.2 {}
 
 T {replica amplifier} 800 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M8 L=0.5 W=15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
