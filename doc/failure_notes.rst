@@ -119,3 +119,87 @@ was the slewing of each 0.8 V step, which the period average includes.
 The output- and ref-side gates are now 4.5/9 um, and the row reads the
 common mode at the sampling instants, where the next stage takes it. It
 prints 10.2 mV at ss_cold.
+
+13. Common-mode loop unstable at fs_hot
+=======================================
+
+The first cut's common-mode loop had -80 and -70 degrees of margin at
+fs_hot. An operating-point run of cmloop there showed the stage-1 tail at
+75 mV across it against a 129 mV saturation voltage, with an output
+conductance of 2.8 mS, so the unity-gain reset fed the output common mode
+back through the pair as a positive path. The cascoded sinks then sat at
+82 mV against a 151 mV saturation voltage even at tt, because the
+stage-1 loads were a quarter of the stage-2 PMOS and the legs carried
+578 uA. The loop gain below 1 MHz was only 8.6 dB. The pair is now twice as
+wide (52 um) with its body on the tail, the tail and its master are twice
+as wide at the same current, the stage-1 loads are 60 um for about 400 uA
+a leg, and the cascode gate sits 0.25 V above the master. The loop gain is
+19.6 dB at tt and the margin 77 to 106 degrees over the five corners on the
+schematic.
+
+14. Tail current doubled with the tail
+======================================
+
+Widening the stage-1 tail alone, to lower its saturation voltage, doubled
+its current to 850 uA at fs_hot, because the tail copies the master by
+width. The master was widened by the same factor, and the bias
+amplifier's tail with it.
+
+15. Switched capacitor not recharged at mid-rail
+================================================
+
+With a 0.4 V differential input, cmhold at ss_cold still printed +11.1 mV
+at the sampling instants. At the end of phase 1 the two switched
+capacitors held -0.147 V and -0.195 V against ref less vbias, -0.158 V,
+because the 4.5/9 um gates to ref were nearly off at 0.9 V. The charge
+left on them followed the differential swing. The gates to ref are now
+12/24 um, and the same case prints -0.8 mV.
+
+16. Charge injection from the larger ref gates
+==============================================
+
+The larger ref gates injected their channel charge into the switched
+capacitors when phase 1 ended, and the held common mode moved by +4 mV at
+tt. The output- and ref-side gates now open on phases delayed by two
+inverters, after the ctrl- and vbias-side gates have opened, so their
+charge finds no path into the capacitors. The held error at tt went from
+5.8 mV back to 0.15 mV.
+
+17. Loop margin read at a false operating point
+===============================================
+
+cmloop's operating point fell back to a transient one at tt after the
+bias change, where the 1e12 H closures act as open circuits. The output
+common mode read 40 mV off ref and the margins were those of a wrong
+circuit. Node hints mended one corner and broke another. The bench now
+stops, with no margin printed, whenever the operating point is more than
+5 mV from ref, and runs without hints, which converge at all five corners
+with the present bias.
+
+18. Multi-finger models against single extracted fingers
+========================================================
+
+On the extracted core the held common mode at fs_hot moved from -0.5 mV to
++6.7 mV. Magic extracts every finger as a device of its own, while the
+replica in pk_bias was a multi-finger device. A bench with one
+device of 16 fingers against 16 single fingers gave 3 % less PMOS current
+and 1.7 % more NMOS current at fs, 125 C, and within 0.6 % at tt. The
+replica, its cascode and sink and the bias master are now written as single
+fingers, and the extracted held error at fs_hot is -1.1 mV.
+
+19. Trim span lost to the cascode gate resistor
+===============================================
+
+The first cascoded pk_iref sent the whole diode current through the
+cascode-gate resistor. trim_span_high fell to 1.472 at ff_cold and one
+fs_hot sample reached 1.447, because the core's copy device entered triode
+at code 31. The copy is now split, and only half of it feeds the resistor.
+The span at ff_cold is back to 1.496.
+
+20. Isolated p-well split on extraction
+=======================================
+
+The input pair's p-well came apart from its tap ring in the extraction,
+because the GDS that Magic writes carries p-well only near diffusion. Tap
+stripes between the pair's units and a local-interconnect tie to the
+dummies join it again, and LVS matches.
