@@ -6,12 +6,13 @@ CONFIG  := signoff/phase_keeper.toml
 SWEEPS  := sweeps/sweeps.toml
 BENCH   ?= thd
 CORNER  ?= tt
+JOBS    ?= 2
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 LEAVES   := pk_iref pk_bias pk_stage1 pk_stage2 pk_cmfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test run settle vdd-sweep generated trim-table clean
+.PHONY: all netlist sim test run settle vdd-sweep cm-mismatch crossings generated trim-table clean
 
 all: netlist
 
@@ -38,13 +39,37 @@ run: netlist
 
 # amplify-phase residue against step size
 settle: netlist
-	for corner in tt ss_hot ss_cold; do \
+	for corner in tt ss_hot ss_cold fs_cold; do \
 	    signoff sim $(SWEEPS) settle --corner $$corner || exit 1; \
 	done
 
 # held common mode over the supply range
 vdd-sweep: netlist
 	signoff sim $(CONFIG) cmhold --corner tt --samples 0 --at vdd=1.7,1.8,1.9
+
+# Held common mode under mismatch, outside CI: 100 samples at tt and 40 at
+# ss_cold. A missed row is a result here, so signoff's exit status is not
+# the verdict; the script fails unless every sample gave both figures.
+TT_SAMPLES   ?= 100
+COLD_SAMPLES ?= 40
+cm-mismatch: netlist
+	rm -rf build/cm-mismatch
+	-signoff sim $(CONFIG) cmhold --corner tt --samples $(TT_SAMPLES) -j $(JOBS) \
+	    --out build/cm-mismatch/tt
+	-signoff sim $(CONFIG) cmhold --corner ss_cold --samples $(COLD_SAMPLES) -j $(JOBS) \
+	    --out build/cm-mismatch/ss_cold
+	tclsh scripts/cm_mismatch.tcl sweeps/cm_mismatch.txt \
+	    tt $(TT_SAMPLES) build/cm-mismatch/tt/spec/values.csv \
+	    ss_cold $(COLD_SAMPLES) build/cm-mismatch/ss_cold/spec/values.csv
+
+# Each block's shortest benches once at every corner crossing, outside CI.
+# The prints go to sweeps/crossings.txt.
+CROSSINGS        ?= sf_cold sf_hot fs_cold fs_cold_low ff_hot ff_hot_high \
+                    ff_cold_high ss_cold_low ss_hot_low
+CROSSING_BENCHES ?= cmloop openloop stability cmhold startup trim refstart
+crossings: netlist
+	tclsh scripts/crossings.tcl sweeps/crossings.toml sweeps/crossings.txt $(JOBS) \
+	    "$(CROSSINGS)" "$(CROSSING_BENCHES)"
 
 # generated sources, committed beside their generators
 generated:

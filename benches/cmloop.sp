@@ -5,108 +5,63 @@ phase-keeper common-mode loop testbench
 
 .include $ROOT/spice/pk_core.spice
 .include $ROOT/spice/pk_top.spice
-
-* ---------------------------------------------------------------- gain stage
-* The gain-of-two stage, Cs = 2 pF, Cf = 1 pF and 1 pF of load a side, in
-* each phase. Closed switches are 200 ohm resistors, the switch on-resistance,
-* and open switches are left out.
-
-* sample phase, OTA reset in unity gain
-.subckt gain_stage_sample sump sumn outp outn vinp vinn vss
-xcsp1 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsp2 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn1 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn2 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfp  sumn outp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfn  sump outn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclp  outp vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcln  outn vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-rinp   vinp bp   200
-rinn   vinn bn   200
-rresetp outp sumn 200
-rresetn outn sump 200
-.ends gain_stage_sample
-
-* Amplify phase, bottom plates shorted and Cf in feedback. The summing nodes
-* and the bottom plates hold their DC by charge alone. The inductors give
-* them the DC that the reset phase leaves, and are open above a few hertz.
-.subckt gain_stage_amplify sump sumn outp outn vinp vinn vss
-xcsp1 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsp2 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn1 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn2 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfp  sumn outp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfn  sump outn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclp  outp vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcln  outn vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-rshort  bp   bn   200
-lresetp outp sumn 1e12
-lresetn outn sump 1e12
-lbottom bp   vinp 1e12
-.ends gain_stage_amplify
+.include $ROOT/benches/pk_load.spice
+.include $ROOT/benches/pk_clocks.spice
 
 * ---------------------------------------------------------------- macro
-* pk_top and pk_core rebuilt from their blocks, with their wire loads, so
-* that the probes can split each output between the stage-2 drains (drvp,
-* drvn) and everything that they drive. sense and rep are joined as in
-* pk_top.
+* The macro assembled as pk_top is, with its wire loads, but with the
+* stage-2 drains of pk_core (drvp, drvn) apart from the outputs, so that
+* the probes can sit between them.
 
-.subckt macro_split_output vdd vss en ten t0 t1 t2 t3 t4 itest inp inn
-+ outp outn drvp drvn ref p1 p2 ctrl vbias
-xiref   vdd vss en ten t0 t1 t2 t3 t4 ncas itest              pk_iref
-xbias   vdd vss en ncas o1cm ref ntail vbias vrep vrep         pk_bias
-xstage1 vdd vss inp inn o1p o1n o1cm ntail                     pk_stage1
-xstage2 vdd vss en o1p o1n drvp drvn vbias ncas ctrl           pk_stage2
-xcmfb   vdd vss en outp outn ref vbias p1 p2 ctrl              pk_cmfb
-cw_outp  outp  vss 30f
-cw_outn  outn  vss 30f
-cw_o1p   o1p   vss 15f
-cw_o1n   o1n   vss 15f
-cw_o1cm  o1cm  vss 10f
-cw_ctrl  ctrl  vss 10f
+.subckt macro_split vdd vss en ten t0 t1 t2 t3 t4 itest inp inn
++ drvp drvn outp outn ref p1 p2
+xiref  vdd vss en ten t0 t1 t2 t3 t4 ncas itest                 pk_iref
+xbias  vdd vss en ncas o1cm ref ntail vbias vrep vrep           pk_bias
+xcore  vdd vss en inp inn drvp drvn outp outn ref p1 p2
++      ntail ncas vbias o1cm                                    pk_core
 cw_ncas  ncas  vss 40f
 cw_ntail ntail vss 40f
 cw_vbias vbias vss 40f
-cw_o1cm_top o1cm vss 30f
+cw_o1cm  o1cm  vss 30f
 cw_ref   ref   vss 20f
-.ends macro_split_output
+.ends macro_split
 
 * ---------------------------------------------------------------- supplies and pins
 
-vdd   vdd  0 {vdd}
-vcm   cm   0 0.9
-vref  refs 0 {vref}
+vdd    vdd   0 {vdd}
+vwell  well  0 0.9
+xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
 
-ven   en   0 {vdd}
-vten  ten  0 0
-vt0   t0   0 0
-vt1   t1   0 {vdd}
-vt2   t2   0 0
-vt3   t3   0 0
-vt4   t4   0 {vdd}
-vtest itest 0 0.9
-
-* detector held in phase 1 with the sample phase, phase 2 with the amplify phase
-vp1_phase1 p1_phase1 0 {vdd}
-vp2_phase1 p2_phase1 0 0
-vp1_phase2 p1_phase2 0 0
-vp2_phase2 p2_phase2 0 {vdd}
+* gain stage held in the sample phase with the detector in phase 1, and in
+* the amplify phase with the detector in phase 2
+xhold1 p1_phase1 p1b_phase1 p2_phase1 p2b_phase1 p1e_phase1 p1eb_phase1 0
++      pk_hold phase=1
+xhold2 p1_phase2 p1b_phase2 p2_phase2 p2b_phase2 p1e_phase2 p1eb_phase2 0
++      pk_hold phase=2
 
 * ---------------------------------------------------------------- phase 1
-rref1  refs ref1  1k
-rinp1  cm   vinp1 1k
-rinn1  cm   vinn1 1k
-xdut1  vdd 0 en ten t0 t1 t2 t3 t4 itest sump1 sumn1 outp1 outn1 drvp1 drvn1
-+      ref1 p1_phase1 p2_phase1 ctrl1 vbias1 macro_split_output
-xload1 sump1 sumn1 outp1 outn1 vinp1 vinn1 0 gain_stage_sample
+xref1   ref1 0 pk_ref
+xlevel1 vinp1 vinn1 0 pk_level difference=0
+xdut1   vdd 0 en ten t0 t1 t2 t3 t4 itest inp1 inn1 drvp1 drvn1 outp1 outn1
++       ref1 p1_phase1 p2_phase1 macro_split
+xload1  well well 0 vinp1 vinn1 inp1 inn1 outp1 outn1 p1_phase1 p1b_phase1
++       p2_phase1 p2b_phase1 p1e_phase1 p1eb_phase1 pk_load
 
 * ---------------------------------------------------------------- phase 2
-rref2  refs ref2  1k
-rinp2  cm   vinp2 1k
-rinn2  cm   vinn2 1k
-xdut2  vdd 0 en ten t0 t1 t2 t3 t4 itest sump2 sumn2 outp2 outn2 drvp2 drvn2
-+      ref2 p1_phase2 p2_phase2 ctrl2 vbias2 macro_split_output
-xload2 sump2 sumn2 outp2 outn2 vinp2 vinn2 0 gain_stage_amplify
+xref2   ref2 0 pk_ref
+xlevel2 vinp2 vinn2 0 pk_level difference=0
+xdut2   vdd 0 en ten t0 t1 t2 t3 t4 itest inp2 inn2 drvp2 drvn2 outp2 outn2
++       ref2 p1_phase2 p2_phase2 macro_split
+xload2  well well 0 vinp2 vinn2 inp2 inn2 outp2 outn2 p1_phase2 p1b_phase2
++       p2_phase2 p2b_phase2 p1e_phase2 p1eb_phase2 pk_load
+
+* The summing nodes and the bottom plates hold their DC by charge alone in
+* the amplify phase. Each summing node takes the DC of the output that
+* resets it, and the bottom plates, joined by their switch, that of the
+* input they sampled. The inductors are open at every analysed frequency.
+lresetp2 inn2      outp2 1e12
+lresetn2 inp2      outn2 1e12
+lbottom2 xload2.bp vinp2 1e12
 
 * ---------------------------------------------------------------- loop break
 * Zero-volt sources from the stage-2 drains to the outputs, driven in phase,
@@ -132,27 +87,42 @@ ibreak2n 0 drvn2 dc 0 ac 0
 * on ctrl reaches 1 pA at 125 C and would move ctrl by about a volt through
 * 1 Tohm. It opens the loop above 0.1 Hz all the same.
 
-bctl1 ctl1 0 v = v(vbias1) + (v(outp1) + v(outn1))/2 - v(ref1)
-lctl1 ctl1 ctrl1 1e12
-bctl2 ctl2 0 v = v(vbias2) + (v(outp2) + v(outn2))/2 - v(ref2)
-lctl2 ctl2 ctrl2 1e12
+bctl1 ctl1 0 v = v(xdut1.vbias) + (v(outp1) + v(outn1))/2 - v(ref1)
+lctl1 ctl1 xdut1.xcore.ctrl 1e12
+bctl2 ctl2 0 v = v(xdut2.vbias) + (v(outp2) + v(outn2))/2 - v(ref2)
+lctl2 ctl2 xdut2.xcore.ctrl 1e12
 
 * ---------------------------------------------------------------- run
 
-.save v(outp1) v(outn1) v(drvp1) v(drvn1) i(vbreak1p) i(vbreak1n)
-.save v(outp2) v(outn2) v(drvp2) v(drvn2) i(vbreak2p) i(vbreak2n)
+.csparam ref_level = {vref}
+.save v(outp1) v(outn1) v(drvp1) v(drvn1) v(inp1) v(inn1) i(vbreak1p) i(vbreak1n)
+.save v(outp2) v(outn2) v(drvp2) v(drvn2) v(inp2) v(inn2) i(vbreak2p) i(vbreak2n)
 
 .control
 set num_threads=1
 
+* operating point against ref, the larger of the two copies
 op
-let out_cm1 = 1000*((v(outp1) + v(outn1))/2 - 0.9)
-let out_cm2 = 1000*((v(outp2) + v(outn2))/2 - 0.9)
-let out_cm = out_cm1
-if abs(out_cm2) > abs(out_cm1)
-  let out_cm = out_cm2
+let out_cm = 0
+let in_cm = 0
+let out_diff = 0
+foreach copy 1 2
+  let copy_out_cm = 1000*((v(outp$copy) + v(outn$copy))/2 - ref_level)
+  let copy_in_cm = 1000*((v(inp$copy) + v(inn$copy))/2 - ref_level)
+  let copy_out_diff = 1000*(v(outp$copy) - v(outn$copy))
+  if abs(copy_out_cm) > abs(out_cm)
+    let out_cm = copy_out_cm
+  end
+  if abs(copy_in_cm) > abs(in_cm)
+    let in_cm = copy_in_cm
+  end
+  if abs(copy_out_diff) > abs(out_diff)
+    let out_diff = copy_out_diff
+  end
 end
 echo "out_cm_mv = $&out_cm"
+echo "in_cm_mv = $&in_cm"
+echo "out_diff_mv = $&out_diff"
 
 * voltage injection
 ac dec 20 1 10g

@@ -14,7 +14,7 @@ xpins  en ten trim0 trim1 trim2 trim3 trim4 itest 0 pk_pins code=18
 xdut   vdd 0 en ten trim0 trim1 trim2 trim3 trim4 itest inp inn outp outn ref p1 p2
 +      pk_top
 vwell  well 0 0.9
-xload  well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load
+xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load
 xclk   p1 p1b p2 p2b p1e p1eb 0 pk_clocks
 xin    vinp vinn 0 pk_level difference=0
 

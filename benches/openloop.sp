@@ -7,54 +7,31 @@ phase-keeper open-loop differential gain testbench
 .include $ROOT/build/netlist/pk_bias.spice
 .include $ROOT/spice/pk_core.spice
 .include $ROOT/spice/pk_top.spice
-
-* ---------------------------------------------------------------- gain stage
-* Amplify phase of the gain-of-two stage, Cs = 2 pF, Cf = 1 pF and 1 pF of
-* load a side. The closed bottom-plate switch is a 200 ohm resistor, its
-* on-resistance, and open switches are left out.
-*
-* The summing nodes and the bottom plates hold their DC by charge alone.
-* The inductors give them the DC that the reset phase leaves, and are open
-* above a few hertz.
-
-.subckt gain_stage_amplify sump sumn outp outn vin vss
-xcsp1 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsp2 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn1 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn2 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfp  sumn outp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfn  sump outn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclp  outp vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcln  outn vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-rshort bp bn 200
-lresetp outp sumn 1e12
-lresetn outn sump 1e12
-lbottom bp   vin  1e12
-.ends gain_stage_amplify
+.include $ROOT/benches/pk_load.spice
+.include $ROOT/benches/pk_clocks.spice
 
 * ---------------------------------------------------------------- circuit
+* The gain stage is held in its amplify phase, as is the detector.
 
-vdd   vdd  0 {vdd}
-vinput input_source 0 0.9
-rinput input_source vin 1k
-vref  refs 0 {vref}
-rref  refs ref 1k
+vdd    vdd   0 {vdd}
+vwell  well  0 0.9
 
-ven   en   0 {vdd}
-vten  ten  0 0
-vt0   t0   0 0
-vt1   t1   0 {vdd}
-vt2   t2   0 0
-vt3   t3   0 0
-vt4   t4   0 {vdd}
-vtest itest 0 0.9
+xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
+xhold  p1 p1b p2 p2b p1e p1eb 0 pk_hold phase=2
+xlevel vinp vinn 0 pk_level difference=0
+xref   ref 0 pk_ref
+xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest pinp pinn outp outn ref p1 p2 pk_top
+xload  well well 0 vinp vinn sump sumn outp outn p1 p1b p2 p2b p1e p1eb pk_load
 
-* detector held in phase 2, as in the amplify phase
-vp1   p1   0 0
-vp2   p2   0 {vdd}
+* ---------------------------------------------------------------- amplify-phase DC
+* The summing nodes and the bottom plates hold their DC by charge alone in
+* this phase. Each summing node takes the DC of the output that resets it,
+* and the bottom plates, joined by their switch, that of the input they
+* sampled. The inductors are open at every analysed frequency.
 
-xdut  vdd 0 en ten t0 t1 t2 t3 t4 itest pinp pinn outp outn ref p1 p2 pk_top
-xload sump sumn outp outn vin 0 gain_stage_amplify
+lresetp sumn     outp 1e12
+lresetn sump     outn 1e12
+lbottom xload.bp vinp 1e12
 
 * ---------------------------------------------------------------- loop break
 * Sources between the summing nodes and the OTA inputs carry the test
@@ -76,14 +53,20 @@ lctl ctlset xdut.xcore.ctrl 1e12
 
 * ---------------------------------------------------------------- run
 
+.csparam ref_level = {vref}
 .save v(outp) v(outn) v(pinp) v(pinn)
 
 .control
 set num_threads=1
 
+* operating point, against ref
 op
-let out_cm = 1000*((v(outp) + v(outn))/2 - 0.9)
+let out_cm   = 1000*((v(outp) + v(outn))/2 - ref_level)
+let in_cm    = 1000*((v(pinp) + v(pinn))/2 - ref_level)
+let out_diff = 1000*(v(outp) - v(outn))
 echo "out_cm_mv = $&out_cm"
+echo "in_cm_mv = $&in_cm"
+echo "out_diff_mv = $&out_diff"
 
 * gain from the OTA inputs to its outputs
 ac dec 20 1 10g

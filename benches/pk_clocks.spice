@@ -50,6 +50,26 @@ xp2b  p2b  vss pk_phase from={vdd} to=0     first={rise2}
 + width={high} cycles={cycles}
 .ends pk_clocks
 
+* ---------------------------------------------------------------- held phases
+* DC levels for the .ac benches. phase = 1 holds the sample phase (p1 and
+* p1e closed), phase = 2 the amplify phase (p2 closed).
+
+.subckt pk_hold p1 p1b p2 p2b p1e p1eb vss phase=1
+.param sample = {2-phase}
+vp1   h1   vss {vdd*sample}
+vp1b  h1b  vss {vdd*(1-sample)}
+vp1e  h1e  vss {vdd*sample}
+vp1eb h1eb vss {vdd*(1-sample)}
+vp2   h2   vss {vdd*(1-sample)}
+vp2b  h2b  vss {vdd*sample}
+rp1   h1   p1   100
+rp1b  h1b  p1b  100
+rp1e  h1e  p1e  100
+rp1eb h1eb p1eb 100
+rp2   h2   p2   100
+rp2b  h2b  p2b  100
+.ends pk_hold
+
 * ---------------------------------------------------------------- signal
 * Differential sine around center, through 1 kohm a side.
 
@@ -78,11 +98,11 @@ rref sref ref 1k
 .ends pk_ref
 
 * ---------------------------------------------------------------- static pins
-* en high, ten low, trim code from code, itest forced to 0.9 V as on the
-* tester.
+* en from enable (high by default), ten low, trim code from code, itest
+* forced to 0.9 V as on the tester.
 
-.subckt pk_pins en ten trim0 trim1 trim2 trim3 trim4 itest vss code=18
-ven    en    vss {vdd}
+.subckt pk_pins en ten trim0 trim1 trim2 trim3 trim4 itest vss code=18 enable=1
+ven    en    vss {vdd*enable}
 vten   ten   vss 0
 vtrim0 trim0 vss {vdd*(floor(code/1)-2*floor(code/2))}
 vtrim1 trim1 vss {vdd*(floor(code/2)-2*floor(code/4))}

@@ -18,7 +18,7 @@ vdd   vdd  0 {vdd}
 vwell well 0 0.9
 
 xdut    vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top
-xload   well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load
+xload   well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load
 xclocks p1 p1b p2 p2b p1e p1eb 0 pk_clocks cycles=20
 xlevel  vinp vinn 0 pk_level difference={-step_mv/2000}
 xref    ref 0 pk_ref

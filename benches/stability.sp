@@ -5,67 +5,21 @@ phase-keeper loop stability testbench
 
 .include $ROOT/spice/pk_core.spice
 .include $ROOT/spice/pk_top.spice
-
-* ---------------------------------------------------------------- gain stage
-* The gain-of-two stage, Cs = 2 pF, Cf = 1 pF and 1 pF of load a side, in
-* each phase. Closed switches are 200 ohm resistors, the switch on-resistance,
-* and open switches are left out.
-
-* sample phase, OTA reset in unity gain
-.subckt gain_stage_sample sump sumn outp outn vinp vinn vss
-xcsp1 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsp2 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn1 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn2 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfp  sumn outp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfn  sump outn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclp  outp vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcln  outn vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-rinp    vinp bp   200
-rinn    vinn bn   200
-rresetp outp sumn 200
-rresetn outn sump 200
-.ends gain_stage_sample
-
-* Amplify phase, bottom plates shorted and Cf in feedback. The summing nodes
-* and the bottom plates hold their DC by charge alone. The inductors give
-* them the DC that the reset phase leaves, and are open above a few hertz.
-.subckt gain_stage_amplify sump sumn outp outn vinp vinn vss
-xcsp1 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsp2 sump bp   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn1 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcsn2 sumn bn   sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfp  sumn outp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfn  sump outn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xclp  outp vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcln  outn vss  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-rshort  bp   bn   200
-lresetp outp sumn 1e12
-lresetn outn sump 1e12
-lbottom bp   vinp 1e12
-.ends gain_stage_amplify
+.include $ROOT/benches/pk_load.spice
+.include $ROOT/benches/pk_clocks.spice
 
 * ---------------------------------------------------------------- supplies and pins
 
-vdd   vdd  0 {vdd}
-vcmp  cmp  0 0.9
-vcmn  cmn  0 0.9
-vref  refs 0 {vref}
+vdd    vdd   0 {vdd}
+vwell  well  0 0.9
+xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
 
-ven   en   0 {vdd}
-vten  ten  0 0
-vt0   t0   0 0
-vt1   t1   0 {vdd}
-vt2   t2   0 0
-vt3   t3   0 0
-vt4   t4   0 {vdd}
-vtest itest 0 0.9
-
-* detector held in phase 1 with the sample phase, phase 2 with the amplify phase
-vp1s  p1_sample  0 {vdd}
-vp2s  p2_sample  0 0
-vp1a  p1_amplify 0 0
-vp2a  p2_amplify 0 {vdd}
+* gain stage and detector held in the sample phase (phase 1) or the
+* amplify phase (phase 2)
+xhold_sample  p1_sample  p1b_sample  p2_sample  p2b_sample  p1e_sample
++             p1eb_sample  0 pk_hold phase=1
+xhold_amplify p1_amplify p1b_amplify p2_amplify p2b_amplify p1e_amplify
++             p1eb_amplify 0 pk_hold phase=2
 
 * ================================================================ differential loops
 * Sources between the summing nodes and the OTA inputs, zero volts at DC,
@@ -73,26 +27,26 @@ vp2a  p2_amplify 0 {vdd}
 * double injection. The two sides are driven in antiphase.
 
 * ---------------------------------------------------------------- sample phase
-rref_sample refs ref_sample  1k
-rinp_sample cmp  vinp_sample 1k
-rinn_sample cmn  vinn_sample 1k
-xdut_sample  vdd 0 en ten t0 t1 t2 t3 t4 itest inp_sample inn_sample
-+            outp_sample outn_sample ref_sample p1_sample p2_sample pk_top
-xload_sample sump_sample sumn_sample outp_sample outn_sample vinp_sample
-+            vinn_sample 0 gain_stage_sample
+xref_sample   ref_sample 0 pk_ref
+xlevel_sample vinp_sample vinn_sample 0 pk_level difference=0
+xdut_sample   vdd 0 en ten t0 t1 t2 t3 t4 itest inp_sample inn_sample
++             outp_sample outn_sample ref_sample p1_sample p2_sample pk_top
+xload_sample  well well 0 vinp_sample vinn_sample sump_sample sumn_sample
++             outp_sample outn_sample p1_sample p1b_sample p2_sample p2b_sample
++             p1e_sample p1eb_sample pk_load
 vbreakp_sample inp_sample sump_sample dc 0 ac 1
 vbreakn_sample inn_sample sumn_sample dc 0 ac 1 180
 ibreakp_sample 0 sump_sample dc 0 ac 0
 ibreakn_sample 0 sumn_sample dc 0 ac 0 180
 
 * ---------------------------------------------------------------- amplify phase
-rref_amplify refs ref_amplify  1k
-rinp_amplify cmp  vinp_amplify 1k
-rinn_amplify cmn  vinn_amplify 1k
-xdut_amplify  vdd 0 en ten t0 t1 t2 t3 t4 itest inp_amplify inn_amplify
-+             outp_amplify outn_amplify ref_amplify p1_amplify p2_amplify pk_top
-xload_amplify sump_amplify sumn_amplify outp_amplify outn_amplify vinp_amplify
-+             vinn_amplify 0 gain_stage_amplify
+xref_amplify   ref_amplify 0 pk_ref
+xlevel_amplify vinp_amplify vinn_amplify 0 pk_level difference=0
+xdut_amplify   vdd 0 en ten t0 t1 t2 t3 t4 itest inp_amplify inn_amplify
++              outp_amplify outn_amplify ref_amplify p1_amplify p2_amplify pk_top
+xload_amplify  well well 0 vinp_amplify vinn_amplify sump_amplify sumn_amplify
++              outp_amplify outn_amplify p1_amplify p1b_amplify p2_amplify
++              p2b_amplify p1e_amplify p1eb_amplify pk_load
 vbreakp_amplify inp_amplify sump_amplify dc 0 ac 1
 vbreakn_amplify inn_amplify sumn_amplify dc 0 ac 1 180
 ibreakp_amplify 0 sump_amplify dc 0 ac 0
@@ -103,44 +57,57 @@ ibreakn_amplify 0 sumn_amplify dc 0 ac 0 180
 * and the probe between them, once in each phase.
 
 * ---------------------------------------------------------------- sample phase
-rref_rsample refs ref_rsample  1k
-rinp_rsample cmp  vinp_rsample 1k
-rinn_rsample cmn  vinn_rsample 1k
-xiref_rsample vdd 0 en ten t0 t1 t2 t3 t4 ncas_rsample itest pk_iref
-xbias_rsample vdd 0 en ncas_rsample o1cm_rsample ref_rsample ntail_rsample vbias_rsample
-+             rep_rsample sense_rsample pk_bias
-xcore_rsample vdd 0 en sump_rsample sumn_rsample outp_rsample outn_rsample outp_rsample outn_rsample
-+             ref_rsample p1_sample p2_sample ntail_rsample ncas_rsample vbias_rsample
-+             o1cm_rsample pk_core
+xref_rsample   ref_rsample 0 pk_ref
+xlevel_rsample vinp_rsample vinn_rsample 0 pk_level difference=0
+xiref_rsample  vdd 0 en ten t0 t1 t2 t3 t4 ncas_rsample itest pk_iref
+xbias_rsample  vdd 0 en ncas_rsample o1cm_rsample ref_rsample ntail_rsample
++              vbias_rsample rep_rsample sense_rsample pk_bias
+xcore_rsample  vdd 0 en inp_rsample inn_rsample outp_rsample outn_rsample
++              outp_rsample outn_rsample ref_rsample p1_sample p2_sample
++              ntail_rsample ncas_rsample vbias_rsample o1cm_rsample pk_core
 cw_ncas_rsample  ncas_rsample  0 40f
 cw_ntail_rsample ntail_rsample 0 40f
 cw_vbias_rsample vbias_rsample 0 40f
 cw_o1cm_rsample  o1cm_rsample  0 30f
 cw_ref_rsample   ref_rsample   0 20f
-xload_rsample sump_rsample sumn_rsample outp_rsample outn_rsample vinp_rsample
-+             vinn_rsample 0 gain_stage_sample
+xload_rsample  well well 0 vinp_rsample vinn_rsample inp_rsample inn_rsample
++              outp_rsample outn_rsample p1_sample p1b_sample p2_sample p2b_sample
++              p1e_sample p1eb_sample pk_load
 vbreak_rsample sense_rsample rep_rsample dc 0 ac 1
 ibreak_rsample 0 rep_rsample dc 0 ac 0
 
 * ---------------------------------------------------------------- amplify phase
-rref_ramplify refs ref_ramplify  1k
-rinp_ramplify cmp  vinp_ramplify 1k
-rinn_ramplify cmn  vinn_ramplify 1k
-xiref_ramplify vdd 0 en ten t0 t1 t2 t3 t4 ncas_ramplify itest pk_iref
-xbias_ramplify vdd 0 en ncas_ramplify o1cm_ramplify ref_ramplify ntail_ramplify vbias_ramplify
-+              rep_ramplify sense_ramplify pk_bias
-xcore_ramplify vdd 0 en sump_ramplify sumn_ramplify outp_ramplify outn_ramplify outp_ramplify outn_ramplify
-+              ref_ramplify p1_amplify p2_amplify ntail_ramplify ncas_ramplify vbias_ramplify
-+              o1cm_ramplify pk_core
+xref_ramplify   ref_ramplify 0 pk_ref
+xlevel_ramplify vinp_ramplify vinn_ramplify 0 pk_level difference=0
+xiref_ramplify  vdd 0 en ten t0 t1 t2 t3 t4 ncas_ramplify itest pk_iref
+xbias_ramplify  vdd 0 en ncas_ramplify o1cm_ramplify ref_ramplify ntail_ramplify
++               vbias_ramplify rep_ramplify sense_ramplify pk_bias
+xcore_ramplify  vdd 0 en inp_ramplify inn_ramplify outp_ramplify outn_ramplify
++               outp_ramplify outn_ramplify ref_ramplify p1_amplify p2_amplify
++               ntail_ramplify ncas_ramplify vbias_ramplify o1cm_ramplify pk_core
 cw_ncas_ramplify  ncas_ramplify  0 40f
 cw_ntail_ramplify ntail_ramplify 0 40f
 cw_vbias_ramplify vbias_ramplify 0 40f
 cw_o1cm_ramplify  o1cm_ramplify  0 30f
 cw_ref_ramplify   ref_ramplify   0 20f
-xload_ramplify sump_ramplify sumn_ramplify outp_ramplify outn_ramplify
-+              vinp_ramplify vinn_ramplify 0 gain_stage_amplify
+xload_ramplify  well well 0 vinp_ramplify vinn_ramplify inp_ramplify inn_ramplify
++               outp_ramplify outn_ramplify p1_amplify p1b_amplify p2_amplify
++               p2b_amplify p1e_amplify p1eb_amplify pk_load
 vbreak_ramplify sense_ramplify rep_ramplify dc 0 ac 1
 ibreak_ramplify 0 rep_ramplify dc 0 ac 0
+
+* ================================================================ amplify-phase DC
+* The summing nodes and the bottom plates hold their DC by charge alone in
+* this phase. Each summing node takes the DC of the output that resets it,
+* and the bottom plates, joined by their switch, that of the input they
+* sampled. The inductors are open at every analysed frequency.
+
+lresetp_amplify  sumn_amplify          outp_amplify  1e12
+lresetn_amplify  sump_amplify          outn_amplify  1e12
+lbottom_amplify  xload_amplify.bp      vinp_amplify  1e12
+lresetp_ramplify inn_ramplify          outp_ramplify 1e12
+lresetn_ramplify inp_ramplify          outn_ramplify 1e12
+lbottom_ramplify xload_ramplify.bp     vinp_ramplify 1e12
 
 * ================================================================ common mode at DC
 * ctrl holds its DC by charge alone. Each copy takes it from vbias +
@@ -164,28 +131,41 @@ lctl_ramplify ctl_ramplify xcore_ramplify.ctrl 1e12
 
 * ---------------------------------------------------------------- run
 
+.csparam ref_level = {vref}
 .save v(outp_sample) v(outn_sample) v(inp_sample) v(inn_sample)
 + v(sump_sample) v(sumn_sample) i(vbreakp_sample) i(vbreakn_sample)
 .save v(outp_amplify) v(outn_amplify) v(inp_amplify) v(inn_amplify)
 + v(sump_amplify) v(sumn_amplify) i(vbreakp_amplify) i(vbreakn_amplify)
-.save v(outp_rsample) v(outn_rsample) v(sense_rsample) v(rep_rsample)
-+ i(vbreak_rsample)
-.save v(outp_ramplify) v(outn_ramplify) v(sense_ramplify) v(rep_ramplify)
-+ i(vbreak_ramplify)
+.save v(outp_rsample) v(outn_rsample) v(inp_rsample) v(inn_rsample)
++ v(sense_rsample) v(rep_rsample) i(vbreak_rsample)
+.save v(outp_ramplify) v(outn_ramplify) v(inp_ramplify) v(inn_ramplify)
++ v(sense_ramplify) v(rep_ramplify) i(vbreak_ramplify)
 
 .control
 set num_threads=1
 
-* output common mode, the largest of the four copies
+* operating point against ref, the largest of the four copies
 op
 let out_cm = 0
+let in_cm = 0
+let out_diff = 0
 foreach copy sample amplify rsample ramplify
-  let copy_cm = 1000*((v(outp_$copy) + v(outn_$copy))/2 - 0.9)
-  if abs(copy_cm) > abs(out_cm)
-    let out_cm = copy_cm
+  let copy_out_cm = 1000*((v(outp_$copy) + v(outn_$copy))/2 - ref_level)
+  let copy_in_cm = 1000*((v(inp_$copy) + v(inn_$copy))/2 - ref_level)
+  let copy_out_diff = 1000*(v(outp_$copy) - v(outn_$copy))
+  if abs(copy_out_cm) > abs(out_cm)
+    let out_cm = copy_out_cm
+  end
+  if abs(copy_in_cm) > abs(in_cm)
+    let in_cm = copy_in_cm
+  end
+  if abs(copy_out_diff) > abs(out_diff)
+    let out_diff = copy_out_diff
   end
 end
 echo "out_cm_mv = $&out_cm"
+echo "in_cm_mv = $&in_cm"
+echo "out_diff_mv = $&out_diff"
 
 * voltage injection
 ac dec 20 1 10g

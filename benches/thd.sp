@@ -15,11 +15,13 @@ vdd   vdd  0 {vdd}
 vwell well 0 0.9
 
 xdut    vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top
-xload   well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load
+xload   well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load
 xclocks p1 p1b p2 p2b p1e p1eb 0 pk_clocks
-* 0.205 V a side, 2.5 % over the ideal 0.2 V, makes up the stage's gain
-* error so that the output reaches 1.6 Vpp differential at every corner
-xsine   vinp vinn 0 pk_sine amplitude=0.205 frequency=234.375k
+* 0.207 V a side, 3.5 % over the ideal 0.2 V, makes up the stage's gain
+* error, which moves with the DC gain. The output then reaches 1.6 Vpp
+* differential with about 0.5 % to spare at ff, 125 C, 1.7 V, the lowest
+* DC gain, and at most 2.5 % over elsewhere.
+xsine   vinp vinn 0 pk_sine amplitude=0.207 frequency=234.375k
 xref    ref 0 pk_ref
 xpins   en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
 

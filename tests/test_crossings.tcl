@@ -1,0 +1,61 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# test_crossings.tcl   tests of the crossing runner's output check
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts crossings.tcl]
+
+set failures 0
+
+proc report {name problems} {
+    global failures
+    if {[llength $problems] == 0} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name: [join $problems {; }]"
+        incr failures
+    }
+}
+
+# ---------------------------------------------------------------- known answer
+
+# Summary lines and row verdicts are kept, a missed row among them, and the
+# closing line is dropped.
+set text {cmhold sf_hot: cm_avg=0.90125, sampled=0.8971..0.90016, error_mv=1.2512
+cmhold sf_hot vref=0.875: cm_avg=0.87656, error_mv=-9.6679
+row cm_ripple, missed on the schematic: 17.5183 mV (at most 2) at sf_hot
+row cm_held_ref_low, met on the schematic: -9.66795 mV (at least -15, at most 15) at sf_hot vref=0.875
+Not a sign-off. Schematic of pk_iref, pk_bias, pk_core; runs in build/crossings/sf_hot.cmhold/spec}
+set problems {}
+if {[catch {crossings::kept_lines $text cmhold sf_hot} kept]} {
+    lappend problems "failed: $kept"
+} elseif {[llength $kept] != 4} {
+    lappend problems "kept [llength $kept] lines, expected 4"
+} elseif {![string match "row cm_ripple, missed*" [lindex $kept 2]]} {
+    lappend problems "missed row not kept"
+}
+report good $problems
+
+# ---------------------------------------------------------------- outputs that must fail
+
+foreach {name text} {
+    fault {cmloop sf_hot: ngspice: measure  unity1  when(TRIG) : out of interval; see build/x/run.log
+Not a sign-off.}
+    none {cmloop sf_hot: out_cm_mv=0.19, pm_phase1_deg=none
+Not a sign-off.}
+    silent {SIGNOFF ERROR: there is no corner sf_hot}
+    other {cmloop ff_hot: out_cm_mv=0.19, pm_phase1_deg=46.1}
+    empty {}
+} {
+    set problems {}
+    if {![catch {crossings::kept_lines $text cmloop sf_hot} kept]} {
+        lappend problems "accepted: $kept"
+    }
+    report $name $problems
+}
+
+if {$failures > 0} {
+    puts "$failures failed"
+    exit 1
+}
