@@ -11,14 +11,15 @@ phase-keeper common-mode loop testbench
 * ---------------------------------------------------------------- macro
 * The macro assembled as pk_top is, with its wire loads, but with the
 * stage-2 drains of pk_core (drvp, drvn) apart from the outputs, so that
-* the probes can sit between them.
+* the probes can sit between them. ctrl and vbias are brought out for the
+* DC closure.
 
 .subckt macro_split vdd vss en ten t0 t1 t2 t3 t4 itest inp inn
-+ drvp drvn outp outn ref p1 p2
++ drvp drvn outp outn ref p1 p2 ctrl vbias
 xiref  vdd vss en ten t0 t1 t2 t3 t4 ncas itest                 pk_iref
 xbias  vdd vss en ncas o1cm ref ntail vbias vrep vrep           pk_bias
 xcore  vdd vss en inp inn drvp drvn outp outn ref p1 p2
-+      ntail ncas vbias o1cm                                    pk_core
++      ntail ncas vbias o1cm ctrl                               pk_core
 cw_ncas  ncas  vss 40f
 cw_ntail ntail vss 40f
 cw_vbias vbias vss 40f
@@ -43,7 +44,7 @@ xhold2 p1_phase2 p1b_phase2 p2_phase2 p2b_phase2 p1e_phase2 p1eb_phase2 0
 xref1   ref1 0 pk_ref
 xlevel1 vinp1 vinn1 0 pk_level difference=0
 xdut1   vdd 0 en ten t0 t1 t2 t3 t4 itest inp1 inn1 drvp1 drvn1 outp1 outn1
-+       ref1 p1_phase1 p2_phase1 macro_split
++       ref1 p1_phase1 p2_phase1 ctrl1 vbias1 macro_split
 xload1  well well 0 vinp1 vinn1 inp1 inn1 outp1 outn1 p1_phase1 p1b_phase1
 +       p2_phase1 p2b_phase1 p1e_phase1 p1eb_phase1 pk_load
 
@@ -51,7 +52,7 @@ xload1  well well 0 vinp1 vinn1 inp1 inn1 outp1 outn1 p1_phase1 p1b_phase1
 xref2   ref2 0 pk_ref
 xlevel2 vinp2 vinn2 0 pk_level difference=0
 xdut2   vdd 0 en ten t0 t1 t2 t3 t4 itest inp2 inn2 drvp2 drvn2 outp2 outn2
-+       ref2 p1_phase2 p2_phase2 macro_split
++       ref2 p1_phase2 p2_phase2 ctrl2 vbias2 macro_split
 xload2  well well 0 vinp2 vinn2 inp2 inn2 outp2 outn2 p1_phase2 p1b_phase2
 +       p2_phase2 p2b_phase2 p1e_phase2 p1eb_phase2 pk_load
 
@@ -87,12 +88,18 @@ ibreak2n 0 drvn2 dc 0 ac 0
 * on ctrl reaches 1 pA at 125 C and would move ctrl by about a volt through
 * 1 Tohm. It opens the loop above 0.1 Hz all the same.
 
-bctl1 ctl1 0 v = v(xdut1.vbias) + (v(outp1) + v(outn1))/2 - v(ref1)
-lctl1 ctl1 xdut1.xcore.ctrl 1e12
-bctl2 ctl2 0 v = v(xdut2.vbias) + (v(outp2) + v(outn2))/2 - v(ref2)
-lctl2 ctl2 xdut2.xcore.ctrl 1e12
+bctl1 ctl1 0 v = v(vbias1) + (v(outp1) + v(outn1))/2 - v(ref1)
+lctl1 ctl1 ctrl1 1e12
+bctl2 ctl2 0 v = v(vbias2) + (v(outp2) + v(outn2))/2 - v(ref2)
+lctl2 ctl2 ctrl2 1e12
 
 * ---------------------------------------------------------------- run
+* Without these hints the operating point falls back to a transient one,
+* where the 1e12 H closures act as open circuits and leave ctrl where the
+* ramp puts it (40 mV of output common mode at tt).
+.nodeset v(ctrl1)=0.72 v(ctrl2)=0.72 v(vbias1)=0.72 v(vbias2)=0.72
+.nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
+.nodeset v(xdut1.o1cm)={vdd-0.9} v(xdut2.o1cm)={vdd-0.9}
 
 .csparam ref_level = {vref}
 .save v(outp1) v(outn1) v(drvp1) v(drvn1) v(inp1) v(inn1) i(vbreak1p) i(vbreak1n)
