@@ -4,28 +4,8 @@ phase-keeper common-mode loop testbench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/pk_core.spice
-.include $ROOT/spice/pk_top.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
-
-* ---------------------------------------------------------------- macro
-* The macro assembled as pk_top is, with its wire loads, but with the
-* stage-2 drains of pk_core (drvp, drvn) apart from the outputs, so that
-* the probes can sit between them. ctrl and vbias are brought out for the
-* DC closure.
-
-.subckt macro_split vdd vss en ten t0 t1 t2 t3 t4 itest inp inn
-+ drvp drvn outp outn ref p1 p2 ctrl vbias
-xiref  vdd vss en ten t0 t1 t2 t3 t4 ncas itest                 pk_iref
-xbias  vdd vss en ncas o1cm ref ntail vbias vrep vrep           pk_bias
-xcore  vdd vss en inp inn drvp drvn outp outn ref p1 p2
-+      ntail ncas vbias o1cm ctrl                               pk_core
-cw_ncas  ncas  vss 40f
-cw_ntail ntail vss 40f
-cw_vbias vbias vss 40f
-cw_o1cm  o1cm  vss 30f
-cw_ref   ref   vss 20f
-.ends macro_split
 
 * ---------------------------------------------------------------- supplies and pins
 
@@ -33,36 +13,29 @@ vdd    vdd   0 {vdd}
 vwell  well  0 0.9
 xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
 
-* gain stage held in the sample phase with the detector in phase 1, and in
-* the amplify phase with the detector in phase 2
-xhold1 p1_phase1 p1b_phase1 p2_phase1 p2b_phase1 p1e_phase1 p1eb_phase1 0
-+      pk_hold phase=1
-xhold2 p1_phase2 p1b_phase2 p2_phase2 p2b_phase2 p1e_phase2 p1eb_phase2 0
-+      pk_hold phase=2
+* gain stage held in the sample phase with the detector in phase 1
+* (phase = 1), or in the amplify phase with the detector in phase 2
+.param phase = 1
+xhold  p1 p1b p2 p2b p1e p1eb 0 pk_hold phase={phase}
+xref   ref 0 pk_ref
+xlevel vinp vinn 0 pk_level difference=0
 
-* ---------------------------------------------------------------- phase 1
-xref1   ref1 0 pk_ref
-xlevel1 vinp1 vinn1 0 pk_level difference=0
-xdut1   vdd 0 en ten t0 t1 t2 t3 t4 itest inp1 inn1 drvp1 drvn1 outp1 outn1
-+       ref1 p1_phase1 p2_phase1 ctrl1 vbias1 macro_split
-xload1  well well 0 vinp1 vinn1 inp1 inn1 outp1 outn1 p1_phase1 p1b_phase1
-+       p2_phase1 p2b_phase1 p1e_phase1 p1eb_phase1 pk_load
+* ---------------------------------------------------------------- macro
+* Assembled as pk_top is, with its wire loads, but with the stage-2 drains
+* of pk_core (drvp, drvn) apart from the outputs, so that the probes can
+* sit between them.
 
-* ---------------------------------------------------------------- phase 2
-xref2   ref2 0 pk_ref
-xlevel2 vinp2 vinn2 0 pk_level difference=0
-xdut2   vdd 0 en ten t0 t1 t2 t3 t4 itest inp2 inn2 drvp2 drvn2 outp2 outn2
-+       ref2 p1_phase2 p2_phase2 ctrl2 vbias2 macro_split
-xload2  well well 0 vinp2 vinn2 inp2 inn2 outp2 outn2 p1_phase2 p1b_phase2
-+       p2_phase2 p2b_phase2 p1e_phase2 p1eb_phase2 pk_load
+xiref  vdd 0 en ten t0 t1 t2 t3 t4 ncas itest                  pk_iref
+xbias  vdd 0 en ncas o1cm ref ntail vbias vrep vrep              pk_bias
+xcore  vdd 0 en inp inn drvp drvn outp outn ref p1 p2
++      ntail ncas vbias o1cm ctrl                                pk_core
+cw_ncas  ncas  0 40f
+cw_ntail ntail 0 40f
+cw_vbias vbias 0 40f
+cw_o1cm  o1cm  0 30f
+cw_ref   ref   0 20f
 
-* The summing nodes and the bottom plates hold their DC by charge alone in
-* the amplify phase. Each summing node takes the DC of the output that
-* resets it, and the bottom plates, joined by their switch, that of the
-* input they sampled. The inductors are open at every analysed frequency.
-lresetp2 inn2      outp2 1e12
-lresetn2 inp2      outn2 1e12
-lbottom2 xload2.bp vinp2 1e12
+xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load
 
 * ---------------------------------------------------------------- loop break
 * Zero-volt sources from the stage-2 drains to the outputs, driven in phase,
@@ -72,14 +45,27 @@ lbottom2 xload2.bp vinp2 1e12
 * common-mode path through the gain stage and the OTA inputs, whose gain
 * exceeds one, and the usual margin reading no longer applies.
 
-vbreak1p outp1 drvp1 dc 0 ac 1
-vbreak1n outn1 drvn1 dc 0 ac 1
-ibreak1p 0 drvp1 dc 0 ac 0
-ibreak1n 0 drvn1 dc 0 ac 0
-vbreak2p outp2 drvp2 dc 0 ac 1
-vbreak2n outn2 drvn2 dc 0 ac 1
-ibreak2p 0 drvp2 dc 0 ac 0
-ibreak2n 0 drvn2 dc 0 ac 0
+vbreakp outp drvp dc 0 ac 1
+vbreakn outn drvn dc 0 ac 1
+ibreakp 0    drvp dc 0 ac 0
+ibreakn 0    drvn dc 0 ac 0
+
+* ---------------------------------------------------------------- amplify-phase DC
+* The summing nodes and the bottom plates hold their DC by charge alone in
+* the amplify phase. Each summing node takes the DC of the output that
+* resets it, and the bottom plates, joined by their switch, that of the
+* input they sampled. The inductors are open at every analysed frequency.
+* In the sample phase the closed switches do this, and an inductor across
+* a closed switch stopped the operating point from converging, so the
+* series resistors open these paths there.
+
+.param path = {1 + (2-phase)*1e15}
+lresetp inn      resetp  1e12
+rresetp resetp   outp    {path}
+lresetn inp      resetn  1e12
+rresetn resetn   outn    {path}
+lbottom xload.bp bottom  1e12
+rbottom bottom   vinp    {path}
 
 * ---------------------------------------------------------------- common mode at DC
 * ctrl holds its DC by charge alone and takes it here from vbias +
@@ -88,105 +74,187 @@ ibreak2n 0 drvn2 dc 0 ac 0
 * on ctrl reaches 1 pA at 125 C and would move ctrl by about a volt through
 * 1 Tohm. It opens the loop above 0.1 Hz all the same.
 
-bctl1 ctl1 0 v = v(vbias1) + (v(outp1) + v(outn1))/2 - v(ref1)
-lctl1 ctl1 ctrl1 1e12
-bctl2 ctl2 0 v = v(vbias2) + (v(outp2) + v(outn2))/2 - v(ref2)
-lctl2 ctl2 ctrl2 1e12
+bctl ctlset 0 v = v(vbias) + (v(outp) + v(outn))/2 - v(ref)
+lctl ctlset ctrl 1e12
 
 * ---------------------------------------------------------------- run
-* Without these hints the operating point falls back to a transient one,
-* where the 1e12 H closures act as open circuits and leave ctrl where the
-* ramp puts it (40 mV of output common mode at tt).
-.nodeset v(ctrl1)=0.72 v(ctrl2)=0.72 v(vbias1)=0.72 v(vbias2)=0.72
-.nodeset v(outp1)=0.9 v(outn1)=0.9 v(outp2)=0.9 v(outn2)=0.9
-.nodeset v(xdut1.o1cm)={vdd-0.9} v(xdut2.o1cm)={vdd-0.9}
+* One copy of the macro, held in each phase in turn. The sample-phase
+* operating point converges or not by the luck of its starting point, and
+* a failed one falls back to a transient one, in which the inductors are
+* open and the closures do not hold (39 mV on ctrl at tt). Each operating
+* point is therefore checked, once before and once after the ac runs: each
+* inductor must carry no voltage. Up to five hints for ctrl and vbias are
+* tried, and if none holds, no figure is printed.
 
+.options noopiter
+.param hint = 0.72
+.nodeset v(ctrl)={hint} v(vbias)={hint} v(o1cm)={vdd-0.9}
+.nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 .csparam ref_level = {vref}
-.save v(outp1) v(outn1) v(drvp1) v(drvn1) v(inp1) v(inn1) i(vbreak1p) i(vbreak1n)
-.save v(outp2) v(outn2) v(drvp2) v(drvn2) v(inp2) v(inn2) i(vbreak2p) i(vbreak2n)
+.save v(outp) v(outn) v(drvp) v(drvn) v(inp) v(inn) v(ctlset) v(ctrl)
++ v(xload.bp) v(vinp) i(vbreakp) i(vbreakn)
 
 .control
 set num_threads=1
+setplot const
+compose hints values 0.72 0.66 0.78 0.6 0.84
 
-* operating point against ref, the larger of the two copies
-op
-let out_cm = 0
-let in_cm = 0
-let out_diff = 0
-foreach copy 1 2
-  let copy_out_cm = 1000*((v(outp$copy) + v(outn$copy))/2 - ref_level)
-  let copy_in_cm = 1000*((v(inp$copy) + v(inn$copy))/2 - ref_level)
-  let copy_out_diff = 1000*(v(outp$copy) - v(outn$copy))
-  if abs(copy_out_cm) > abs(out_cm)
-    let out_cm = copy_out_cm
-  end
-  if abs(copy_in_cm) > abs(in_cm)
-    let in_cm = copy_in_cm
-  end
-  if abs(copy_out_diff) > abs(out_diff)
-    let out_diff = copy_out_diff
-  end
+* ================================================================ phase 1
+let tries = 0
+let closed = 1
+while closed > 1u and tries < 5
+  setplot const
+  let hint_value = hints[tries]
+  alterparam phase = 1
+  alterparam hint = $&hint_value
+  reset
+  op
+  let closure = abs(v(ctlset) - v(ctrl)) + abs(v(inn) - v(outp))
+  let closure = closure + abs(v(inp) - v(outn)) + abs(v(xload.bp) - v(vinp))
+  set op_plot = $curplot
+  setplot const
+  let closed = {$op_plot}.closure
+  let tries = tries + 1
 end
-echo "out_cm_mv = $&out_cm"
-echo "in_cm_mv = $&in_cm"
-echo "out_diff_mv = $&out_diff"
+setplot const
+let closed1   = closed
+let out_cm1   = 1000*(({$op_plot}.v(outp) + {$op_plot}.v(outn))/2 - ref_level)
+let in_cm1    = 1000*(({$op_plot}.v(inp) + {$op_plot}.v(inn))/2 - ref_level)
+let out_diff1 = 1000*({$op_plot}.v(outp) - {$op_plot}.v(outn))
+setplot {$op_plot}
 
 * voltage injection
 ac dec 20 1 10g
-let vf1 = v(outp1) + v(outn1)
-let vr1 = v(drvp1) + v(drvn1)
-let vf2 = v(outp2) + v(outn2)
-let vr2 = v(drvp2) + v(drvn2)
+let vf = v(outp) + v(outn)
+let vr = v(drvp) + v(drvn)
 set voltage_plot = $curplot
 
 * current injection
-alter @vbreak1p[acmag]=0
-alter @vbreak1n[acmag]=0
-alter @vbreak2p[acmag]=0
-alter @vbreak2n[acmag]=0
-alter @ibreak1p[acmag]=1
-alter @ibreak1n[acmag]=1
-alter @ibreak2p[acmag]=1
-alter @ibreak2n[acmag]=1
+alter @vbreakp[acmag]=0
+alter @vbreakn[acmag]=0
+alter @ibreakp[acmag]=1
+alter @ibreakn[acmag]=1
 ac dec 20 1 10g
-
-* An alter can miss its source without an error (through @$name in a
-* loop, for one). The probes must carry no voltage in this run, or no
-* figure is printed.
-let drive = vecmax(mag(v(outp1) - v(drvp1))) + vecmax(mag(v(outn1) - v(drvn1)))
-let drive = drive + vecmax(mag(v(outp2) - v(drvp2))) + vecmax(mag(v(outn2) - v(drvn2)))
 
 * Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -vr/vf and
 * Ti = iret/ifwd. ifwd is the current into the outputs' side, iret the
-* rest of the injected current.
-let ti1 = (2 + i(vbreak1p) + i(vbreak1n))/(-i(vbreak1p) - i(vbreak1n))
-let tv1 = -{$voltage_plot}.vr1/{$voltage_plot}.vf1
-let loop1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
-let ti2 = (2 + i(vbreak2p) + i(vbreak2n))/(-i(vbreak2p) - i(vbreak2n))
-let tv2 = -{$voltage_plot}.vr2/{$voltage_plot}.vf2
-let loop2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
+* rest of the injected current. The margin is read at the last 0 dB
+* crossing.
+let drive = vecmax(mag(v(outp) - v(drvp))) + vecmax(mag(v(outn) - v(drvn)))
+let ti = (2 + i(vbreakp) + i(vbreakn))/(-i(vbreakp) - i(vbreakn))
+let tv = -{$voltage_plot}.vr/{$voltage_plot}.vf
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let gain = db(loop)
+let phase_deg = 180/pi*cph(loop)
+meas ac unity when gain=0 fall=last
+meas ac cross find phase_deg when gain=0 fall=last
+let pm = 180 + cross
+let ugf = unity/1e6
+set current_plot = $curplot
+setplot const
+let pm1    = {$current_plot}.pm
+let ugf1   = {$current_plot}.ugf
+let drive1 = {$current_plot}.drive
 
-* margins at the last 0 dB crossing
-let gain1  = db(loop1)
-let phase1 = 180/pi*cph(loop1)
-let gain2  = db(loop2)
-let phase2 = 180/pi*cph(loop2)
-meas ac unity1 when gain1=0 fall=last
-meas ac phase_unity1 find phase1 when gain1=0 fall=last
-meas ac unity2 when gain2=0 fall=last
-meas ac phase_unity2 find phase2 when gain2=0 fall=last
+* the same operating point again, after the ac runs
+op
+let closure = abs(v(ctlset) - v(ctrl)) + abs(v(inn) - v(outp))
+let closure = closure + abs(v(inp) - v(outn)) + abs(v(xload.bp) - v(vinp))
+set op_plot = $curplot
+setplot const
+let closed1 = closed1 + {$op_plot}.closure
 
-let pm1  = 180 + phase_unity1
-let pm2  = 180 + phase_unity2
-let ugf1 = unity1/1e6
-let ugf2 = unity2/1e6
-if drive < 1e-9
-  echo "pm_phase1_deg = $&pm1"
-  echo "ugf_phase1_mhz = $&ugf1"
-  echo "pm_phase2_deg = $&pm2"
-  echo "ugf_phase2_mhz = $&ugf2"
+* ================================================================ phase 2
+let tries = 0
+let closed = 1
+while closed > 1u and tries < 5
+  setplot const
+  let hint_value = hints[tries]
+  alterparam phase = 2
+  alterparam hint = $&hint_value
+  reset
+  op
+  let closure = abs(v(ctlset) - v(ctrl)) + abs(v(inn) - v(outp))
+  let closure = closure + abs(v(inp) - v(outn)) + abs(v(xload.bp) - v(vinp))
+  set op_plot = $curplot
+  setplot const
+  let closed = {$op_plot}.closure
+  let tries = tries + 1
+end
+setplot const
+let closed2   = closed
+let out_cm2   = 1000*(({$op_plot}.v(outp) + {$op_plot}.v(outn))/2 - ref_level)
+let in_cm2    = 1000*(({$op_plot}.v(inp) + {$op_plot}.v(inn))/2 - ref_level)
+let out_diff2 = 1000*({$op_plot}.v(outp) - {$op_plot}.v(outn))
+setplot {$op_plot}
+
+* voltage injection
+ac dec 20 1 10g
+let vf = v(outp) + v(outn)
+let vr = v(drvp) + v(drvn)
+set voltage_plot = $curplot
+
+* current injection
+alter @vbreakp[acmag]=0
+alter @vbreakn[acmag]=0
+alter @ibreakp[acmag]=1
+alter @ibreakn[acmag]=1
+ac dec 20 1 10g
+let drive = vecmax(mag(v(outp) - v(drvp))) + vecmax(mag(v(outn) - v(drvn)))
+let ti = (2 + i(vbreakp) + i(vbreakn))/(-i(vbreakp) - i(vbreakn))
+let tv = -{$voltage_plot}.vr/{$voltage_plot}.vf
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let gain = db(loop)
+let phase_deg = 180/pi*cph(loop)
+meas ac unity when gain=0 fall=last
+meas ac cross find phase_deg when gain=0 fall=last
+let pm = 180 + cross
+let ugf = unity/1e6
+set current_plot = $curplot
+setplot const
+let pm2    = {$current_plot}.pm
+let ugf2   = {$current_plot}.ugf
+let drive2 = {$current_plot}.drive
+
+* the same operating point again, after the ac runs
+op
+let closure = abs(v(ctlset) - v(ctrl)) + abs(v(inn) - v(outp))
+let closure = closure + abs(v(inp) - v(outn)) + abs(v(xload.bp) - v(vinp))
+set op_plot = $curplot
+setplot const
+let closed2 = closed2 + {$op_plot}.closure
+
+* ================================================================ figures
+* operating point against ref, the larger of the two phases
+let out_cm = out_cm1
+if abs(out_cm2) > abs(out_cm1)
+  let out_cm = out_cm2
+end
+let in_cm = in_cm1
+if abs(in_cm2) > abs(in_cm1)
+  let in_cm = in_cm2
+end
+let out_diff = out_diff1
+if abs(out_diff2) > abs(out_diff1)
+  let out_diff = out_diff2
+end
+
+* An alter can miss its source without an error (through @$name in a
+* loop, for one). The probes must carry no voltage in the current runs.
+if closed1 > 1u or closed2 > 1u
+  echo "Error: the operating point does not hold its closures, $&closed1 V and $&closed2 V"
 else
-  echo "Error: a probe still carries the voltage drive in the current run"
+  echo "out_cm_mv = $&out_cm"
+  echo "in_cm_mv = $&in_cm"
+  echo "out_diff_mv = $&out_diff"
+  if drive1 < 1e-9 and drive2 < 1e-9
+    echo "pm_phase1_deg = $&pm1"
+    echo "ugf_phase1_mhz = $&ugf1"
+    echo "pm_phase2_deg = $&pm2"
+    echo "ugf_phase2_mhz = $&ugf2"
+  else
+    echo "Error: a probe still carries the voltage drive in a current run"
+  end
 end
 .endc
 

@@ -56,27 +56,67 @@ lctl ctlset xdut.ctrl 1e12
 * ---------------------------------------------------------------- run
 * KLU gives wrong .noise results, so the sparse solver is selected. The deck
 * has no .save, because ngspice then writes no .noise data.
+*
+* A failed operating point falls back to a transient one, in which the
+* inductors are open and the closures do not hold. Each operating point is
+* therefore checked, once before and once after the noise run: each
+* inductor must carry no voltage. Up to five hints for ctrl and vbias are
+* tried, and if none holds, no figure is printed.
 
 .options sparse
+.param hint = 0.72
+.nodeset v(xdut.ctrl)={hint} v(xdut.vbias)={hint} v(xdut.o1cm)={vdd-0.9}
+.nodeset v(outp)=0.9 v(outn)=0.9 v(pinp)=0.9 v(pinn)=0.9
 .csparam ref_level = {vref}
 
 .control
 set num_threads=1
+setplot const
+compose hints values 0.72 0.66 0.78 0.6 0.84
 
 * operating point, against ref
-op
-let out_cm   = 1000*((v(outp) + v(outn))/2 - ref_level)
-let in_cm    = 1000*((v(pinp) + v(pinn))/2 - ref_level)
-let out_diff = 1000*(v(outp) - v(outn))
-echo "out_cm_mv = $&out_cm"
-echo "in_cm_mv = $&in_cm"
-echo "out_diff_mv = $&out_diff"
+let tries = 0
+let closed = 1
+while closed > 1u and tries < 5
+  setplot const
+  let hint_value = hints[tries]
+  alterparam hint = $&hint_value
+  reset
+  op
+  let closure = abs(v(ctlset) - v(xdut.ctrl)) + abs(v(sumn) - v(outp))
+  let closure = closure + abs(v(sump) - v(outn)) + abs(v(xload.bp) - v(vinp))
+  set op_plot = $curplot
+  setplot const
+  let closed = {$op_plot}.closure
+  let tries = tries + 1
+end
+setplot const
+let out_cm   = 1000*(({$op_plot}.v(outp) + {$op_plot}.v(outn))/2 - ref_level)
+let in_cm    = 1000*(({$op_plot}.v(pinp) + {$op_plot}.v(pinn))/2 - ref_level)
+let out_diff = 1000*({$op_plot}.v(outp) - {$op_plot}.v(outn))
 
 * meas does not serve .noise, so the analysis runs at 100 kHz alone
 noise v(outp,outn) vdiff lin 1 100k 100k
-setplot noise1
-let vn = 1e9*inoise_spectrum
-echo "vn_100k_nv = $&vn"
+set noise_plot = $curplot
+setplot const
+let vn = 1e9*{$noise_plot}.inoise_spectrum
+
+* the same operating point again, after the noise run
+op
+let closure = abs(v(ctlset) - v(xdut.ctrl)) + abs(v(sumn) - v(outp))
+let closure = closure + abs(v(sump) - v(outn)) + abs(v(xload.bp) - v(vinp))
+set op_plot = $curplot
+setplot const
+let closed = closed + {$op_plot}.closure
+
+if closed > 1u
+  echo "Error: the operating point does not hold its closures, $&closed V"
+else
+  echo "out_cm_mv = $&out_cm"
+  echo "in_cm_mv = $&in_cm"
+  echo "out_diff_mv = $&out_diff"
+  echo "vn_100k_nv = $&vn"
+end
 .endc
 
 .end

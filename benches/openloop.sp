@@ -52,21 +52,45 @@ bctl ctlset 0 v = v(xdut.vbias) + (v(outp) + v(outn))/2 - v(ref)
 lctl ctlset xdut.ctrl 1e12
 
 * ---------------------------------------------------------------- run
+* A failed operating point falls back to a transient one, in which the
+* inductors are open and the closures do not hold. Each operating point is
+* therefore checked, once before and once after the ac run: each inductor
+* must carry no voltage. Up to five hints for ctrl and vbias are tried, and
+* if none holds, no figure is printed.
 
+.param hint = 0.72
+.nodeset v(xdut.ctrl)={hint} v(xdut.vbias)={hint} v(xdut.o1cm)={vdd-0.9}
+.nodeset v(outp)=0.9 v(outn)=0.9 v(pinp)=0.9 v(pinn)=0.9
 .csparam ref_level = {vref}
-.save v(outp) v(outn) v(pinp) v(pinn)
+.save v(outp) v(outn) v(pinp) v(pinn) v(sump) v(sumn) v(ctlset) v(xdut.ctrl)
++ v(xload.bp) v(vinp)
 
 .control
 set num_threads=1
+setplot const
+compose hints values 0.72 0.66 0.78 0.6 0.84
 
 * operating point, against ref
-op
-let out_cm   = 1000*((v(outp) + v(outn))/2 - ref_level)
-let in_cm    = 1000*((v(pinp) + v(pinn))/2 - ref_level)
-let out_diff = 1000*(v(outp) - v(outn))
-echo "out_cm_mv = $&out_cm"
-echo "in_cm_mv = $&in_cm"
-echo "out_diff_mv = $&out_diff"
+let tries = 0
+let closed = 1
+while closed > 1u and tries < 5
+  setplot const
+  let hint_value = hints[tries]
+  alterparam hint = $&hint_value
+  reset
+  op
+  let closure = abs(v(ctlset) - v(xdut.ctrl)) + abs(v(sumn) - v(outp))
+  let closure = closure + abs(v(sump) - v(outn)) + abs(v(xload.bp) - v(vinp))
+  set op_plot = $curplot
+  setplot const
+  let closed = {$op_plot}.closure
+  let tries = tries + 1
+end
+setplot const
+let out_cm   = 1000*(({$op_plot}.v(outp) + {$op_plot}.v(outn))/2 - ref_level)
+let in_cm    = 1000*(({$op_plot}.v(pinp) + {$op_plot}.v(pinn))/2 - ref_level)
+let out_diff = 1000*({$op_plot}.v(outp) - {$op_plot}.v(outn))
+setplot {$op_plot}
 
 * gain from the OTA inputs to its outputs
 ac dec 20 1 10g
@@ -74,10 +98,29 @@ let gain = (v(outp) - v(outn))/(v(pinp) - v(pinn))
 let gain_db = db(gain)
 meas ac gain_low find gain_db at=100
 meas ac unity when gain_db=0 fall=last
-
 let ugf = unity/1e6
-echo "ugf_mhz = $&ugf"
-echo "a0_db = $&gain_low"
+set ac_plot = $curplot
+setplot const
+let ugf = {$ac_plot}.ugf
+let a0  = {$ac_plot}.gain_low
+
+* the same operating point again, after the ac run
+op
+let closure = abs(v(ctlset) - v(xdut.ctrl)) + abs(v(sumn) - v(outp))
+let closure = closure + abs(v(sump) - v(outn)) + abs(v(xload.bp) - v(vinp))
+set op_plot = $curplot
+setplot const
+let closed = closed + {$op_plot}.closure
+
+if closed > 1u
+  echo "Error: the operating point does not hold its closures, $&closed V"
+else
+  echo "out_cm_mv = $&out_cm"
+  echo "in_cm_mv = $&in_cm"
+  echo "out_diff_mv = $&out_diff"
+  echo "ugf_mhz = $&ugf"
+  echo "a0_db = $&a0"
+end
 .endc
 
 .end

@@ -4,7 +4,6 @@ phase-keeper loop stability testbench
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/pk_core.spice
-.include $ROOT/spice/pk_top.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
 
@@ -14,240 +13,326 @@ vdd    vdd   0 {vdd}
 vwell  well  0 0.9
 xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
 
-* gain stage and detector held in the sample phase (phase 1) or the
-* amplify phase (phase 2)
-xhold_sample  p1_sample  p1b_sample  p2_sample  p2b_sample  p1e_sample
-+             p1eb_sample  0 pk_hold phase=1
-xhold_amplify p1_amplify p1b_amplify p2_amplify p2b_amplify p1e_amplify
-+             p1eb_amplify 0 pk_hold phase=2
+* gain stage and detector held in the sample phase (phase = 1) or the
+* amplify phase (phase = 2)
+.param phase = 1
+xhold  p1 p1b p2 p2b p1e p1eb 0 pk_hold phase={phase}
+xref   ref 0 pk_ref
+xlevel vinp vinn 0 pk_level difference=0
 
-* ================================================================ differential loops
-* Sources between the summing nodes and the OTA inputs, zero volts at DC,
-* and current sources on the summing nodes break each loop for Middlebrook's
-* double injection. The two sides are driven in antiphase.
+* ---------------------------------------------------------------- macro
+* Assembled as pk_top is, with its wire loads, but with sense and rep of
+* pk_bias apart for the replica loop's probe.
 
-* ---------------------------------------------------------------- sample phase
-xref_sample   ref_sample 0 pk_ref
-xlevel_sample vinp_sample vinn_sample 0 pk_level difference=0
-xdut_sample   vdd 0 en ten t0 t1 t2 t3 t4 itest inp_sample inn_sample
-+             outp_sample outn_sample ref_sample p1_sample p2_sample pk_top
-xload_sample  well well 0 vinp_sample vinn_sample sump_sample sumn_sample
-+             outp_sample outn_sample p1_sample p1b_sample p2_sample p2b_sample
-+             p1e_sample p1eb_sample pk_load
-vbreakp_sample inp_sample sump_sample dc 0 ac 1
-vbreakn_sample inn_sample sumn_sample dc 0 ac 1 180
-ibreakp_sample 0 sump_sample dc 0 ac 0
-ibreakn_sample 0 sumn_sample dc 0 ac 0 180
+xiref  vdd 0 en ten t0 t1 t2 t3 t4 ncas itest                  pk_iref
+xbias  vdd 0 en ncas o1cm ref ntail vbias rep sense              pk_bias
+xcore  vdd 0 en inp inn outp outn outp outn ref p1 p2
++      ntail ncas vbias o1cm ctrl                                pk_core
+cw_ncas  ncas  0 40f
+cw_ntail ntail 0 40f
+cw_vbias vbias 0 40f
+cw_o1cm  o1cm  0 30f
+cw_ref   ref   0 20f
 
-* ---------------------------------------------------------------- amplify phase
-xref_amplify   ref_amplify 0 pk_ref
-xlevel_amplify vinp_amplify vinn_amplify 0 pk_level difference=0
-xdut_amplify   vdd 0 en ten t0 t1 t2 t3 t4 itest inp_amplify inn_amplify
-+              outp_amplify outn_amplify ref_amplify p1_amplify p2_amplify pk_top
-xload_amplify  well well 0 vinp_amplify vinn_amplify sump_amplify sumn_amplify
-+              outp_amplify outn_amplify p1_amplify p1b_amplify p2_amplify
-+              p2b_amplify p1e_amplify p1eb_amplify pk_load
-vbreakp_amplify inp_amplify sump_amplify dc 0 ac 1
-vbreakn_amplify inn_amplify sumn_amplify dc 0 ac 1 180
-ibreakp_amplify 0 sump_amplify dc 0 ac 0
-ibreakn_amplify 0 sumn_amplify dc 0 ac 0 180
+xload  well well 0 vinp vinn sump sumn outp outn p1 p1b p2 p2b p1e p1eb pk_load
 
-* ================================================================ replica loop
-* The macro is assembled as pk_top is, with sense and rep of pk_bias apart
-* and the probe between them, once in each phase.
+* ---------------------------------------------------------------- loop breaks
+* Differential loop: sources between the summing nodes and the OTA inputs,
+* zero volts at DC, and current sources on the summing nodes, for
+* Middlebrook's double injection. The two sides are driven in antiphase.
+* Replica loop: the same between sense and rep. A probe without drive is
+* a short, so each loop is measured with the other closed.
 
-* ---------------------------------------------------------------- sample phase
-xref_rsample   ref_rsample 0 pk_ref
-xlevel_rsample vinp_rsample vinn_rsample 0 pk_level difference=0
-xiref_rsample  vdd 0 en ten t0 t1 t2 t3 t4 ncas_rsample itest pk_iref
-xbias_rsample  vdd 0 en ncas_rsample o1cm_rsample ref_rsample ntail_rsample
-+              vbias_rsample rep_rsample sense_rsample pk_bias
-xcore_rsample  vdd 0 en inp_rsample inn_rsample outp_rsample outn_rsample
-+              outp_rsample outn_rsample ref_rsample p1_sample p2_sample
-+              ntail_rsample ncas_rsample vbias_rsample o1cm_rsample ctrl_rsample
-+              pk_core
-cw_ncas_rsample  ncas_rsample  0 40f
-cw_ntail_rsample ntail_rsample 0 40f
-cw_vbias_rsample vbias_rsample 0 40f
-cw_o1cm_rsample  o1cm_rsample  0 30f
-cw_ref_rsample   ref_rsample   0 20f
-xload_rsample  well well 0 vinp_rsample vinn_rsample inp_rsample inn_rsample
-+              outp_rsample outn_rsample p1_sample p1b_sample p2_sample p2b_sample
-+              p1e_sample p1eb_sample pk_load
-vbreak_rsample sense_rsample rep_rsample dc 0 ac 1
-ibreak_rsample 0 rep_rsample dc 0 ac 0
+vbreakp inp   sump dc 0 ac 1
+vbreakn inn   sumn dc 0 ac 1 180
+ibreakp 0     sump dc 0 ac 0
+ibreakn 0     sumn dc 0 ac 0 180
+vbreakr sense rep  dc 0 ac 0
+ibreakr 0     rep  dc 0 ac 0
 
-* ---------------------------------------------------------------- amplify phase
-xref_ramplify   ref_ramplify 0 pk_ref
-xlevel_ramplify vinp_ramplify vinn_ramplify 0 pk_level difference=0
-xiref_ramplify  vdd 0 en ten t0 t1 t2 t3 t4 ncas_ramplify itest pk_iref
-xbias_ramplify  vdd 0 en ncas_ramplify o1cm_ramplify ref_ramplify ntail_ramplify
-+               vbias_ramplify rep_ramplify sense_ramplify pk_bias
-xcore_ramplify  vdd 0 en inp_ramplify inn_ramplify outp_ramplify outn_ramplify
-+               outp_ramplify outn_ramplify ref_ramplify p1_amplify p2_amplify
-+               ntail_ramplify ncas_ramplify vbias_ramplify o1cm_ramplify
-+               ctrl_ramplify pk_core
-cw_ncas_ramplify  ncas_ramplify  0 40f
-cw_ntail_ramplify ntail_ramplify 0 40f
-cw_vbias_ramplify vbias_ramplify 0 40f
-cw_o1cm_ramplify  o1cm_ramplify  0 30f
-cw_ref_ramplify   ref_ramplify   0 20f
-xload_ramplify  well well 0 vinp_ramplify vinn_ramplify inp_ramplify inn_ramplify
-+               outp_ramplify outn_ramplify p1_amplify p1b_amplify p2_amplify
-+               p2b_amplify p1e_amplify p1eb_amplify pk_load
-vbreak_ramplify sense_ramplify rep_ramplify dc 0 ac 1
-ibreak_ramplify 0 rep_ramplify dc 0 ac 0
-
-* ================================================================ amplify-phase DC
+* ---------------------------------------------------------------- amplify-phase DC
 * The summing nodes and the bottom plates hold their DC by charge alone in
-* this phase. Each summing node takes the DC of the output that resets it,
-* and the bottom plates, joined by their switch, that of the input they
-* sampled. The inductors are open at every analysed frequency.
+* the amplify phase. Each summing node takes the DC of the output that
+* resets it, and the bottom plates, joined by their switch, that of the
+* input they sampled. The inductors are open at every analysed frequency.
+* In the sample phase the closed switches do this, and an inductor across
+* a closed switch stopped the operating point from converging, so the
+* series resistors open these paths there.
 
-lresetp_amplify  sumn_amplify          outp_amplify  1e12
-lresetn_amplify  sump_amplify          outn_amplify  1e12
-lbottom_amplify  xload_amplify.bp      vinp_amplify  1e12
-lresetp_ramplify inn_ramplify          outp_ramplify 1e12
-lresetn_ramplify inp_ramplify          outn_ramplify 1e12
-lbottom_ramplify xload_ramplify.bp     vinp_ramplify 1e12
+.param path = {1 + (2-phase)*1e15}
+lresetp sumn     resetp  1e12
+rresetp resetp   outp    {path}
+lresetn sump     resetn  1e12
+rresetn resetn   outn    {path}
+lbottom xload.bp bottom  1e12
+rbottom bottom   vinp    {path}
 
-* ================================================================ common mode at DC
-* ctrl holds its DC by charge alone. Each copy takes it from vbias +
+* ---------------------------------------------------------------- common mode at DC
+* ctrl holds its DC by charge alone and takes it here from vbias +
 * (outp + outn)/2 - ref, which closes the loop at DC. The inductor rather
 * than a 1 Tohm resistor makes the closure exact, because junction leakage
 * on ctrl reaches 1 pA at 125 C and would move ctrl by about a volt through
 * 1 Tohm. It opens the loop above 0.1 Hz all the same.
 
-bctl_sample   ctl_sample   0 v = v(xdut_sample.vbias)
-+ + (v(outp_sample) + v(outn_sample))/2 - v(ref_sample)
-lctl_sample   ctl_sample   xdut_sample.ctrl 1e12
-bctl_amplify  ctl_amplify  0 v = v(xdut_amplify.vbias)
-+ + (v(outp_amplify) + v(outn_amplify))/2 - v(ref_amplify)
-lctl_amplify  ctl_amplify  xdut_amplify.ctrl 1e12
-bctl_rsample  ctl_rsample  0 v = v(vbias_rsample)
-+ + (v(outp_rsample) + v(outn_rsample))/2 - v(ref_rsample)
-lctl_rsample  ctl_rsample  ctrl_rsample 1e12
-bctl_ramplify ctl_ramplify 0 v = v(vbias_ramplify)
-+ + (v(outp_ramplify) + v(outn_ramplify))/2 - v(ref_ramplify)
-lctl_ramplify ctl_ramplify ctrl_ramplify 1e12
+bctl ctlset 0 v = v(vbias) + (v(outp) + v(outn))/2 - v(ref)
+lctl ctlset ctrl 1e12
 
 * ---------------------------------------------------------------- run
+* One copy of the macro, held in each phase in turn. The sample-phase
+* operating point converges or not by the luck of its starting point, and
+* a failed one falls back to a transient one, in which the inductors are
+* open and the closures do not hold (39 mV on ctrl at tt). Each operating
+* point is therefore checked, once before and once after the ac runs: each
+* inductor must carry no voltage. Up to five hints for ctrl and vbias are
+* tried, and if none holds, no figure is printed.
 
+.options noopiter
+.param hint = 0.72
+.nodeset v(ctrl)={hint} v(vbias)={hint} v(o1cm)={vdd-0.9}
+.nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 .csparam ref_level = {vref}
-.save v(outp_sample) v(outn_sample) v(inp_sample) v(inn_sample)
-+ v(sump_sample) v(sumn_sample) i(vbreakp_sample) i(vbreakn_sample)
-.save v(outp_amplify) v(outn_amplify) v(inp_amplify) v(inn_amplify)
-+ v(sump_amplify) v(sumn_amplify) i(vbreakp_amplify) i(vbreakn_amplify)
-.save v(outp_rsample) v(outn_rsample) v(inp_rsample) v(inn_rsample)
-+ v(sense_rsample) v(rep_rsample) i(vbreak_rsample)
-.save v(outp_ramplify) v(outn_ramplify) v(inp_ramplify) v(inn_ramplify)
-+ v(sense_ramplify) v(rep_ramplify) i(vbreak_ramplify)
+.save v(outp) v(outn) v(inp) v(inn) v(sump) v(sumn) v(sense) v(rep)
++ v(ctlset) v(ctrl) v(xload.bp) v(vinp)
++ i(vbreakp) i(vbreakn) i(vbreakr)
 
 .control
 set num_threads=1
+setplot const
+compose hints values 0.72 0.66 0.78 0.6 0.84
 
-* operating point against ref, the largest of the four copies
-op
-let out_cm = 0
-let in_cm = 0
-let out_diff = 0
-foreach copy sample amplify rsample ramplify
-  let copy_out_cm = 1000*((v(outp_$copy) + v(outn_$copy))/2 - ref_level)
-  let copy_in_cm = 1000*((v(inp_$copy) + v(inn_$copy))/2 - ref_level)
-  let copy_out_diff = 1000*(v(outp_$copy) - v(outn_$copy))
-  if abs(copy_out_cm) > abs(out_cm)
-    let out_cm = copy_out_cm
-  end
-  if abs(copy_in_cm) > abs(in_cm)
-    let in_cm = copy_in_cm
-  end
-  if abs(copy_out_diff) > abs(out_diff)
-    let out_diff = copy_out_diff
-  end
+* ================================================================ sample phase
+let tries = 0
+let closed = 1
+while closed > 1u and tries < 5
+  setplot const
+  let hint_value = hints[tries]
+  alterparam phase = 1
+  alterparam hint = $&hint_value
+  reset
+  op
+  let closure = abs(v(ctlset) - v(ctrl)) + abs(v(sumn) - v(outp))
+  let closure = closure + abs(v(sump) - v(outn)) + abs(v(xload.bp) - v(vinp))
+  set op_plot = $curplot
+  setplot const
+  let closed = {$op_plot}.closure
+  let tries = tries + 1
 end
-echo "out_cm_mv = $&out_cm"
-echo "in_cm_mv = $&in_cm"
-echo "out_diff_mv = $&out_diff"
+setplot const
+let closed1    = closed
+let out_cm1    = 1000*(({$op_plot}.v(outp) + {$op_plot}.v(outn))/2 - ref_level)
+let in_cm1     = 1000*(({$op_plot}.v(inp) + {$op_plot}.v(inn))/2 - ref_level)
+let out_diff1  = 1000*({$op_plot}.v(outp) - {$op_plot}.v(outn))
+setplot {$op_plot}
 
-* voltage injection
+* differential loop, voltage injection
 ac dec 20 1 10g
-let vf_sample   = v(inp_sample) - v(inn_sample)
-let vr_sample   = v(sump_sample) - v(sumn_sample)
-let vf_amplify  = v(inp_amplify) - v(inn_amplify)
-let vr_amplify  = v(sump_amplify) - v(sumn_amplify)
-let vf_rsample  = v(sense_rsample)
-let vr_rsample  = v(rep_rsample)
-let vf_ramplify = v(sense_ramplify)
-let vr_ramplify = v(rep_ramplify)
+let vf = v(inp) - v(inn)
+let vr = v(sump) - v(sumn)
 set voltage_plot = $curplot
 
-* current injection
-alter @vbreakp_sample[acmag]=0
-alter @vbreakn_sample[acmag]=0
-alter @vbreakp_amplify[acmag]=0
-alter @vbreakn_amplify[acmag]=0
-alter @vbreak_rsample[acmag]=0
-alter @vbreak_ramplify[acmag]=0
-alter @ibreakp_sample[acmag]=1
-alter @ibreakn_sample[acmag]=1
-alter @ibreakp_amplify[acmag]=1
-alter @ibreakn_amplify[acmag]=1
-alter @ibreak_rsample[acmag]=1
-alter @ibreak_ramplify[acmag]=1
+* differential loop, current injection
+alter @vbreakp[acmag]=0
+alter @vbreakn[acmag]=0
+alter @ibreakp[acmag]=1
+alter @ibreakn[acmag]=1
 ac dec 20 1 10g
+let drive = vecmax(mag(v(inp) - v(sump))) + vecmax(mag(v(inn) - v(sumn)))
+let drive = drive + vecmax(mag(v(sense) - v(rep)))
+let ti = (2 + i(vbreakp) - i(vbreakn))/(i(vbreakn) - i(vbreakp))
+let tv = -{$voltage_plot}.vr/{$voltage_plot}.vf
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let gain = db(loop)
+let phase_deg = 180/pi*cph(loop)
+meas ac unity when gain=0 fall=last
+meas ac cross find phase_deg when gain=0 fall=last
+let pm = 180 + cross
+let ugf = unity/1e6
+set current_plot = $curplot
+setplot const
+let pm_sample  = {$current_plot}.pm
+let ugf_sample = {$current_plot}.ugf
+let drive1     = {$current_plot}.drive
+setplot {$current_plot}
 
-* An alter can miss its source without an error (through @$name in a
-* loop, for one). The probes must carry no voltage in this run, or no
-* figure is printed.
-let drive = vecmax(mag(v(inp_sample) - v(sump_sample)))
-let drive = drive + vecmax(mag(v(inn_sample) - v(sumn_sample)))
-let drive = drive + vecmax(mag(v(inp_amplify) - v(sump_amplify)))
-let drive = drive + vecmax(mag(v(inn_amplify) - v(sumn_amplify)))
-let drive = drive + vecmax(mag(v(sense_rsample) - v(rep_rsample)))
-let drive = drive + vecmax(mag(v(sense_ramplify) - v(rep_ramplify)))
+* replica loop, voltage injection
+alter @ibreakp[acmag]=0
+alter @ibreakn[acmag]=0
+alter @vbreakr[acmag]=1
+ac dec 20 1 10g
+let drive = vecmax(mag(v(inp) - v(sump))) + vecmax(mag(v(inn) - v(sumn)))
+let vf = v(sense)
+let vr = v(rep)
+set voltage_plot = $curplot
+setplot const
+let drive1 = drive1 + {$voltage_plot}.drive
+setplot {$voltage_plot}
 
-* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -vr/vf and
-* Ti = iret/ifwd. ifwd is the current into the OTA inputs or into sense,
-* iret the rest of the injected current.
-foreach copy sample amplify
-  let ti_$copy = (2 + i(vbreakp_$copy) - i(vbreakn_$copy))/(i(vbreakn_$copy) - i(vbreakp_$copy))
+* replica loop, current injection
+alter @vbreakr[acmag]=0
+alter @ibreakr[acmag]=1
+ac dec 20 1 10g
+let drive = vecmax(mag(v(inp) - v(sump))) + vecmax(mag(v(inn) - v(sumn)))
+let drive = drive + vecmax(mag(v(sense) - v(rep)))
+let ti = (1 + i(vbreakr))/(-i(vbreakr))
+let tv = -{$voltage_plot}.vr/{$voltage_plot}.vf
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let gain = db(loop)
+let phase_deg = 180/pi*cph(loop)
+meas ac unity when gain=0 fall=last
+meas ac cross find phase_deg when gain=0 fall=last
+let pm = 180 + cross
+let ugf = unity/1e6
+set current_plot = $curplot
+setplot const
+let pm_replica1  = {$current_plot}.pm
+let ugf_replica1 = {$current_plot}.ugf
+let drive1       = drive1 + {$current_plot}.drive
+
+* the same operating point again, after the ac runs
+op
+let closure = abs(v(ctlset) - v(ctrl)) + abs(v(sumn) - v(outp))
+let closure = closure + abs(v(sump) - v(outn)) + abs(v(xload.bp) - v(vinp))
+set op_plot = $curplot
+setplot const
+let closed1 = closed1 + {$op_plot}.closure
+
+* ================================================================ amplify phase
+let tries = 0
+let closed = 1
+while closed > 1u and tries < 5
+  setplot const
+  let hint_value = hints[tries]
+  alterparam phase = 2
+  alterparam hint = $&hint_value
+  reset
+  op
+  let closure = abs(v(ctlset) - v(ctrl)) + abs(v(sumn) - v(outp))
+  let closure = closure + abs(v(sump) - v(outn)) + abs(v(xload.bp) - v(vinp))
+  set op_plot = $curplot
+  setplot const
+  let closed = {$op_plot}.closure
+  let tries = tries + 1
 end
-foreach copy rsample ramplify
-  let ti_$copy = (1 + i(vbreak_$copy))/(-i(vbreak_$copy))
-end
+setplot const
+let closed2    = closed
+let out_cm2    = 1000*(({$op_plot}.v(outp) + {$op_plot}.v(outn))/2 - ref_level)
+let in_cm2     = 1000*(({$op_plot}.v(inp) + {$op_plot}.v(inn))/2 - ref_level)
+let out_diff2  = 1000*({$op_plot}.v(outp) - {$op_plot}.v(outn))
+setplot {$op_plot}
 
-* margins at the last 0 dB crossing
-foreach copy sample amplify rsample ramplify
-  let tv_$copy = -{$voltage_plot}.vr_$copy/{$voltage_plot}.vf_$copy
-  let loop_$copy = (tv_$copy*ti_$copy - 1)/(tv_$copy + ti_$copy + 2)
-  let gain_$copy = db(loop_$copy)
-  let phase_$copy = 180/pi*cph(loop_$copy)
-  meas ac unity_$copy when gain_$copy=0 fall=last
-  meas ac cross_$copy find phase_$copy when gain_$copy=0 fall=last
-end
+* differential loop, voltage injection
+ac dec 20 1 10g
+let vf = v(inp) - v(inn)
+let vr = v(sump) - v(sumn)
+set voltage_plot = $curplot
 
-let pm_sample   = 180 + cross_sample
-let ugf_sample  = unity_sample/1e6
-let pm_amplify  = 180 + cross_amplify
-let ugf_amplify = unity_amplify/1e6
+* differential loop, current injection
+alter @vbreakp[acmag]=0
+alter @vbreakn[acmag]=0
+alter @ibreakp[acmag]=1
+alter @ibreakn[acmag]=1
+ac dec 20 1 10g
+let drive = vecmax(mag(v(inp) - v(sump))) + vecmax(mag(v(inn) - v(sumn)))
+let drive = drive + vecmax(mag(v(sense) - v(rep)))
+let ti = (2 + i(vbreakp) - i(vbreakn))/(i(vbreakn) - i(vbreakp))
+let tv = -{$voltage_plot}.vr/{$voltage_plot}.vf
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let gain = db(loop)
+let phase_deg = 180/pi*cph(loop)
+meas ac unity when gain=0 fall=last
+meas ac cross find phase_deg when gain=0 fall=last
+let pm = 180 + cross
+let ugf = unity/1e6
+set current_plot = $curplot
+setplot const
+let pm_amplify  = {$current_plot}.pm
+let ugf_amplify = {$current_plot}.ugf
+let drive2      = {$current_plot}.drive
+setplot {$current_plot}
+
+* replica loop, voltage injection
+alter @ibreakp[acmag]=0
+alter @ibreakn[acmag]=0
+alter @vbreakr[acmag]=1
+ac dec 20 1 10g
+let drive = vecmax(mag(v(inp) - v(sump))) + vecmax(mag(v(inn) - v(sumn)))
+let vf = v(sense)
+let vr = v(rep)
+set voltage_plot = $curplot
+setplot const
+let drive2 = drive2 + {$voltage_plot}.drive
+setplot {$voltage_plot}
+
+* replica loop, current injection
+alter @vbreakr[acmag]=0
+alter @ibreakr[acmag]=1
+ac dec 20 1 10g
+let drive = vecmax(mag(v(inp) - v(sump))) + vecmax(mag(v(inn) - v(sumn)))
+let drive = drive + vecmax(mag(v(sense) - v(rep)))
+let ti = (1 + i(vbreakr))/(-i(vbreakr))
+let tv = -{$voltage_plot}.vr/{$voltage_plot}.vf
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let gain = db(loop)
+let phase_deg = 180/pi*cph(loop)
+meas ac unity when gain=0 fall=last
+meas ac cross find phase_deg when gain=0 fall=last
+let pm = 180 + cross
+let ugf = unity/1e6
+set current_plot = $curplot
+setplot const
+let pm_replica2  = {$current_plot}.pm
+let ugf_replica2 = {$current_plot}.ugf
+let drive2       = drive2 + {$current_plot}.drive
+
+* the same operating point again, after the ac runs
+op
+let closure = abs(v(ctlset) - v(ctrl)) + abs(v(sumn) - v(outp))
+let closure = closure + abs(v(sump) - v(outn)) + abs(v(xload.bp) - v(vinp))
+set op_plot = $curplot
+setplot const
+let closed2 = closed2 + {$op_plot}.closure
+
+* ================================================================ figures
+* operating point against ref, the larger of the two phases
+let out_cm = out_cm1
+if abs(out_cm2) > abs(out_cm1)
+  let out_cm = out_cm2
+end
+let in_cm = in_cm1
+if abs(in_cm2) > abs(in_cm1)
+  let in_cm = in_cm2
+end
+let out_diff = out_diff1
+if abs(out_diff2) > abs(out_diff1)
+  let out_diff = out_diff2
+end
 
 * replica loop, the phase with the smaller margin
-let pm_replica  = 180 + cross_rsample
-let ugf_replica = unity_rsample/1e6
-if cross_ramplify < cross_rsample
-  let pm_replica  = 180 + cross_ramplify
-  let ugf_replica = unity_ramplify/1e6
+let pm_replica  = pm_replica1
+let ugf_replica = ugf_replica1
+if pm_replica2 < pm_replica1
+  let pm_replica  = pm_replica2
+  let ugf_replica = ugf_replica2
 end
 
-if drive < 1e-9
-  echo "pm_sample_deg = $&pm_sample"
-  echo "ugf_sample_mhz = $&ugf_sample"
-  echo "pm_amplify_deg = $&pm_amplify"
-  echo "ugf_amplify_mhz = $&ugf_amplify"
-  echo "pm_replica_deg = $&pm_replica"
-  echo "ugf_replica_mhz = $&ugf_replica"
+* An alter can miss its source without an error (through @$name in a
+* loop, for one). A probe that should be a short must carry no voltage.
+if closed1 > 1u or closed2 > 1u
+  echo "Error: the operating point does not hold its closures, $&closed1 V and $&closed2 V"
 else
-  echo "Error: a probe still carries the voltage drive in the current run"
+  echo "out_cm_mv = $&out_cm"
+  echo "in_cm_mv = $&in_cm"
+  echo "out_diff_mv = $&out_diff"
+  if drive1 < 1e-9 and drive2 < 1e-9
+    echo "pm_sample_deg = $&pm_sample"
+    echo "ugf_sample_mhz = $&ugf_sample"
+    echo "pm_amplify_deg = $&pm_amplify"
+    echo "ugf_amplify_mhz = $&ugf_amplify"
+    echo "pm_replica_deg = $&pm_replica"
+    echo "ugf_replica_mhz = $&ugf_replica"
+  else
+    echo "Error: a probe still carries a voltage drive where it should be a short"
+  end
 end
 .endc
 
