@@ -84,7 +84,8 @@ lctl ctlset ctrl 1e12
 * open and the closures do not hold (39 mV on ctrl at tt). Each operating
 * point is therefore checked, once before and once after the ac runs: each
 * inductor must carry no voltage. Up to five hints for ctrl and vbias are
-* tried, and if none holds, no figure is printed.
+* tried, and if none holds, no figure is printed. The first plain iteration
+* is skipped (noopiter), which converged more often.
 
 .options noopiter
 .param hint = 0.72
