@@ -85,7 +85,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l119 lab=ap}
 C {lab_pin.sym} -20 500 0 0 {name=l120 lab=q2d}
 C {lab_pin.sym} 20 530 0 1 {name=l121 lab=outp}
 C {lab_pin.sym} 20 500 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M10 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M10 L=0.25 W=14 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 470 0 1 {name=l123 lab=outp}
 C {lab_pin.sym} 180 500 0 0 {name=l124 lab=q2db}
 C {lab_pin.sym} 220 530 0 1 {name=l125 lab=ap}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1020 470 0 1 {name=l135 lab=an}
 C {lab_pin.sym} 980 500 0 0 {name=l136 lab=q2d}
 C {lab_pin.sym} 1020 530 0 1 {name=l137 lab=outn}
 C {lab_pin.sym} 1020 500 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M14 L=0.15 W=9 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M14 L=0.25 W=14 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 470 0 1 {name=l139 lab=outn}
 C {lab_pin.sym} 1180 500 0 0 {name=l140 lab=q2db}
 C {lab_pin.sym} 1220 530 0 1 {name=l141 lab=an}
