@@ -9,7 +9,7 @@ set output [file join [file dirname [info script]] .. xschem pk_iref.sch]
 
 # ---------------------------------------------------------------- sizes
 
-set core_n_w      1.8     ;# MN1, one unit of MN2 and MN5
+set core_n_w      2.7     ;# MN1, one unit of MN2 and MN5
 set core_n_l      8
 set core_p_w      12      ;# MP3, MP4
 set core_p_l      2.5
@@ -21,10 +21,10 @@ set cas_p_l       0.25
 set cas_p_units   4       ;# each output; MP6C has half
 set cas_r_w       1.41    ;# cascode gate resistor
 set cas_r_l       24
-set unit_r_w      1.41    ;# one trim unit, one square
-set unit_r_l      1.41
-set fixed_r_w     1.41
-set fixed_r_l     30.45
+set unit_r_w      1.73    ;# one trim unit, 0.9 square
+set unit_r_l      1.55
+set fixed_r_w     1.73
+set fixed_r_l     28.85
 set fixed_r_count 4
 set switch_w      {32 16 8 4 2}
 set switch_nf     {8 4 2 1 1}
@@ -108,10 +108,10 @@ foreach {symbol net} {
 
 # ---------------------------------------------------------------- core
 
-note 0 -1420 "Core: beta multiplier, K = 4, 5 uA a branch, resistor near 40 kohm"
+note 0 -1420 "Core: beta multiplier, K = 4, 5 uA a branch, resistor near 30 kohm at code 18"
 mos pfet MP3 0 -6 $core_p_w $core_p_l 1 ng pg vdd vdd "core source, matches MP4"
 mos pfet MP4 1 -6 $core_p_w $core_p_l 1 pg pg vdd vdd "core diode, W/L 4.8 for headroom at 1.7 V"
-mos nfet MN1 0 -4 $core_n_w $core_n_l 1 ng ng vss vss "gm/ID near 5, so R = 1/gm is near 40 kohm"
+mos nfet MN1 0 -4 $core_n_w $core_n_l 1 ng ng vss vss "gm/ID near 5, W/L 0.34 keeps MN2 and MN5 saturated at code 31 with passives low"
 for {set i 1} {$i <= 4} {incr i} {
     mos nfet MN2_$i $i -3 $core_n_w $core_n_l 1 pg ng nr vss "K = 4 as four MN1 units"
 }
@@ -162,8 +162,9 @@ mos nfet MNS3 6 -1 0.42 2 1 pg sx vss vss "kick, long to limit the surge"
 
 # ---------------------------------------------------------------- trim resistor
 
-note 0 20 "Trim: fixed part over five binary segments of one-square units, LSB at vss"
+note 0 20 "Trim: fixed part over five binary segments of equal units, LSB at vss"
 note 0 50 "A set bit shorts its segment. Switch widths halve with each bit, so each stays under 1/16 of its segment at ss, -40 C, 1.7 V."
+note 0 80 "Code 0 gives 0.60 and code 31 gives 1.66 of the code-18 current at tt. Over the corners and crossings at 27 C, 1.8 V they stay under 0.62 and over 1.57."
 set below vss
 set x 0
 for {set bit 0} {$bit < 5} {incr bit} {
@@ -181,7 +182,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
         }
     }
     mos nfet MNW$bit [expr {$x / $pitch_x}] 4 [lindex $switch_w $bit] 0.15 [lindex $switch_nf $bit] \
-        $above trim$bit $below vss "shorts bit $bit, about 1/24 of it at ss cold"
+        $above trim$bit $below vss "shorts bit $bit, about 1/31 of it at ss cold"
     set below $above
     set x [expr {($x / $pitch_x + 1) * $pitch_x}]
 }
