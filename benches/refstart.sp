@@ -88,8 +88,8 @@ echo "idd_off_ua = $&idd_off_ua"
 * ---------------------------------------------------------------- settling
 * A latched core is always within 1 % of its own leakage, so a settling time
 * is printed only when the final current lies in 8 to 45 uA. At code 18 the
-* corner runs give 11.4 uA (ss_cold) to 34.5 uA (fs_hot). The window adds
-* three sigma of mismatch (5.9 %) and 15 %.
+* corner runs give 11.7 uA (ss_cold) to 37.8 uA (fs_hot). The window adds
+* three sigma of mismatch (5.9 %) and about 12 %.
 let low_ua = 8
 let high_ua = 45
 

@@ -203,3 +203,16 @@ The input pair's p-well came apart from its tap ring in the extraction,
 because the GDS that Magic writes carries p-well only near diffusion. Tap
 stripes between the pair's units and a local-interconnect tie to the
 dummies join it again, and LVS matches.
+
+21. Trim span lost at sf with passives low
+==========================================
+
+``make crossings`` printed trim_span_high 1.386 at sf and 1.376 at ss, both
+with passives low (27 C, 1.8 V). The 37.7 uA at code 31 left the core's
+PMOS gate at 0.49 V, so its NMOS MN2 had 0.226 V across it against a
+0.294 V saturation voltage, and both copies MN5 were in triode as well. The
+core NMOS are now 2.7 um wide, and the trim units grew to keep code 0 low.
+The span is 0.585 to 0.610 at code 0 and 1.577 to 1.659 at code 31 over
+every corner and crossing at 27 C and 1.8 V. The untrimmed code-18 current
+at fs_hot rises from 34.5 to 37.8 uA, because the core no longer runs in
+triode there.
