@@ -38,15 +38,49 @@ proc crossings::kept_lines {text bench corner} {
 
 # ---------------------------------------------------------------- runs
 
-proc crossings::run {config jobs corner bench} {
+# Runs go side by side, jobs at a time, each signoff sim on one thread of
+# its own. Each run's text is kept whole and read after all have ended.
+proc crossings::start {config corner bench} {
+    variable text
+    variable running
     set out [file join build crossings $corner.$bench]
     set command [list signoff sim $config $bench --corner $corner --samples 0 \
-        -j $jobs --out $out]
+        -j 1 --out $out]
     puts "---- [join $command]"
-    catch {exec {*}$command 2>@1} text
-    regsub {\n?child process exited abnormally$} $text "" text
-    puts $text
-    return [kept_lines $text $bench $corner]
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0
+    set text($corner,$bench) ""
+    incr running
+    fileevent $channel readable [list crossings::collect $channel $corner $bench]
+}
+
+proc crossings::collect {channel corner bench} {
+    variable text
+    variable running
+    append text($corner,$bench) [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        catch {close $channel}
+        incr running -1
+    }
+}
+
+proc crossings::run_all {config jobs corners benches} {
+    variable text
+    variable running 0
+    set queue {}
+    foreach corner $corners {
+        foreach bench $benches {
+            lappend queue [list $corner $bench]
+        }
+    }
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $jobs && [llength $queue] > 0} {
+            start $config {*}[lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        vwait crossings::running
+    }
 }
 
 proc crossings::main {arguments} {
@@ -65,10 +99,13 @@ proc crossings::main {arguments} {
     }
     lappend lines "# configuration $config"
     set failed {}
+    run_all $config $jobs $corners $benches
     foreach corner $corners {
         lappend lines "" "# ---- $corner"
         foreach bench $benches {
-            if {[catch {run $config $jobs $corner $bench} kept]} {
+            set run_text $crossings::text($corner,$bench)
+            puts $run_text
+            if {[catch {kept_lines $run_text $bench $corner} kept]} {
                 lappend failed $kept
                 lappend lines "FAILED $bench $corner: $kept"
             } else {
