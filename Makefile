@@ -25,8 +25,8 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $*"; exit 1; }
 
-# one bench at one corner
-sim: netlist
+# one bench at one corner, on the extracted core
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # own tests of the measurement and trim scripts
@@ -34,17 +34,17 @@ test:
 	tclsh tests/run_tests.tcl
 
 # whole sign-off
-run: netlist
+run: netlist layout
 	signoff run $(CONFIG)
 
 # amplify-phase residue against step size
-settle: netlist
+settle: netlist layout
 	for corner in tt ss_hot ss_cold fs_cold; do \
 	    signoff sim $(SWEEPS) settle --corner $$corner || exit 1; \
 	done
 
 # held common mode over the supply range
-vdd-sweep: netlist
+vdd-sweep: netlist layout
 	signoff sim $(CONFIG) cmhold --corner tt --samples 0 --at vdd=1.7,1.8,1.9
 
 # Held common mode under mismatch, outside CI: 100 samples at tt and 40 at
@@ -52,7 +52,7 @@ vdd-sweep: netlist
 # the verdict; the script fails unless every sample gave both figures.
 TT_SAMPLES   ?= 100
 COLD_SAMPLES ?= 40
-cm-mismatch: netlist
+cm-mismatch: netlist layout
 	rm -rf build/cm-mismatch
 	-signoff sim $(CONFIG) cmhold --corner tt --samples $(TT_SAMPLES) -j $(JOBS) \
 	    --out build/cm-mismatch/tt
@@ -67,7 +67,7 @@ cm-mismatch: netlist
 CROSSINGS        ?= sf_cold sf_hot fs_cold fs_cold_low ff_hot ff_hot_high \
                     ff_cold_high ss_cold_low ss_hot_low
 CROSSING_BENCHES ?= cmloop openloop stability cmhold startup trim refstart
-crossings: netlist
+crossings: netlist layout
 	tclsh scripts/crossings.tcl sweeps/crossings.toml sweeps/crossings.txt $(JOBS) \
 	    "$(CROSSINGS)" "$(CROSSING_BENCHES)"
 
