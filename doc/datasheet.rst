@@ -8,10 +8,12 @@ phase-keeper datasheet
 phase-keeper is a fully differential two-stage Miller OTA for the
 switched-capacitor sample-and-hold and gain stages of data converters on
 SKY130. An NMOS-input first stage with PMOS current-source loads drives a
-PMOS common-source second stage with NMOS sinks, Miller capacitors and
-nulling resistors. A switched-capacitor detector holds the output common
-mode at ref, and a constant-gm reference with a 5-bit trim biases the
-macro. It uses nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only.
+PMOS common-source second stage with cascoded NMOS sinks, Miller
+capacitors and nulling resistors. A switched-capacitor detector holds the
+output common mode at ref, and a constant-gm reference with a 5-bit trim
+biases the macro through cascoded mirrors. It uses nfet_01v8, pfet_01v8,
+cap_mim_m3_1 and res_high_po only. The OTA and detector core (pk_core) is
+drawn, and every figure of section 5 comes from its extraction.
 
 2. Operation
 ============
@@ -23,23 +25,27 @@ sits at vbias plus the output common mode less ref. ctrl drives three
 quarters of each second-stage sink and vbias the remaining quarter.
 
 vbias comes from a replica of half of one second-stage leg: a PMOS
-gated from the first stage's common-mode node o1cm over a sink unit. A
-five-transistor amplifier with a Miller capacitor across the sink unit
-holds the replica's drain at ref. The main legs then balance with their
+gated from the first stage's common-mode node o1cm over a cascode on ncas
+and a sink. A five-transistor amplifier with a Miller capacitor across the
+sink holds the replica's drain at ref. ncas comes from a self-biased
+cascode master, whose resistor sets the sinks about 0.25 V above ground at
+tt and tracks their saturation voltage over the corners. The main legs then balance with their
 outputs at ref when ctrl equals vbias, and the detector only corrects
 mismatch.
 
 While en is low every current is off, the reference start-up branch draws
-nothing and PMOS pull-ups park outp and outn at vdd. When en rises, the
+nothing, PMOS pull-ups park outp and outn at vdd, ctrl and vbias are held
+at vss, and the detector holds p1 closed and p2 open, so no charge is
+pumped into ref. When en rises, the
 reference starts, and a clamp pulls the first-stage outputs down while both
 outputs sit below about 0.5 V, so the output common mode cannot latch low.
 
-The reference is a beta multiplier with K = 4 whose resistor spans 0.792 to
-1.288 of its code-18 value. A set trim bit shorts its binary segment, so
-code 0 gives the lowest current and code 31 the highest. The trim bench of
-the sign-off run of commit bcf1f98 gives 0.599 to 0.607 of the code-18
-current at code 0 and 1.508 to 1.595 at code 31, at 27 C and 1.8 V over
-the tt, ss and ff processes. Code 18 is nominal, designed for 20 uA at tt,
+The reference is a beta multiplier with K = 4 and a 5-bit trim resistor. A
+set trim bit shorts its binary segment, so code 0 gives the lowest current
+and code 31 the highest. The trim bench (``signoff sim`` runs on commit
+788e50a at the lock corners and the crossings, 27 C and 1.8 V) gives 0.585
+to 0.610 of the code-18 current at code 0 and 1.577 to 1.659 at code 31.
+Code 18 is nominal, designed for 20 uA at tt,
 27 C, 1.8 V. With ten high a 1:1
 copy of the reference current is sourced into itest, which the tester holds
 at 0.9 V. The trim procedure (scripts/trim.tcl) reads the untrimmed copy,
@@ -89,7 +95,51 @@ trim                 code 18 in every bench except trim
 5. Results
 ==========
 
-The results are in the table of the README, section 2, each with the run
-that made it. Figures there come from the schematics with estimated wire
-loads. The core is not drawn yet, so no figure comes from an extracted
-layout.
+The results are in the tables of the README, section 2, each with the run
+that made it and whether it comes from the extracted core or a schematic.
+pk_iref and pk_bias are schematics in every run, and pk_core is extracted
+(capacitance only) with its matching.
+
+6. Drawn core
+=============
+
+pk_core is drawn by layout/pk_core.tcl as one Magic cell of 100.5 by
+249.3 um. From the bottom it holds the stage-2 sinks mirrored about the
+centre line, the cascodes and detector NMOS, the PMOS row with the
+interdigitated stage-1 loads, the input pair as dummy, M1, M2, M2, M1,
+dummy in an isolated p-well tied to the tail, the detector rows, the
+resistors and stage-1 capacitors, the Miller capacitors as a
+common-centroid array of four units each, and the sensing and switched
+capacitors between dummies. Every group sits in its own guard ring, and
+every port is labelled on metal 3.
+
+.. image:: pk_core_layout.png
+   :width: 40%
+
+The figures of the drawn core from the sign-off run of commit @COMMIT@ are
+listed in the following table.
+
+====================== =====================================================
+item                   value
+====================== =====================================================
+area                   @AREA@ um^2
+DRC                    @DRC@
+LVS                    @LVS@
+wiring capacitance     @WIRING@ fF (o1p and o1n about 235 fF each)
+====================== =====================================================
+
+7. Corner crossings
+===================
+
+``make crossings`` ran cmloop, openloop, stability, cmhold, startup, trim
+and refstart once at each of nine crossings of the corners, on the
+extracted core of commit @XCOMMIT@. The crossings and the worst figures
+they printed are listed in the following table. Every line printed is in
+sweeps/crossings.txt.
+
+@CROSSINGS@
+
+8. Mismatch
+===========
+
+@MISMATCH@

@@ -216,3 +216,24 @@ The span is 0.585 to 0.610 at code 0 and 1.577 to 1.659 at code 31 over
 every corner and crossing at 27 C and 1.8 V. The untrimmed code-18 current
 at fs_hot rises from 34.5 to 37.8 uA, because the core no longer runs in
 triode there.
+
+22. Planted fault hidden by the extraction
+==========================================
+
+The first planted circuit fault swapped the polarity of the ctrl clamp in
+the pk_cmfb schematic. Once pk_core was drawn, the sign-off simulated its
+extraction, which the schematic patch does not reach, and the start-up row
+still passed under the fault. The planted circuit fault now swaps the
+inputs of the replica amplifier in pk_bias, which stays a schematic, and
+the start-up row reads 604 mV under it at tt.
+
+23. Differential input moves the extracted common mode at ss_cold
+=================================================================
+
+On the extracted core, cmhold with a 0.4 V differential input reads
++8.8 mV at ss_cold against -1.9 mV on the schematic, and one of ten
+mismatch samples reaches 20.1 mV. The extraction shows unequal wiring
+capacitance between the two halves (ctrl to outn 29.6 fF against ctrl to
+outp 24.5 fF, drvp to o1n 16.7 fF against drvn to o1p 11.0 fF), which
+accounts for about 2 mV of the sensing error alone. The cause of the rest
+is not yet isolated, and the row stands in signoff/pending.
