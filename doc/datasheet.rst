@@ -116,16 +116,16 @@ every port is labelled on metal 3.
 .. image:: pk_core_layout.png
    :width: 40%
 
-The figures of the drawn core from the sign-off run of commit @COMMIT@ are
+The figures of the drawn core from the sign-off run of commit 44a6018 are
 listed in the following table.
 
 ====================== =====================================================
 item                   value
 ====================== =====================================================
-area                   @AREA@ um^2
-DRC                    @DRC@
-LVS                    @LVS@
-wiring capacitance     @WIRING@ fF (o1p and o1n about 235 fF each)
+area                   25,047 um^2
+DRC                    zero errors in Magic and in the kit's KLayout deck
+LVS                    match with the schematic of pk_core and its three leaves
+wiring capacitance     1,971 fF (o1p and o1n about 235 fF each)
 ====================== =====================================================
 
 7. Corner crossings
@@ -133,13 +133,147 @@ wiring capacitance     @WIRING@ fF (o1p and o1n about 235 fF each)
 
 ``make crossings`` ran cmloop, openloop, stability, cmhold, startup, trim
 and refstart once at each of nine crossings of the corners, on the
-extracted core of commit @XCOMMIT@. The crossings and the worst figures
-they printed are listed in the following table. Every line printed is in
-sweeps/crossings.txt.
+extracted core of commit 9bb0e9e. Every line printed is in sweeps/crossings.txt.
+The crossings and the worst figures they printed are listed in the
+following table. Every crossing runs at 1.7 V, except ff_cold_high at 1.9 V.
+The common-mode and differential margins are the lower of the two phases,
+and the trim figures are taken at 27 C and 1.8 V.
 
-@CROSSINGS@
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - passives
+     - CM margin (deg)
+     - UGF (MHz)
+     - diff. margin (deg)
+     - held (mV)
+     - 0.4 V input (mV)
+     - ref +/-25 mV (mV)
+     - start-up (us)
+     - code 31 ratio
+     - reference start (us)
+   * - sf, -40 C
+     - high
+     - 87.9
+     - 99.4
+     - 75.8
+     - -2.7
+     - 6.0
+     - -2.7
+     - 2.2
+     - 1.647
+     - 1.21
+   * - sf, 125 C
+     - low
+     - 80.4
+     - 260.9
+     - 81.2
+     - -1.2
+     - 1.4
+     - -1.2
+     - 1.6
+     - 1.577
+     - 0.75
+   * - fs, -40 C
+     - high
+     - 81.9
+     - 106.2
+     - 77.3
+     - 0.6
+     - 7.1
+     - 3.3
+     - 2.3
+     - 1.653
+     - 1.12
+   * - fs, -40 C
+     - low
+     - 62.9
+     - 203.6
+     - 74.9
+     - -0.4
+     - -3.3
+     - 2.6
+     - 1.9
+     - 1.638
+     - 0.81
+   * - ff, 125 C
+     - low
+     - 86.3
+     - 268.1
+     - 84.5
+     - -1.3
+     - 2.0
+     - -1.3
+     - 1.6
+     - 1.639
+     - 0.76
+   * - ff, 125 C
+     - high
+     - 99.0
+     - 120.8
+     - 87.9
+     - -1.5
+     - 4.7
+     - -1.5
+     - 1.7
+     - 1.650
+     - 0.93
+   * - ff, -40 C
+     - high
+     - 93.7
+     - 107.5
+     - 87.2
+     - -1.2
+     - 4.1
+     - -1.4
+     - 1.9
+     - 1.650
+     - 1.09
+   * - ss, -40 C
+     - low
+     - 61.4
+     - 209.5
+     - 73.9
+     - -0.8
+     - -4.6
+     - 5.1
+     - 2.4
+     - 1.581
+     - 0.84
+   * - ss, 125 C
+     - low
+     - 64.9
+     - 274.6
+     - 79.2
+     - -1.6
+     - 0.4
+     - -1.5
+     - 1.6
+     - 1.581
+     - 0.78
+
+No row missed at any crossing except the stretch row for clock ripple. The
+lowest common-mode margin, 61.4 degrees, is at ss, -40 C with passives low.
 
 8. Mismatch
 ===========
 
-@MISMATCH@
+The held common mode over the ten fixed-seed mismatch samples of the
+sign-off run of commit 44a6018, on the extracted core, is listed in the
+following table.
+
+========= ============================== ==============================
+corner    no input: mean, sigma (mV)     0.4 V input: mean, sigma (mV)
+========= ============================== ==============================
+tt        -2.49, 1.79                    3.25, 1.52
+ss_hot    -1.90, 2.02                    5.31, 1.52
+ss_cold   -0.58, 2.31                    10.37, 4.63
+ff_cold   -1.16, 1.71                    1.08, 1.46
+fs_hot    -0.98, 2.26                    1.01, 1.52
+========= ============================== ==============================
+
+The differential-input case at ss_cold misses its 15 mV row in one sample
+(20.1 mV) and stands in signoff/pending. ``make cm-mismatch`` (100 samples
+at tt, 40 at ss_cold) was started for this revision and not completed, so
+no result of it is recorded.

@@ -8,10 +8,11 @@ phase-keeper design review
 The plan was reviewed before design work by working concrete cases through
 it at the worst corners. Every finding below was fixed in the plan and
 built into the first-cut circuit. Unless a row says otherwise, the
-figures quoted come from the sign-off run of commit bcf1f98 (``.ci/run`` on
-a clean clone), on the schematics with estimated wire loads. The make
-targets ran on the same schematics. Layout and extraction have not been
-run, because the core is not drawn yet.
+figures quoted in sections 1 to 3 and 6 come from the sign-off run of
+commit bcf1f98 (``.ci/run`` on a clean clone), on the first-cut schematics
+with estimated wire loads. Sections 4 and 5 hold the review of that build
+and of the revised plan, with figures from the present design, whose core
+is drawn and extracted.
 
 The findings of the plan review are listed in the following table.
 
@@ -151,7 +152,8 @@ following table.
      - The pk_core layout and a configuration of kind analog, running thd,
        openloop, cmloop and cmhold with mismatch on the extracted core at
        every corner with the same limits.
-     - Not built yet, and listed in signoff/pending.
+     - Built. pk_core is drawn, and both configurations judge its
+       extraction (section 4).
    * - R2-4
      - The 0.83 to 1.24 resistor span gives exactly 0.65 to 1.45 of the
        current with no margin, and switch resistance narrows it.
@@ -161,8 +163,174 @@ following table.
        code-18 current at tt, ss_cold and ff_cold. Half an LSB is now 1.8 %,
        so the trimmed-current budget is 1.8 + 0.4 + 1.5 + 0.2 = 3.9 % of 4 %.
 
-3. Runs at the typical corner
+4. Review of the first build
+============================
+
+The first cut was run beyond its rows: at the crossings of the corners,
+with mismatch at every corner, with ref moved by 100 mV and with a signal
+present. Each finding was repaired in the circuit or the benches. Unless a
+row says otherwise, the figures come from the sign-off run of commit
+44a6018 (``.ci/run`` on a clean clone), on the extracted core with
+pk_iref and pk_bias as schematics.
+
+The findings on the first build are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R3-1
+     - No mirror, sink or replica of the first cut was cascoded.
+     - serious
+     - Low-voltage cascodes with self-biased gates on both pk_iref outputs,
+       a self-biased cascode master in pk_bias that makes ntail and ncas,
+       one cascode on ncas over the sink units of each stage-2 leg and over
+       the replica's sink. The stage-1 tail and the bias amplifier's tail
+       stay single, because their pairs sit at ref and leave 0.15 to 0.25 V.
+     - Netlists, and every row at every corner. Run: every locked row met at the five corners (README, section 2). The pk_iref copies hold within 0.25 % from 0.6 to 1.2 V (refstart, drain step).
+   * - R3-2
+     - The stage-1 tail sat at 45 to 156 mV, and with ref 50 to 100 mV low
+       the common mode missed its row or limit-cycled.
+     - serious
+     - Pair twice as wide (52 um) with its body on the tail in an isolated
+       p-well, tail and master twice as wide at the same current.
+     - Own rows cm_held_ref_low and cm_held_ref_high at every corner. Run:
+       -2.07 to 5.52 mV over the corners; no limit cycle. make crossings: -2.7 to 5.1 mV at nine crossings.
+   * - R3-3
+     - With a 0.4 V differential input the sampled common mode at ss_cold
+       spread by 8.4 mV at one sigma and missed 15 mV in 11 of 40 samples.
+     - serious
+     - The mechanism was the switched capacitor, left short of ref less
+       vbias by 11 to 37 mV at the end of phase 1 because the ref gates were
+       nearly off at mid-rail (failure notes 15 and 16). Ref gates 12/24 um,
+       output- and ref-side gates on delayed phases.
+     - cm_held_diff_input with 10 samples at every corner. Run: met at four corners with samples (-1.7 to 8.3 mV), missed at ss_cold sample 5 (20.1 mV, mean 10.4 mV, sigma 4.6 mV) on the extracted core, against -1.9 mV nominal on the schematic. Pending (failure note 23).
+       ``make cm-mismatch``: written and tested on three samples; its 100- and 40-sample run was started and not completed in this revision.
+   * - R3-4
+     - The startup bench's low case never reached the latch state.
+     - serious
+     - Bench NMOS pull-downs hold outp and outn near 0 V with en high, and
+       the case is timed from their release.
+     - startup at every corner. Run: outputs held at 15 to 54 mV before release, final -2.3 to -0.2 mV from ref, settled in at most 2.8 us (ss_cold).
+   * - R3-5
+     - With en low and the clocks running the macro drew 202 uA.
+     - serious
+     - ctrl and vbias held at vss while en is low, the detector's phases
+       gated by en with p1 closed and p2 open.
+     - Own rows idle_supply (tt), idle_supply_corners (stretch) and
+       idle_ref. Run: 0.0083 uA at tt, 0.42 uA at fs_hot, no figure at ss_cold (bench settling check at 3.6 nA); ref current at most 0.0002 uA.
+   * - R3-6
+     - The .ac benches used 200 ohm resistors for the load's switches.
+     - moderate
+     - pk_load itself, held in each phase by DC levels, with 1e12 H
+       closures for the summing nodes and ctrl, checked after the run.
+     - openloop, stability, cmloop and noise print in_cm_mv, out_cm_mv and
+       out_diff_mv. Run: out_cm_mv and in_cm_mv 0.4 to 1.0 mV at every corner, out_diff_mv under 1e-10 mV.
+   * - R3-7
+     - THD at ss_cold was -66.6 dB, with 70 MHz of unity-gain frequency.
+     - moderate
+     - The wider pair raises gm1 at the same tail current.
+     - thd at every corner, ``make settle`` at ss_cold and fs_cold. Run:
+       -76 dB or better at ss_cold and -70.0 dB at fs_hot (worst), -94.2 dB at tt; ugf 109.8 MHz at ss_cold.
+   * - R3-8
+     - cm_held was judged on the period average alone.
+     - moderate
+     - error_mv is the worse of the period average and the sampled mean.
+     - cm_held. Run: worst -5.6 mV (tt, sample 9), sigma 1.7 to 2.3 mV a corner on 10 samples.
+   * - R3-9
+     - The test load's 0.9 V body source carried +0.7 and -1.7 mA peaks.
+     - moderate
+     - The peaks are displacement current through the switches' gate-to-body
+       capacitance at the p1 and p1e edges (about 0.33 pC an edge, 3 nA
+       average). With en low the outputs parked at vdd forward-biased the
+       reset switches' PMOS junctions by 0.8 V (114 uA at tt), so those
+       bodies have their own port, held at vdd in the benches with en low.
+     - cmhold at tt with the body currents saved (run outside CI); idle at
+       every corner. Run: idle_supply 0.0083 uA at tt with the bodies at vdd, against 114 uA with them at 0.9 V.
+   * - R3-10
+     - At fs_hot the common-mode loop had -80 and -70 degrees of margin and
+       oscillated by 318 mV.
+     - serious
+     - Tail in saturation, legs at their design current so that the sinks
+       stay saturated, loop gain 19.6 dB at tt (failure note 13).
+     - cmloop at every corner, and at the crossings in ``make crossings``.
+       Run: 65.1 degrees (fs_hot, phase 1) at worst over the corners, 61.4 degrees at ss, -40 C with passives low among the crossings.
+   * - R3-11
+     - thd_swing read 1.594 V and 1.597 V at two fast crossings.
+     - moderate
+     - Input amplitude 0.2055 V a side.
+     - thd_swing at every corner. Run: 1.614 V at worst (ff_cold); 1.611 V and above at the crossings (schematic run of the bench change).
+   * - R3-12
+     - cmloop rebuilt the macro from leaf blocks, so it could never see the
+       drawn core.
+     - moderate
+     - pk_core brings out the stage-2 drains (drvp, drvn) and ctrl, pk_top
+       joins them, and every bench instantiates pk_core or pk_top.
+     - The status column of spec/table.md reads extracted for cm_pm_phase1
+       and cm_pm_phase2. Run: cmloop simulates the extracted pk_core (netlists/pk_core.spice of the run). signoff calls the row schematic, because pk_iref and pk_bias are not drawn.
+
+5. Review of the revised plan
 =============================
+
+The findings on the revised plan are listed in the following table, with
+the same run as section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R4-1
+     - A tail rule of saturation plus 50 mV would move the pair to gm/ID 33
+       and cost about 15 dB of THD at the cold corners.
+     - serious
+     - The tail is only kept in saturation at a 0.85 V input. The wider pair
+       raises gm1 and the unity-gain frequency at the same tail current, so
+       the settling gains more than the linear range loses.
+     - thd at every corner. Run: -70.0 dB at worst (fs_hot), -76 dB at ss_cold.
+   * - R4-2
+     - (withdrawn by measurement) Larger replica devices would load the
+       stage-1 outputs.
+     - serious
+     - No area rule. The replica is half a leg, drawn as single fingers
+       like the extracted core (failure note 18).
+     - stability at every corner, cm_held with 10 samples. Run: diff_pm_sample 76.3 degrees at worst; cm_held sigma 1.7 to 2.3 mV.
+   * - R4-3
+     - The bias amplifier's tail has no room for a cascode.
+     - moderate
+     - A single 15 um tail.
+     - replica_pm at every corner. Run: 82.9 degrees at worst (fs_hot).
+   * - R4-4
+     - With en low and the clocks running the detector would pump about
+       4.5 uA from vdd into ref.
+     - moderate
+     - Phases gated by en. The output-side PMOS gates are 14/0.25 um, since
+       at 0.15 um they leaked 76 nA each from the parked outputs into ref
+       at fs_hot.
+     - idle_ref at every corner. Run: at most 0.0002 uA at every corner.
+   * - R4-5
+     - In the amplify-phase .ac benches the summing nodes had no DC path.
+     - moderate
+     - Each summing node tied to the output that resets it through 1e12 H,
+       and each bench stops when a closure carries voltage.
+     - The .ac benches print in_cm_mv and out_diff_mv. Run: in_cm_mv equal to out_cm_mv within 0.001 mV at every corner.
+   * - R4-6
+     - vbias climbs from vss through a slower, cascoded replica loop.
+     - moderate
+     - The replica loop keeps its 1 pF capacitor, with 83 degrees of margin.
+     - cm_settle at every corner. Run: at most 2.8 us (ss_cold).
+
+6. Runs at the typical corner of the first cut
+==============================================
 
 The runs that the serious findings call for at the typical corner printed
 the figures in the following table.

@@ -237,3 +237,22 @@ capacitance between the two halves (ctrl to outn 29.6 fF against ctrl to
 outp 24.5 fF, drvp to o1n 16.7 fF against drvn to o1p 11.0 fF), which
 accounts for about 2 mV of the sensing error alone. The cause of the rest
 is not yet isolated, and the row stands in signoff/pending.
+
+24. Test load forward-biased by the parked outputs
+==================================================
+
+With en low the outputs park at vdd, and the test load's reset-switch PMOS
+bodies on the 0.9 V well were forward-biased by 0.8 V, so the idle bench
+read 114 uA at tt from the well source. Those bodies now have a port of
+their own, held at vdd in the benches that run with en low, and the idle
+current at tt is 0.008 uA. The clocked benches keep them on the 0.9 V
+well, because the switches must conduct at mid-rail at ss, -40 C, 1.7 V.
+
+25. Two macro copies in one .ac deck
+====================================
+
+The .ac benches with two or four macro copies, one for each clock phase,
+often failed to find an operating point, and the transient fallback left
+the 1e12 H closures open. Each bench now holds one macro in each phase in
+turn, puts 1e15 ohm in series with a closure that sits across a closed
+switch, and prints no figure unless every closure carries no voltage.

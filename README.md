@@ -50,54 +50,69 @@ wire loads. pk_top keeps estimated loads for its own nets.
 ## 2. Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of
-commit bcf1f98, which ran `signoff run signoff/phase_keeper.toml` over the
-corners tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V, -40 C) and ff_cold
-(1.9 V, -40 C). The netlist is the schematic of every block with estimated
-wire loads. No figure comes from an extracted layout yet, because the core
-is not drawn. Each row gives the worst figure over the corners it is
-judged at, the bench that printed it and where.
+commit 44a6018, which ran `signoff run` on signoff/phase_keeper.toml over
+the corners tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V, -40 C), ff_cold
+(1.9 V, -40 C) and fs_hot (fs, 1.7 V, 125 C, passives low), and on
+signoff/pk_core.toml. Every figure is simulated on the extracted pk_core
+(capacitance only) with pk_iref and pk_bias as schematics, so signoff's
+table calls the rows schematic, because two of the three cells are not
+drawn. Each row gives the worst figure over the corners and mismatch
+samples it is judged at, the bench that printed it and where.
 
 | row | limit | worst figure | bench | where |
 |---|---|---|---|---|
-| thd_typical | at most -60 dB | -84.1 dB | thd | tt |
-| thd | at most -60 dB | -66.6 dB | thd | ss_cold |
-| ugf | at least 40 MHz | 70.1 MHz | openloop | ss_cold |
-| power | at most 2.8 mW | 2.46 mW | thd | tt |
-| diff_pm_sample | at least 45 deg | 85.9 deg | stability | ss_cold |
-| diff_pm_amplify | at least 60 deg | 91.4 deg | stability | ss_cold |
-| replica_pm | at least 60 deg | 82.6 deg | stability | ss_hot |
-| cm_pm_phase1 | at least 45 deg | 63.1 deg | cmloop | ss_hot |
-| cm_pm_phase2 | at least 45 deg | 68.9 deg | cmloop | ss_hot |
-| cm_held | within 15 mV | 10.0 mV | cmhold | ss_hot, sample 10 of 10 |
-| cm_ringing | at most 5 % | 0.14 % | cmstep | ff_cold |
-| cm_settle | at most 10 us | 2.4 us | startup | ss_cold |
-| iref_trimmed | within 4 % | 2.27 % | trim | tt, 27 C, 1.8 V, sample 5 of 10 |
-| ref_startup | at most 5 us | 0 us | refstart | every corner |
-| cm_ripple (stretch) | at most 2 mV | 30.9 mV, unmet | cmhold | ff_cold |
-| input_noise (stretch) | at most 15 nV/rtHz | 84.6 nV/rtHz, unmet | noise | ss_hot |
+| thd_typical | at most -60 dB | -94.2 dB | thd | tt |
+| thd | at most -60 dB | -70.0 dB | thd | fs_hot |
+| ugf | at least 40 MHz | 109.8 MHz | openloop | ss_cold |
+| ugf_extracted (pk_core.toml) | at least 40 MHz | 109.8 MHz | openloop | ss_cold |
+| power | at most 2.8 mW | 2.23 mW | thd | tt |
+| diff_pm_sample | at least 45 deg | 76.3 deg | stability | ss_cold |
+| diff_pm_amplify | at least 60 deg | 91.0 deg | stability | tt |
+| replica_pm | at least 60 deg | 82.9 deg | stability | fs_hot |
+| cm_pm_phase1 | at least 45 deg | 65.1 deg | cmloop | fs_hot |
+| cm_pm_phase2 | at least 45 deg | 78.1 deg | cmloop | ss_cold |
+| cm_held | within 15 mV | -5.6 mV | cmhold | tt, sample 9 of 10 |
+| cm_ringing | at most 5 % | 0.0005 % | cmstep | ss_hot |
+| cm_settle | at most 10 us | 2.8 us | startup | ss_cold |
+| iref_trimmed | within 4 % | 2.35 % | trim | tt, 27 C, 1.8 V, sample 5 of 10 |
+| ref_startup | at most 5 us | 1.16 us | refstart | ss_cold |
+| cm_ripple (stretch) | at most 2 mV | 41.3 mV, unmet | cmhold | fs_hot |
+| input_noise (stretch) | at most 15 nV/rtHz | 43.9 nV/rtHz, unmet | noise | ss_hot |
 
 The project's own rows, from the same run, are listed in the following
-table. They check that a settled value is the right one and that the trim
-span and the common-mode step response hold.
+table. They check that a settled value is the right one, that the common
+mode holds with a signal and with ref moved, that the macro is off with en
+low, and the trim span.
 
 | row | limit | worst figure | bench | where |
 |---|---|---|---|---|
-| thd_swing | at least 1.6 V | 1.602 V | thd | ff_cold |
-| cm_start_final_ramp | within 15 mV | 1.71 mV | startup | ss_hot |
-| cm_start_final_low | within 15 mV | 1.71 mV | startup | ss_hot |
-| cm_held_diff_input | within 15 mV | 10.2 mV | cmhold | ss_cold |
-| cm_kick_phase1 | at most 5 % | 0.30 % | cmstep | ff_cold |
-| cm_kick_phase2 | at most 5 % | 0.60 % | cmstep | ff_cold |
-| trim_span_low | at most 0.65 | 0.607 | trim | ss_cold, 27 C, 1.8 V |
-| trim_span_high | at least 1.45 | 1.508 | trim | ff_cold, 27 C, 1.8 V |
+| thd_swing | at least 1.6 V | 1.614 V | thd | ff_cold |
+| cm_start_final_ramp | within 15 mV | -2.51 mV | startup | tt |
+| cm_start_final_low | within 15 mV | -2.27 mV | startup | tt |
+| cm_held_diff_input | within 15 mV | 20.1 mV, unmet (pending) | cmhold | ss_cold, sample 5 of 10 |
+| cm_held_ref_low | within 15 mV | -2.07 mV | cmhold | tt, ref 0.875 V |
+| cm_held_ref_high | within 15 mV | 5.52 mV | cmhold | ss_cold, ref 0.925 V |
+| cm_kick_phase1 | at most 5 % | 1.55 % | cmstep | fs_hot |
+| cm_kick_phase2 | at most 5 % | 0.87 % | cmstep | fs_hot |
+| trim_span_low | at most 0.65 | 0.608 | trim | ss_cold, 27 C, 1.8 V |
+| trim_span_high | at least 1.45 | 1.639 | trim | ff_cold, 27 C, 1.8 V |
+| idle_supply | at most 1 uA | 0.0083 uA | idle | tt |
+| idle_supply_corners (stretch) | at most 1 uA | 0.42 uA at fs_hot; no figure at ss_cold | idle | every corner |
+| idle_ref | within 0.1 uA | -0.0002 uA | idle | fs_hot |
 
-The model, pk_ctrl and its flow are not built yet, so their rows
-(model_agreement, logic_bench, logic_reset, the four slack rows and
-route_violations) have no figure and stand in signoff/pending with the
-drawn core, its configuration of kind analog and the planted faults. The
-ref_startup row reads 0 because the reference is settled before the supply
-ramp ends. From en rising again it takes 0.74 to 1.12 us (refstart, same
-run).
+The drawn core (signoff/pk_core.toml) has zero DRC errors in Magic and the
+kit's KLayout deck, matches its schematic in LVS, and measures 25,047 um^2
+with 1,971 fF of wiring capacitance. The planted faults are caught: the
+swapped replica-amplifier inputs move cm_start_final_ramp to 604 mV at tt, and
+the cross-wired pair finger fails LVS.
+
+cm_held_diff_input misses at one mismatch sample at ss_cold and stands in
+signoff/pending (doc/failure_notes.rst, note 23). The stretch row
+idle_supply_corners printed no figure at ss_cold, where the idle bench's
+settling check found the 3.6 nA supply current not yet steady. The model, pk_ctrl and its
+flow are not built yet, so their rows (model_agreement, logic_bench,
+logic_reset, the four slack rows and route_violations) have no figure and
+stand in signoff/pending with the remaining planted faults.
 
 ## 3. Set-up and use
 
