@@ -32,7 +32,7 @@ module pk_top_model #(
 
     // I goes as 1/R^2, and each set bit shorts one step of R
     always @* begin
-        resistance = 1.0 + trim_step * (code_nominal - trim);
+        resistance = 1.0 + trim_step * (code_nominal - int'(trim));
         ibias      = en ? i_nominal / (resistance * resistance) : 0.0;
         itest      = (en && ten) ? ibias : 0.0;
         idd        = supply_ratio * ibias;
