@@ -95,5 +95,14 @@ layout:
 layout-png: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/pk_core.gds -rd png=doc/pk_core_layout.png
 
+# Icarus testbenches of pk_ctrl, into build/logic
+.PHONY: logic flow
+logic:
+	tclsh scripts/logic_bench.tcl
+
+# pk_ctrl through the stock flow, routed and timed, into build/flow
+flow:
+	tclsh flow/pk_ctrl_flow.tcl
+
 clean:
 	rm -rf build
