@@ -104,5 +104,24 @@ logic:
 flow:
 	tclsh flow/pk_ctrl_flow.tcl
 
+# Model THD against output swing (0.2 to 1.8 Vpp) and input frequency (odd
+# bins up to Nyquist), outside CI, from the parameters the model bench fits
+# at tt. A missed row is a result here, so signoff's exit status is not the
+# verdict; the script fails without fitted parameters.
+.PHONY: model-sweeps model-corners
+model-sweeps: netlist layout
+	rm -rf build/model-sweeps
+	-signoff sim $(CONFIG) model --corner tt --out build/model-sweeps
+	tclsh scripts/model_sweeps.tcl build/model-sweeps/spec/model/tt sweeps
+
+# model bench at every corner, its figures in one table
+MODEL_CORNERS ?= tt ss_hot ss_cold ff_cold fs_hot
+model-corners: netlist layout
+	rm -rf build/model-corners
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model-corners/$$corner; \
+	done; \
+	tclsh scripts/model_corners.tcl sweeps/model_corners.txt build/model-corners $(MODEL_CORNERS)
+
 clean:
 	rm -rf build

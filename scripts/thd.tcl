@@ -134,6 +134,35 @@ proc thd::analyze {values} {
         levels    $levels]
 }
 
+# THD and swing for a fundamental at any odd bin k. Harmonics 2 to 10 fold
+# to (h k mod 128), and for an odd k no two of them meet on one bin, nor on
+# DC or the fundamental.
+proc thd::folded {values bin} {
+    variable last_harmonic
+    set fundamental [bin_amplitude $values $bin]
+    if {$fundamental <= 0.0} {
+        error "no fundamental at bin $bin"
+    }
+    set bins {}
+    for {set harmonic 2} {$harmonic <= $last_harmonic} {incr harmonic} {
+        set folded [harmonic_bin $harmonic [llength $values] $bin]
+        if {$folded == 0 || $folded == $bin || $folded in $bins} {
+            error "harmonic $harmonic of bin $bin folds onto bin $folded, already counted"
+        }
+        lappend bins $folded
+    }
+    set power 0.0
+    foreach folded $bins {
+        set amplitude [bin_amplitude $values $folded]
+        set power [expr {$power + $amplitude * $amplitude}]
+    }
+    if {$power <= 0.0} {
+        error "harmonics of bin $bin are exactly zero"
+    }
+    return [list [expr {10.0 * log10($power / ($fundamental * $fundamental))}] \
+                 [expr {2.0 * $fundamental}]]
+}
+
 # ---------------------------------------------------------------- main
 
 proc thd::main {} {

@@ -8,17 +8,7 @@ set script [file join $root scripts cm_mismatch.tcl]
 set cases  [file join $root tests cases]
 source $script
 
-set failures 0
-
-proc report {name problems} {
-    global failures
-    if {[llength $problems] == 0} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name: [join $problems {; }]"
-        incr failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] testing.tcl]
 
 proc check_near {name value expected tolerance problemsName} {
     upvar $problemsName problems

@@ -6,17 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts crossings.tcl]
 
-set failures 0
-
-proc report {name problems} {
-    global failures
-    if {[llength $problems] == 0} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name: [join $problems {; }]"
-        incr failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] testing.tcl]
 
 # ---------------------------------------------------------------- known answer
 

@@ -10,17 +10,7 @@ set script [file join $root scripts thd.tcl]
 set cases  [file join $root tests cases]
 source $script
 
-set failures 0
-
-proc report {name problems} {
-    global failures
-    if {[llength $problems] == 0} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name: [join $problems {; }]"
-        incr failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] testing.tcl]
 
 # Runs the script as signoff does and returns {exit_code output}.
 proc run_post {folder} {
@@ -83,6 +73,24 @@ if {$code != 0} {
     check_near swing_vpp [figure $output swing_vpp] 1.0      0.001 problems
 }
 report thd_phase $problems
+
+# Fundamental at bin 63, next to Nyquist. The 2nd harmonic folds to bin 2
+# and the 3rd to bin 61, and a fit that counts unfolded bins sees nothing.
+set problems {}
+set values {}
+set pi [expr {acos(-1.0)}]
+for {set index 0} {$index < 128} {incr index} {
+    set angle [expr {2.0 * $pi * 63 * $index / 128.0}]
+    lappend values [expr {0.8 * cos($angle) + 0.8e-3 * cos(2.0 * $angle + 0.3)
+                          + 0.8e-4 * sin(3.0 * $angle)}]
+}
+lassign [thd::folded $values 63] thd swing
+check_near folded_thd_db    $thd   [expr {10.0 * log10(1e-6 + 1e-8)}] 0.01  problems
+check_near folded_swing_vpp $swing 1.6                                  0.001 problems
+if {![catch {thd::folded $values 32} message] || ![string match *folds* $message]} {
+    lappend problems "an even bin whose harmonics meet was accepted"
+}
+report thd_folded $problems
 
 # ---------------------------------------------------------------- bad inputs
 # Each must exit non-zero and print no figure. The thd_missing folder does

@@ -1,0 +1,475 @@
+# ----------------------------------------------------------------------------
+# model_bench.tcl   OTA model fit and its THD against the transistors
+# ----------------------------------------------------------------------------
+# Command testbench, started by signoff from the project root at each corner.
+# The block runs are ngspice decks in SIGNOFF_DIR that include the same
+# header and netlist, pk_iref and pk_bias come from their own netlists as in
+# the plain benches, and the thd deck is benches/thd.sp itself.
+
+source [file join [file dirname [info script]] model_fit.tcl]
+source [file join [file dirname [info script]] thd.tcl]
+
+# Runs still going are ended before the bench gives up.
+proc fail {message} {
+    global running
+    foreach {name channel} [array get running] {
+        catch {exec kill {*}[pid $channel]}
+    }
+    puts stderr "model_bench: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists ::env($name)] || ![file exists $::env($name)]} {
+        fail "$name is not set or does not exist"
+    }
+}
+set root   [pwd]
+set folder $::env(SIGNOFF_DIR)
+
+# ---------------------------------------------------------------- common parts
+# The amplify phase is held by DC levels, with the summing nodes and bottom
+# plates closed at DC through 1e12 H inductors and ctrl through one from
+# vbias + (outp + outn)/2 - ref, as in the plain .ac benches. One source
+# between the summing nodes and the OTA inputs carries the differential
+# test signal, split by noiseless controlled sources.
+
+set netlists [join [list \
+    ".include $::env(SIGNOFF_HEADER)" \
+    ".include $::env(SIGNOFF_NETLIST)" \
+    ".include $root/build/netlist/pk_iref.spice" \
+    ".include $root/build/netlist/pk_bias.spice"] \n]
+set cells [join [list $netlists \
+    ".include $root/spice/pk_top.spice" \
+    ".include $root/benches/pk_load.spice" \
+    ".include $root/benches/pk_clocks.spice"] \n]
+
+set amplify_phase {
+vdd    vdd   0 {vdd}
+vwell  well  0 0.9
+xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
+xhold  p1 p1b p2 p2b p1e p1eb 0 pk_hold phase=2
+xlevel vinp vinn 0 pk_level difference=0
+xref   ref 0 pk_ref
+xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest pinp pinn outp outn ref p1 p2 pk_top
+xload  well well 0 vinp vinn sump sumn outp outn p1 p1b p2 p2b p1e p1eb pk_load
+
+lresetp sumn     outp 1e12
+lresetn sump     outn 1e12
+lbottom xload.bp vinp 1e12
+
+vdiff diff 0 dc 0 ac 1
+einp  pinp sump diff 0  0.5
+einn  pinn sumn diff 0 -0.5
+
+bctl ctlset 0 v = v(xdut.vbias) + (v(outp) + v(outn))/2 - v(ref)
+lctl ctlset xdut.ctrl 1e12
+
+.nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-0.9}
+.nodeset v(outp)=0.9 v(outn)=0.9 v(pinp)=0.9 v(pinn)=0.9
+}
+
+# Each inductor must carry no voltage, or the operating point fell back to
+# a transient one with the closures open.
+set closure_check {
+let closure = abs(v(ctlset) - v(xdut.ctrl)) + abs(v(sumn) - v(outp))
+let closure = closure + abs(v(sump) - v(outn)) + abs(v(xload.bp) - v(vinp))
+echo "closure_v = $&closure"
+}
+
+# ---------------------------------------------------------------- open loop
+# Gain and phase from .ac at the balanced operating point, and the feedback
+# factor of the amplify phase, the share of the output difference that
+# reaches the OTA inputs through Cf with Cs, the input capacitance and the
+# wiring against it.
+
+set openloop_deck [join [list \
+    "model: open-loop gain, poles and feedback factor, amplify phase" \
+    $cells $amplify_phase \
+    ".save v(outp) v(outn) v(pinp) v(pinn) v(sump) v(sumn) v(ctlset) v(xdut.ctrl)" \
+    "+ v(xload.bp) v(vinp)" \
+    ".control" \
+    "set num_threads=1" \
+    "op" \
+    $closure_check \
+    "ac dec 40 10 10g" \
+    "let gain = (v(outp) - v(outn))/(v(pinp) - v(pinn))" \
+    "let gain_db = db(gain)" \
+    "let phase_deg = 180/pi*cph(gain)" \
+    "let feedback = mag((v(sumn) - v(sump))/(v(outp) - v(outn)))" \
+    "meas ac a0_db find gain_db at=10" \
+    "meas ac unity_hz when gain_db=0 fall=last" \
+    "meas ac unity_phase_deg find phase_deg at=unity_hz" \
+    "meas ac beta find feedback at=1e6" \
+    "echo \"beta = \$&beta\"" \
+    "echo \"a0_db = \$&a0_db\"" \
+    "echo \"unity_hz = \$&unity_hz\"" \
+    "echo \"unity_phase_deg = \$&unity_phase_deg\"" \
+    ".endc" \
+    ".end"] \n]
+
+# ---------------------------------------------------------------- noise
+# KLU gives wrong .noise results, so the sparse solver is selected, and the
+# deck has no .save, because ngspice then writes no .noise data. The output
+# noise is integrated from 1 kHz to 1 GHz, past every pole of the amplify
+# phase.
+
+set noise_deck [join [list \
+    "model: input and output noise, amplify phase" \
+    ".options sparse" \
+    $cells $amplify_phase \
+    ".control" \
+    "set num_threads=1" \
+    "op" \
+    $closure_check \
+    "noise v(outp,outn) vdiff lin 1 100k 100k" \
+    "setplot noise1" \
+    "let density = 1e9*inoise_spectrum" \
+    "echo \"input_density_nv = \$&density\"" \
+    "noise v(outp,outn) vdiff dec 20 1k 1g" \
+    "let output_noise = 1e6*onoise_total" \
+    "echo \"output_noise_uv = \$&output_noise\"" \
+    ".endc" \
+    ".end"] \n]
+
+# The sample phase: the voltage left across the sampling capacitors when p1
+# opens, the top plates at the OTA inputs in unity-gain reset and the bottom
+# plates on the source. Integrated to 100 GHz, past the switches' poles, it
+# is the sampled kT/C noise with the OTA's share. A controlled source,
+# which makes no noise, forms the difference of the two capacitors.
+
+set sample_noise_deck [join [list \
+    "model: sampled noise, sample phase" \
+    ".options sparse" \
+    $cells \
+    "vdd    vdd   0 {vdd}" \
+    "vwell  well  0 0.9" \
+    "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18" \
+    "xhold  p1 p1b p2 p2b p1e p1eb 0 pk_hold phase=1" \
+    "xlevel vinp vinn 0 pk_level difference=0" \
+    "xref   ref 0 pk_ref" \
+    "xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top" \
+    "xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load" \
+    "bctl   ctlset 0 v = v(xdut.vbias) + (v(outp) + v(outn))/2 - v(ref)" \
+    "lctl   ctlset xdut.ctrl 1e12" \
+    "ecs    stored 0 vol = 'v(inp) - v(xload.bp) - v(inn) + v(xload.bn)'" \
+    "vprobe probe 0 dc 0 ac 1" \
+    "rprobe probe 0 1k" \
+    ".nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-0.9}" \
+    ".control" \
+    "set num_threads=1" \
+    "op" \
+    "let closure = abs(v(ctlset) - v(xdut.ctrl))" \
+    "echo \"closure_v = \$&closure\"" \
+    "noise v(stored) vprobe dec 20 1k 100g" \
+    "let stored_noise = 1e6*onoise_total" \
+    "echo \"stored_noise_uv = \$&stored_noise\"" \
+    ".endc" \
+    ".end"] \n]
+
+# ---------------------------------------------------------------- swing sweep
+# The gain stage clocked, its input difference held at each level of the
+# list for three periods and the output read at the second sampling instant
+# after the change, so that the amplify phase before it ran at the same
+# level. Read at the first instant, the previous level's charge showed as
+# an even-order error five times the one the thd bench sees. The two
+# overdrive levels at the end show the output saturation, and the slope of
+# their steps between a quarter and two thirds of the final value is the
+# slew rate. Levels change 60 ns into a period, while p2 holds the input
+# switches open.
+
+set levels    {0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.35 -0.35 0.4 -0.4 0.45 -0.45 0.9 -0.9}
+set start_ns  560
+set hold_ns   300
+
+proc sweep_deck {} {
+    global cells levels start_ns hold_ns
+    set points "0 0"
+    set index 0
+    foreach level $levels {
+        set time [expr {$start_ns + $index * $hold_ns}]
+        append points [format " %gn %s %gn %s" $time [lindex $points end] [expr {$time + 1}] $level]
+        incr index
+    }
+    set count   [llength $levels]
+    set stop_us [expr {($start_ns + $count * $hold_ns) / 1000.0}]
+    set rise_ns [expr {$start_ns + ($count - 2) * $hold_ns + 94}]
+    set fall_ns [expr {$rise_ns + $hold_ns}]
+    set slew_lines {}
+    foreach {name at} [list rise $rise_ns fall $fall_ns] {
+        lappend slew_lines \
+            "meas tran final_$name find difference at=[expr {$at + 40}]n" \
+            "let low_$name = 0.25*final_$name" \
+            "let high_$name = 0.65*final_$name" \
+            "meas tran low_time_$name when difference=\$&low_$name cross=1 td=${at}n" \
+            "meas tran high_time_$name when difference=\$&high_$name cross=1 td=${at}n" \
+            "let slew_$name = abs(high_$name - low_$name)/(high_time_$name - low_time_$name)"
+    }
+
+    return [join [list \
+        "model: stage transfer and slew rate against output swing, clocked" \
+        $cells \
+        "vdd    vdd 0 {vdd}" \
+        "vwell  well 0 0.9" \
+        "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18" \
+        "xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top" \
+        "xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load" \
+        "xclk   p1 p1b p2 p2b p1e p1eb 0 pk_clocks" \
+        "xref   ref 0 pk_ref" \
+        "vlevel level 0 pwl($points)" \
+        "bp     sp 0 v = 0.9 + v(level)/2" \
+        "bn     sn 0 v = 0.9 - v(level)/2" \
+        "rp     sp vinp 1k" \
+        "rn     sn vinn 1k" \
+        ".save v(outp) v(outn)" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 0.1n ${stop_us}u 0 0.1n" \
+        "let difference = v(outp) - v(outn)" \
+        "let k = 0" \
+        "while k < $count" \
+        "  let instant = [expr {$start_ns + 240}]n + k*${hold_ns}n" \
+        "  meas tran sampled find difference at=\$&instant" \
+        "  echo \"swing_v = \$&sampled\"" \
+        "  let k = k + 1" \
+        "end" \
+        {*}$slew_lines \
+        "let slew = 1e-6*(slew_rise + slew_fall)/2" \
+        "echo \"slew_v_per_us = \$&slew\"" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# ---------------------------------------------------------------- common-mode step
+# ref steps by 50 mV at 1.5 us with no input. What is left of the step at
+# each later sampling instant, against the level held before it, gives the
+# error that each refresh leaves.
+
+set cmstep_deck [join [list \
+    "model: common-mode refresh after a step on ref, clocked" \
+    $cells \
+    "vdd    vdd 0 {vdd}" \
+    "vwell  well 0 0.9" \
+    "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18" \
+    "xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top" \
+    "xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load" \
+    "xclk   p1 p1b p2 p2b p1e p1eb 0 pk_clocks" \
+    "xin    vinp vinn 0 pk_level difference=0" \
+    "vref   sref 0 pwl(0 {vref} 1.5u {vref} 1.5003u {vref + 0.05})" \
+    "rref   sref ref 1k" \
+    ".save v(outp) v(outn)" \
+    ".control" \
+    "set num_threads=1" \
+    "tran 0.05n 3.5u 0 0.05n" \
+    "let cm = (v(outp) + v(outn))/2" \
+    "meas tran before find cm at=1.5u" \
+    "let k = 0" \
+    "while k < 20" \
+    "  let instant = 1.6u + k*100n" \
+    "  meas tran sampled find cm at=\$&instant" \
+    "  let left = 1000*(0.05 - (sampled - before))" \
+    "  echo \"cm_left_mv = \$&left\"" \
+    "  let k = k + 1" \
+    "end" \
+    ".endc" \
+    ".end"] \n]
+
+# ---------------------------------------------------------------- thd
+# The thd bench as it stands, with the netlists included here.
+
+proc thd_deck {} {
+    global netlists root
+    set handle [open [file join $root benches thd.sp] r]
+    set text [read $handle]
+    close $handle
+    set lines [split $text \n]
+    set title [lindex $lines 0]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+\$ROOT/spice/pk_core\.spice} $line]} {
+            continue
+        }
+        lappend body [string map [list {$ROOT} $root] $line]
+    }
+    return [join [concat [list $title $netlists] $body] \n]
+}
+
+# ---------------------------------------------------------------- runs
+
+set ngspice_errors {^\s*(?:Error|ERROR|Fatal|FATAL|error:).*$|Timestep too small|simulation\(s\) aborted|^Undefined parameter.*$|Unable to open.*$|no such vector.*$|^\s*Warning: .*not found.*$}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Starts ngspice on a deck in the background, in the run folder.
+proc start {name text} {
+    global folder running
+    write_file [file join $folder $name.sp] $text
+    set running($name) [open "|ngspice -b $name.sp >& $name.log" w]
+}
+
+# Waits for a run to end. close raises the error of a non-zero exit.
+proc finish {name} {
+    global folder running ngspice_errors
+    set channel $running($name)
+    unset running($name)
+    if {[catch {close $channel} message]} {
+        fail "ngspice failed on $name.sp: $message"
+    }
+    set log [read_file [file join $folder $name.log]]
+    if {[regexp -line $ngspice_errors $log line]} {
+        fail "ngspice reported on $name.sp: [string trim $line]"
+    }
+    return $log
+}
+
+array set running {}
+cd $folder
+
+# two runs at a time, the two long ones first
+start thd [thd_deck]
+start sweep [sweep_deck]
+set thd_log [finish thd]
+start openloop $openloop_deck
+set openloop_log [finish openloop]
+start noise $noise_deck
+set noise_log [finish noise]
+start sample_noise $sample_noise_deck
+set sample_noise_log [finish sample_noise]
+start cmstep $cmstep_deck
+set cmstep_log [finish cmstep]
+set sweep_log [finish sweep]
+
+# ---------------------------------------------------------------- fit
+
+proc check_closures {name log} {
+    set closures [regexp -all -inline -line {^closure_v = (\S+)$} $log]
+    if {[llength $closures] == 0} {
+        fail "$name printed no closure check"
+    }
+    foreach {line value} $closures {
+        if {![string is double -strict $value] || abs($value) > 1e-6} {
+            fail "$name: the operating point does not hold its closures ($value V)"
+        }
+    }
+}
+
+if {[catch {
+    check_closures openloop $openloop_log
+    check_closures noise $noise_log
+    check_closures sample_noise $sample_noise_log
+
+    set a0_db      [::pk_fit::figure $openloop_log a0_db]
+    set unity_hz   [::pk_fit::figure $openloop_log unity_hz]
+    set unity_deg  [::pk_fit::figure $openloop_log unity_phase_deg]
+    set margin_deg [expr {180.0 + $unity_deg}]
+    set a0         [expr {pow(10.0, $a0_db / 20.0)}]
+    set pole2_hz   [::pk_fit::second_pole $a0 $unity_hz $margin_deg]
+
+    set beta       [::pk_fit::figure $openloop_log beta]
+    # The test load drives the stage inverting (outp falls as vinp rises),
+    # and the model is written non-inverting, so its output is outn - outp.
+    set swings     [lmap {line value} [regexp -all -inline -line {^swing_v = (\S+)$} $sweep_log] {
+        expr {-double($value)}
+    }]
+    set transfer   [::pk_fit::stage_transfer $levels $swings $beta 2.0 0.5]
+    set static     [::pk_fit::compression $transfer 0.95]
+    set v_high     [tcl::mathfunc::max {*}[lrange $swings end-1 end]]
+    set v_low      [tcl::mathfunc::min {*}[lrange $swings end-1 end]]
+
+    set slew       [::pk_fit::figure $sweep_log slew_v_per_us]
+    set left       [lmap {line value} [regexp -all -inline -line {^cm_left_mv = (\S+)$} $cmstep_log] {
+        expr {double($value)}
+    }]
+    if {[llength $left] != 20} {
+        error "cmstep printed [llength $left] common-mode samples, expected 20"
+    }
+    set cm_decay   [::pk_fit::decay $left]
+
+    set density_nv [::pk_fit::figure $noise_log input_density_nv]
+    set noise_uv   [::pk_fit::figure $noise_log output_noise_uv]
+    set stored_uv  [::pk_fit::figure $sample_noise_log stored_noise_uv]
+
+    set transistor [::thd::analyze [::thd::read_samples [file join $folder thd_samples.txt]]]
+} message]} {
+    fail $message
+}
+
+# ---------------------------------------------------------------- noise estimate
+# ngspice has no periodic noise analysis, so the noise of one output sample
+# is estimated from the two held phases: the charge sampled on Cs, doubled
+# by the stage, and the amplify phase's own output noise, added in power.
+
+set gain         2.0
+set full_scale   1.6
+set sample_uv    [expr {hypot($gain * $stored_uv, $noise_uv)}]
+set range_db     [expr {20.0 * log10($full_scale / (2.0 * sqrt(2.0)) / ($sample_uv * 1e-6))}]
+
+# ---------------------------------------------------------------- model run
+# The THD comparison runs the model without noise, because the transistors'
+# transient is noiseless too.
+
+set parameters [list \
+    fit_a0       [dict get $static a0] \
+    fit_k2       [dict get $static k2] \
+    fit_k3       [dict get $static k3] \
+    fit_f_unity  $unity_hz \
+    fit_f_pole2  $pole2_hz \
+    fit_slew     $slew \
+    fit_v_high   $v_high \
+    fit_v_low    $v_low \
+    fit_beta     $beta \
+    fit_cm_decay $cm_decay \
+    fit_v_noise  0.0]
+
+set lines {}
+foreach {name value} $parameters {
+    lappend lines [format "localparam real %-12s = %.9g;" $name $value]
+}
+write_file [file join $folder pk_model_parameters.svh] [join $lines \n]
+
+set sources [lmap name {pk_ota_model.sv pk_thd_tb.sv} {file join $root model $name}]
+if {[catch {exec iverilog -g2012 -I $folder -o [file join $folder pk_thd_tb.vvp] {*}$sources \
+        > [file join $folder iverilog.log] 2>@1} message]} {
+    fail "iverilog failed: $message"
+}
+if {[catch {exec vvp -n [file join $folder pk_thd_tb.vvp] > [file join $folder vvp.log] 2>@1} message]} {
+    fail "vvp failed: $message"
+}
+if {[catch {::thd::analyze [::thd::read_samples [file join $folder model_samples.txt]]} model]} {
+    fail "model samples: $model"
+}
+
+# ---------------------------------------------------------------- figures
+
+set thd_transistor [dict get $transistor thd_db]
+set thd_model      [dict get $model thd_db]
+set gain_at_swing  [expr {1.0 / (1.0 + 2.0 * [dict get $static k2] * 0.8
+                                     + 3.0 * [dict get $static k3] * 0.64)}]
+
+puts [format "a0_db = %.3f"              [expr {20.0 * log10([dict get $static a0])}]]
+puts [format "a0_ac_db = %.3f"           $a0_db]
+puts [format "compression_pct = %.3f"    [expr {100.0 * (1.0 - $gain_at_swing)}]]
+puts [format "ugf_mhz = %.3f"            [expr {$unity_hz / 1e6}]]
+puts [format "pole2_mhz = %.3f"          [expr {$pole2_hz / 1e6}]]
+puts [format "beta = %.4f"               $beta]
+puts [format "slew_v_per_us = %.2f"      $slew]
+puts [format "v_high = %.4f"             $v_high]
+puts [format "v_low = %.4f"              $v_low]
+puts [format "cm_decay = %.4f"           $cm_decay]
+puts [format "vn_100k_nv = %.2f"         $density_nv]
+puts [format "sample_noise_uv = %.2f"    $sample_uv]
+puts [format "dynamic_range_db = %.2f"   $range_db]
+puts [format "thd_model_db = %.3f"       $thd_model]
+puts [format "thd_transistor_db = %.3f"  $thd_transistor]
+puts [format "thd_delta_db = %.3f"       [expr {$thd_model - $thd_transistor}]]

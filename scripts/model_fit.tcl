@@ -1,0 +1,174 @@
+# ----------------------------------------------------------------------------
+# model_fit.tcl   fits of the OTA model's parameters
+# ----------------------------------------------------------------------------
+
+package require math::linearalgebra
+
+namespace eval ::pk_fit {
+    variable pi     [expr {acos(-1.0)}]
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# ---------------------------------------------------------------- figures
+
+# The value printed as "name = number" in a log. A missing or garbled
+# figure is an error, never a zero.
+proc ::pk_fit::figure {text name} {
+    variable number
+    set matches [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+    if {[llength $matches] == 0} {
+        error "no figure $name"
+    }
+    if {[llength $matches] > 2} {
+        error "figure $name printed more than once"
+    }
+    set value [lindex $matches 1]
+    if {![regexp $number $value]} {
+        error "figure $name is '$value', not a number"
+    }
+    return [expr {double($value)}]
+}
+
+# Columns of a wrdata file, as a list of rows of numbers.
+proc ::pk_fit::read_columns {path columns} {
+    variable number
+    if {![file isfile $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set rows {}
+    set line_number 0
+    foreach line [split [string trim $text] "\n"] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            error "line $line_number of $path: expected $columns numbers, got '$line'"
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "line $line_number of $path: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "$path is empty"
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------------- compression
+
+# Least-squares polynomial y = c0 + c1 x + ... + cN x^N.
+proc ::pk_fit::polynomial {xs ys degree} {
+    if {[llength $xs] != [llength $ys]} {
+        error "polynomial fit: [llength $xs] x values against [llength $ys] y values"
+    }
+    if {[llength $xs] <= $degree + 1} {
+        error "polynomial fit: [llength $xs] points for degree $degree"
+    }
+    set matrix {}
+    foreach x $xs {
+        set row {}
+        for {set power 0} {$power <= $degree} {incr power} {
+            lappend row [expr {pow($x, $power)}]
+        }
+        lappend matrix $row
+    }
+    return [::math::linearalgebra::leastSquaresSVD $matrix $ys]
+}
+
+# The static transfer of the amplify phase, input difference against
+# output difference, read as vin = (v + k2 v^2 + k3 v^3)/a0 + offset over
+# |v| <= span. Gain at the output v is a0/(1 + 2 k2 v + 3 k3 v^2).
+proc ::pk_fit::compression {rows span} {
+    set outputs {}
+    set inputs  {}
+    foreach row $rows {
+        lassign $row output input
+        if {abs($output) <= $span} {
+            lappend outputs $output
+            lappend inputs  $input
+        }
+    }
+    set coefficients [polynomial $outputs $inputs 3]
+    lassign $coefficients c0 c1 c2 c3
+    if {$c1 <= 0.0} {
+        error "compression fit: slope $c1 is not positive"
+    }
+    return [dict create \
+        a0     [expr {1.0 / $c1}] \
+        k2     [expr {$c2 / $c1}] \
+        k3     [expr {$c3 / $c1}] \
+        offset $c0 \
+        points [llength $outputs]]
+}
+
+# Input difference of the OTA at each reading of a clocked sweep of the
+# stage, vin = beta (gain x level - output), for the levels that do not
+# overdrive it. Returns rows of output and input difference.
+proc ::pk_fit::stage_transfer {levels outputs beta gain overdrive} {
+    if {[llength $levels] != [llength $outputs]} {
+        error "[llength $outputs] readings for [llength $levels] levels"
+    }
+    set rows {}
+    foreach level $levels output $outputs {
+        if {abs($level) < $overdrive} {
+            lappend rows [list $output [expr {$beta * ($gain * $level - $output)}]]
+        }
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------------- poles
+
+# Second pole of a two-pole amplifier with DC gain a0 that crosses unity at
+# unity_hz with phase margin margin_deg. Above 89 degrees the second pole
+# is beyond the fit's reach, so ten times the unity-gain frequency stands.
+proc ::pk_fit::second_pole {a0 unity_hz margin_deg} {
+    variable pi
+    set first [expr {$unity_hz / sqrt($a0 * $a0 - 1.0)}]
+    set left [expr {$margin_deg * $pi / 180.0 - ($pi / 2.0 - atan($unity_hz / $first))}]
+    if {$left <= 0.0} {
+        error "phase margin $margin_deg deg leaves no room for a first pole at $first Hz"
+    }
+    set second [expr {$unity_hz * tan($left)}]
+    if {$margin_deg >= 89.0 || $second > 10.0 * $unity_hz} {
+        return [expr {10.0 * $unity_hz}]
+    }
+    return $second
+}
+
+# ---------------------------------------------------------------- common mode
+
+# Error left by each refresh, from the common mode's step response at
+# successive sampling instants. The geometric mean of the ratios is used,
+# from the first error below half the step on.
+proc ::pk_fit::decay {errors} {
+    set start [lindex $errors 0]
+    if {$start == 0.0} {
+        error "decay fit: the first error is zero"
+    }
+    set product 1.0
+    set count 0
+    set previous {}
+    foreach value $errors {
+        if {$previous ne {} && abs($value) > 1e-4 * abs($start)
+                && abs($previous) < 0.5 * abs($start)} {
+            set ratio [expr {$value / $previous}]
+            if {$ratio <= 0.0 || $ratio >= 1.0} {
+                error "decay fit: ratio $ratio between samples is not a decay"
+            }
+            set product [expr {$product * $ratio}]
+            incr count
+        }
+        set previous $value
+    }
+    if {$count < 2} {
+        error "decay fit: only $count ratios in reach"
+    }
+    return [expr {pow($product, 1.0 / $count)}]
+}
