@@ -256,3 +256,43 @@ often failed to find an operating point, and the transient fallback left
 the 1e12 H closures open. Each bench now holds one macro in each phase in
 turn, puts 1e15 ohm in series with a closure that sits across a closed
 switch, and prints no figure unless every closure carries no voltage.
+
+26. Trim law of the model wrapped at the upper codes
+=====================================================
+
+The macro model computed its reference current from the trim code with
+the code taken as an unsigned 5-bit value in a signed expression, and
+codes 19 to 31 wrapped to a negative step, which the model clamps to
+0 uA. The logic bench caught it through the read-back of the model's
+bias. The code is now converted with int'() before the arithmetic, and
+the logic bench prints no failure.
+
+27. DC sweep of the held stage too slow for the model bench
+===========================================================
+
+The first model bench swept the held amplify phase with .dc. Under the
+kit's hsa behaviour each point needed gmin stepping and took about 5 s,
+and the static curve it gave missed the end-of-phase error that the
+clocked stage shows. The sweep now clocks the stage and reads the output
+at the sampling instants, as the thd bench does.
+
+28. Slew rate read at the feedthrough kick
+==========================================
+
+The model bench first took the slew rate as the steepest output slope of
+an overdrive step and printed 1469 V/us at tt. That slope is the kick
+coupled through the capacitors when p2 starts, 1 ns long. The slope is
+now read between a quarter and two thirds of the step's final value,
+where the output slews linearly, and reads 112.8 V/us at tt.
+
+29. Previous level read as even-order compression
+=================================================
+
+With the output read at the first sampling instant after each level
+change, positive and negative levels of equal size differed by 160 uV at
+0.8 V. The cubic fit turned this into an even-order term, and the model's
+THD at tt was -85.6 dB against -94.2 dB for the transistors (delta
++8.6 dB). The difference came from the amplify phase before the reading,
+which ran at the previous level. Each level is now held for three periods
+and read at the second instant, the asymmetry falls to 41 uV, and the
+delta at tt is -1.3 dB.

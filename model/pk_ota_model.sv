@@ -19,8 +19,10 @@ module pk_ota_model #(
     parameter real beta     = 0.3,       // feedback factor, amplify phase
 
     // common-mode loop
-    parameter real cm_decay = 0.67,      // error left by each refresh
-    parameter real cm_tau   = 5.0e-9,    // continuous settling, s
+    parameter real cm_gain     = 1.0,    // settled output common mode over ref
+    parameter real cm_decay    = 0.67,   // error left by each refresh
+    parameter real cm_tau      = 5.0e-9, // continuous settling, s
+    parameter real ref_nominal = 0.9,    // V
 
     // noise
     parameter real v_noise  = 0.0,       // output noise of one sample, V rms
@@ -47,8 +49,7 @@ module pk_ota_model #(
     real drive;
     real unity;
     real slew_rate;
-    real cm_error;
-    real cm_left;
+    real cm_held;
     real noise;
     int  noise_seed;
     bit  amplify;
@@ -68,8 +69,7 @@ module pk_ota_model #(
         internal   = 0.0;
         vout       = 0.0;
         vcm        = 0.0;
-        cm_error   = 0.0;
-        cm_left    = 0.0;
+        cm_held    = ref_nominal;
         noise      = 0.0;
         noise_seed = seed;
         amplify    = 0;
@@ -82,9 +82,12 @@ module pk_ota_model #(
             noise = v_noise * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
     end
 
+    // Each refresh moves the held common mode a share of the way to where
+    // the loop settles.
     always @(posedge p2) if (en) begin
         amplify = 1;
-        cm_left = cm_left * cm_decay;
+        cm_held = cm_decay * cm_held
+                + (1.0 - cm_decay) * (ref_nominal + cm_gain * (ref_level - ref_nominal));
     end
 
     always @(posedge p1) amplify = 0;
@@ -93,15 +96,14 @@ module pk_ota_model #(
     always @(negedge en) begin
         internal = 0.0;
         vout     = 0.0;
-        cm_left  = vdd - ref_level;
-        cm_error = cm_left;
     end
 
     // one integration step
     always #(step) begin
         if (!en) begin
-            vout = 0.0;
-            vcm  = vdd;
+            vout    = 0.0;
+            vcm     = vdd;
+            cm_held = vdd;
         end else begin
             unity     = two_pi * f_unity * $sqrt(bias);
             slew_rate = slew * 1.0e6 * bias;
@@ -120,8 +122,7 @@ module pk_ota_model #(
             internal = clip(internal, v_low, v_high);
             vout     = vout + dt * two_pi * f_pole2 * (internal - vout);
 
-            cm_error = cm_error + dt * (cm_left - cm_error) / cm_tau;
-            vcm      = ref_level + cm_error;
+            vcm = vcm + dt * (cm_held - vcm) / cm_tau;
         end
     end
 

@@ -63,6 +63,7 @@ module pk_thd_tb;
         .v_high   (fit_v_high),
         .v_low    (fit_v_low),
         .beta     (fit_beta),
+        .cm_gain  (fit_cm_gain),
         .cm_decay (fit_cm_decay),
         .v_noise  (fit_v_noise)
     ) ota (

@@ -242,8 +242,8 @@ proc sweep_deck {} {
 
 # ---------------------------------------------------------------- common-mode step
 # ref steps by 50 mV at 1.5 us with no input. What is left of the step at
-# each later sampling instant, against the level held before it, gives the
-# error that each refresh leaves.
+# each later sampling instant gives the share that each refresh leaves and
+# the small static error the loop settles to, which sets its gain.
 
 set cmstep_deck [join [list \
     "model: common-mode refresh after a step on ref, clocked" \
@@ -395,6 +395,8 @@ if {[catch {
         error "cmstep printed [llength $left] common-mode samples, expected 20"
     }
     set cm_decay   [::pk_fit::decay $left]
+    set cm_gain    [expr {1.0 - [::pk_fit::settled $left $cm_decay] / 50.0}]
+    set cm_tau_ns  [expr {-100.0 / log($cm_decay)}]
 
     set density_nv [::pk_fit::figure $noise_log input_density_nv]
     set noise_uv   [::pk_fit::figure $noise_log output_noise_uv]
@@ -429,6 +431,7 @@ set parameters [list \
     fit_v_high   $v_high \
     fit_v_low    $v_low \
     fit_beta     $beta \
+    fit_cm_gain  $cm_gain \
     fit_cm_decay $cm_decay \
     fit_v_noise  0.0]
 
@@ -466,7 +469,9 @@ puts [format "beta = %.4f"               $beta]
 puts [format "slew_v_per_us = %.2f"      $slew]
 puts [format "v_high = %.4f"             $v_high]
 puts [format "v_low = %.4f"              $v_low]
+puts [format "cm_gain = %.4f"            $cm_gain]
 puts [format "cm_decay = %.4f"           $cm_decay]
+puts [format "cm_tau_ns = %.1f"          $cm_tau_ns]
 puts [format "vn_100k_nv = %.2f"         $density_nv]
 puts [format "sample_noise_uv = %.2f"    $sample_uv]
 puts [format "dynamic_range_db = %.2f"   $range_db]

@@ -6,7 +6,7 @@
 # RUNS holds one signoff sim output folder for each corner.
 
 set figures {a0_db a0_ac_db compression_pct ugf_mhz pole2_mhz beta slew_v_per_us
-             v_high v_low cm_decay vn_100k_nv sample_noise_uv dynamic_range_db
+             v_high v_low cm_gain cm_decay cm_tau_ns vn_100k_nv sample_noise_uv dynamic_range_db
              thd_model_db thd_transistor_db thd_delta_db}
 
 proc fail {message} {

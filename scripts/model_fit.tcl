@@ -145,30 +145,43 @@ proc ::pk_fit::second_pole {a0 unity_hz margin_deg} {
 # ---------------------------------------------------------------- common mode
 
 # Error left by each refresh, from the common mode's step response at
-# successive sampling instants. The geometric mean of the ratios is used,
-# from the first error below half the step on.
+# successive sampling instants. The loop settles to a small static error,
+# so the ratios are taken between successive differences, from the first
+# difference below half the first one on, while they stay above 1e-4 of it.
 proc ::pk_fit::decay {errors} {
-    set start [lindex $errors 0]
-    if {$start == 0.0} {
-        error "decay fit: the first error is zero"
+    if {[llength $errors] < 4} {
+        error "decay fit: [llength $errors] samples"
+    }
+    set steps {}
+    foreach previous [lrange $errors 0 end-1] value [lrange $errors 1 end] {
+        lappend steps [expr {double($previous) - $value}]
+    }
+    set first [lindex $steps 0]
+    if {$first == 0.0} {
+        error "decay fit: the first refresh moved nothing"
     }
     set product 1.0
     set count 0
-    set previous {}
-    foreach value $errors {
-        if {$previous ne {} && abs($value) > 1e-4 * abs($start)
-                && abs($previous) < 0.5 * abs($start)} {
+    foreach previous [lrange $steps 0 end-1] value [lrange $steps 1 end] {
+        if {abs($value) > 1e-4 * abs($first) && abs($previous) < 0.5 * abs($first)} {
             set ratio [expr {$value / $previous}]
             if {$ratio <= 0.0 || $ratio >= 1.0} {
-                error "decay fit: ratio $ratio between samples is not a decay"
+                error "decay fit: ratio $ratio between refreshes is not a decay"
             }
             set product [expr {$product * $ratio}]
             incr count
         }
-        set previous $value
     }
     if {$count < 2} {
         error "decay fit: only $count ratios in reach"
     }
     return [expr {pow($product, 1.0 / $count)}]
+}
+
+# Static error the loop settles to: the last sample less the rest of the
+# geometric tail.
+proc ::pk_fit::settled {errors decay} {
+    set last [lindex $errors end]
+    set step [expr {double([lindex $errors end-1]) - $last}]
+    return [expr {$last - $step * $decay / (1.0 - $decay)}]
 }

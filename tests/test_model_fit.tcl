@@ -103,12 +103,16 @@ report second_pole $problems
 set problems {}
 set errors {}
 for {set cycle 0} {$cycle < 20} {incr cycle} {
-    lappend errors [expr {50.0 * 0.6 ** $cycle}]
+    lappend errors [expr {0.8 + 50.0 * 0.6 ** $cycle}]
 }
 if {![near [::pk_fit::decay $errors] 0.6 1e-9]} { lappend problems "decay [::pk_fit::decay $errors]" }
+if {![near [::pk_fit::settled $errors 0.6] 0.8 1e-9]} {
+    lappend problems "settled [::pk_fit::settled $errors 0.6], expected 0.8"
+}
 lappend problems {*}[refuses {::pk_fit::decay {50 30 35 20 12}} {not a decay}]
-lappend problems {*}[refuses {::pk_fit::decay {0 1 2}} {first error is zero}]
-lappend problems {*}[refuses {::pk_fit::decay {50 49 48}} {ratios in reach}]
+lappend problems {*}[refuses {::pk_fit::decay {5 5 4 3}} {moved nothing}]
+lappend problems {*}[refuses {::pk_fit::decay {50 49 48 47}} {ratios in reach}]
+lappend problems {*}[refuses {::pk_fit::decay {50 20}} {2 samples}]
 report decay $problems
 
 file delete -force $folder
