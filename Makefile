@@ -104,5 +104,11 @@ logic:
 flow:
 	tclsh flow/pk_ctrl_flow.tcl
 
+# Datasheet plots from thd, cmstep and startup at tt, outside CI. Each run
+# folder's deck is rerun by hand to write the waveforms. Needs ImageMagick.
+.PHONY: plots
+plots: netlist layout
+	tclsh scripts/plots.tcl
+
 clean:
 	rm -rf build

@@ -138,6 +138,9 @@ their results are recorded in sweeps/ and in the datasheet.
 | `make vdd-sweep` | held common mode at 1.7, 1.8 and 1.9 V at tt |
 | `make crossings` | each block's short benches at nine corner crossings, into sweeps/crossings.txt |
 | `make cm-mismatch` | cmhold on 100 samples at tt and 40 at ss_cold, into sweeps/cm_mismatch.txt |
+| `make plots` | the datasheet plots in doc/ from thd, cmstep and startup at tt |
+
+`make plots` needs ImageMagick (`magick`), which no other target uses.
 
 `.ci/run` builds everything, runs the tests and the whole sign-off of both
 configurations, and prints signoff/pending.
@@ -165,4 +168,4 @@ The folders are listed in the following table.
 | signoff/ | sign-off configuration, locked limits, pending list |
 | sweeps/ | configuration of the make-target sweeps and their recorded results |
 | tests/ | own tests, their cases, planted faults |
-| doc/ | datasheet, design review table, failure notes, layout picture |
+| doc/ | datasheet, design review table, failure notes, layout picture and plots |
