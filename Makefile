@@ -123,5 +123,11 @@ model-corners: netlist layout
 	done; \
 	tclsh scripts/model_corners.tcl sweeps/model_corners.txt build/model-corners $(MODEL_CORNERS)
 
+# Datasheet plots from thd, cmstep and startup at tt, outside CI. Each run
+# folder's deck is rerun by hand to write the waveforms. Needs ImageMagick.
+.PHONY: plots
+plots: netlist layout
+	tclsh scripts/plots.tcl
+
 clean:
 	rm -rf build
