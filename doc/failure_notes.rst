@@ -296,3 +296,23 @@ THD at tt was -85.6 dB against -94.2 dB for the transistors (delta
 which ran at the previous level. Each level is now held for three periods
 and read at the second instant, the asymmetry falls to 41 uV, and the
 delta at tt is -1.3 dB.
+
+30. Settling error fitted as static compression
+===============================================
+
+With the swing sweep on the 10 MHz clock, the readings at ss_cold held the
+amplify phase's settling error, which the cubic fit took as static
+compression (-2.9 % at 0.8 V), while the model's own poles and slew limit
+added a settling error again. The sweep now runs on a 250 ns clock of its
+own, where every amplify phase settles fully, so the fit holds the static
+transfer alone. The model's settling comes from its poles and slew limit.
+
+31. Common-mode decay biased by the settled error
+=================================================
+
+The first decay fit took ratios of the common-mode error at successive
+sampling instants and gave 0.84 a refresh at tt. After a 50 mV step of ref
+the loop settles 0.77 mV short of the step, so the ratios near the end
+tended to 1. The fit now takes ratios of successive differences, which
+gives 0.65 a refresh at tt, and the settled error sets the loop's gain
+(0.985).
