@@ -316,3 +316,14 @@ the loop settles 0.77 mV short of the step, so the ratios near the end
 tended to 1. The fit now takes ratios of successive differences, which
 gives 0.65 a refresh at tt, and the settled error sets the loop's gain
 (0.985).
+
+32. Cubic compression overstated at ss_hot
+==========================================
+
+At ss_hot the model's THD was -72.5 dB against -79.4 dB for the
+transistors. The stage's static error there rises faster than a cube near
+the top of the swing, because the output PMOS nears triode at 1.7 V and
+125 C, and the cubic fit put three times the measured nonlinear error at
+0.8 V. The static transfer now takes fifth and seventh powers as well, fitted
+on 15 levels instead of 9, and the model's THD at ss_hot is -78.2 dB
+(delta +1.3 dB), with +2.2 dB at tt.

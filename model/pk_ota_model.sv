@@ -8,6 +8,8 @@ module pk_ota_model #(
     parameter real a0       = 700.0,     // DC gain, V/V
     parameter real k2       = 0.0,       // even compression, 1/V
     parameter real k3       = 0.0,       // odd compression, 1/V^2
+    parameter real k5       = 0.0,       // odd compression near the top, 1/V^4
+    parameter real k7       = 0.0,       // odd compression near the top, 1/V^6
     parameter real f_unity  = 150.0e6,   // unity-gain frequency, Hz
     parameter real f_pole2  = 400.0e6,   // second pole, Hz
     parameter real slew     = 150.0,     // slew rate, V/us
@@ -56,7 +58,7 @@ module pk_ota_model #(
 
     // static error of the input, h(v)/a0
     function automatic real static_input(input real v);
-        return (v + k2 * v * v + k3 * v * v * v) / a0;
+        return (v + k2 * v ** 2 + k3 * v ** 3 + k5 * v ** 5 + k7 * v ** 7) / a0;
     endfunction
 
     function automatic real clip(input real v, input real low, input real high);

@@ -57,6 +57,8 @@ module pk_thd_tb;
         .a0       (fit_a0),
         .k2       (fit_k2),
         .k3       (fit_k3),
+        .k5       (fit_k5),
+        .k7       (fit_k7),
         .f_unity  (fit_f_unity),
         .f_pole2  (fit_f_pole2),
         .slew     (fit_slew),

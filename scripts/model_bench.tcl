@@ -180,7 +180,7 @@ set sample_noise_deck [join [list \
 # saturation, and the slope of their steps between a quarter and two thirds
 # of the final value is the slew rate.
 
-set levels    {0 0.15 -0.15 0.3 -0.3 0.4 -0.4 0.45 -0.45 0.9 -0.9}
+set levels    {0 0.15 -0.15 0.2 -0.2 0.3 -0.3 0.35 -0.35 0.4 -0.4 0.425 -0.425 0.45 -0.45 0.9 -0.9}
 set period_ns 250.0
 
 # the six phases of the bench clock at the slow period
@@ -451,6 +451,8 @@ set parameters [list \
     fit_a0       [dict get $static a0] \
     fit_k2       [dict get $static k2] \
     fit_k3       [dict get $static k3] \
+    fit_k5       [dict get $static k5] \
+    fit_k7       [dict get $static k7] \
     fit_f_unity  $unity_hz \
     fit_f_pole2  $pole2_hz \
     fit_slew     $slew \
@@ -483,8 +485,7 @@ if {[catch {::thd::analyze [::thd::read_samples [file join $folder model_samples
 
 set thd_transistor [dict get $transistor thd_db]
 set thd_model      [dict get $model thd_db]
-set gain_at_swing  [expr {1.0 / (1.0 + 2.0 * [dict get $static k2] * 0.8
-                                     + 3.0 * [dict get $static k3] * 0.64)}]
+set gain_at_swing  [::pk_fit::relative_gain $static 0.8]
 
 puts [format "a0_db = %.3f"              [expr {20.0 * log10([dict get $static a0])}]]
 puts [format "a0_ac_db = %.3f"           $a0_db]

@@ -62,28 +62,28 @@ proc ::pk_fit::read_columns {path columns} {
 
 # ---------------------------------------------------------------- compression
 
-# Least-squares polynomial y = c0 + c1 x + ... + cN x^N.
-proc ::pk_fit::polynomial {xs ys degree} {
+# Least-squares series y = sum of c x^p over the given powers p.
+proc ::pk_fit::series {xs ys powers} {
     if {[llength $xs] != [llength $ys]} {
         error "polynomial fit: [llength $xs] x values against [llength $ys] y values"
     }
-    if {[llength $xs] <= $degree + 1} {
-        error "polynomial fit: [llength $xs] points for degree $degree"
+    if {[llength $xs] <= [llength $powers]} {
+        error "polynomial fit: [llength $xs] points for [llength $powers] coefficients"
     }
     set matrix {}
     foreach x $xs {
-        set row {}
-        for {set power 0} {$power <= $degree} {incr power} {
-            lappend row [expr {pow($x, $power)}]
-        }
-        lappend matrix $row
+        lappend matrix [lmap power $powers {expr {pow($x, $power)}}]
     }
     return [::math::linearalgebra::leastSquaresSVD $matrix $ys]
 }
 
 # The static transfer of the amplify phase, input difference against
-# output difference, read as vin = (v + k2 v^2 + k3 v^3)/a0 + offset over
-# |v| <= span. Gain at the output v is a0/(1 + 2 k2 v + 3 k3 v^2).
+# output difference, read as vin = (v + k2 v^2 + k3 v^3 + k5 v^5 + k7 v^7)/a0
+# + offset over |v| <= span. Gain at the output v is
+# a0/(1 + 2 k2 v + 3 k3 v^2 + 5 k5 v^4 + 7 k7 v^6). The fifth and seventh
+# powers carry the compression that sharpens near the top of the swing at
+# the hot corners, where a cubic alone overstates it at 0.8 V by 6 dB of
+# THD.
 proc ::pk_fit::compression {rows span} {
     set outputs {}
     set inputs  {}
@@ -94,8 +94,8 @@ proc ::pk_fit::compression {rows span} {
             lappend inputs  $input
         }
     }
-    set coefficients [polynomial $outputs $inputs 3]
-    lassign $coefficients c0 c1 c2 c3
+    set coefficients [series $outputs $inputs {0 1 2 3 5 7}]
+    lassign $coefficients c0 c1 c2 c3 c5 c7
     if {$c1 <= 0.0} {
         error "compression fit: slope $c1 is not positive"
     }
@@ -103,8 +103,18 @@ proc ::pk_fit::compression {rows span} {
         a0     [expr {1.0 / $c1}] \
         k2     [expr {$c2 / $c1}] \
         k3     [expr {$c3 / $c1}] \
+        k5     [expr {$c5 / $c1}] \
+        k7     [expr {$c7 / $c1}] \
         offset $c0 \
         points [llength $outputs]]
+}
+
+# Static gain at the output v over a0.
+proc ::pk_fit::relative_gain {fit v} {
+    dict with fit {
+        return [expr {1.0 / (1.0 + 2.0 * $k2 * $v + 3.0 * $k3 * $v ** 2 + 5.0 * $k5 * $v ** 4
+                              + 7.0 * $k7 * $v ** 6)}]
+    }
 }
 
 # Input difference of the OTA at each reading of a clocked sweep of the

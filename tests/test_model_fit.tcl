@@ -47,19 +47,25 @@ report columns $problems
 
 # ---------------------------------------------------------------- compression
 
-# A known transfer, vin = (v + 0.01 v^2 - 0.05 v^3)/400 + 1e-4, must come back.
+# A known transfer, vin = (v + 0.01 v^2 - 0.05 v^3 + 0.2 v^5 - 0.1 v^7)/400
+# + 1e-4, must come back.
 set rows {}
 for {set index -20} {$index <= 20} {incr index} {
     set output [expr {$index * 0.05}]
-    lappend rows [list $output [expr {($output + 0.01 * $output ** 2 - 0.05 * $output ** 3) / 400.0 + 1e-4}]]
+    lappend rows [list $output [expr {($output + 0.01 * $output ** 2 - 0.05 * $output ** 3 + 0.2 * $output ** 5 - 0.1 * $output ** 7) / 400.0 + 1e-4}]]
 }
 set fit [::pk_fit::compression $rows 0.9]
 set problems {}
 if {![near [dict get $fit a0] 400.0 1e-6]} { lappend problems "a0 [dict get $fit a0]" }
 if {![near [dict get $fit k2] 0.01 1e-4]}  { lappend problems "k2 [dict get $fit k2]" }
 if {![near [dict get $fit k3] -0.05 1e-5]} { lappend problems "k3 [dict get $fit k3]" }
+if {![near [dict get $fit k5] 0.2 1e-5]}   { lappend problems "k5 [dict get $fit k5]" }
+if {![near [dict get $fit k7] -0.1 1e-5]}  { lappend problems "k7 [dict get $fit k7]" }
+if {![near [::pk_fit::relative_gain $fit 0.8] [expr {1.0 / (1.0 + 0.016 - 0.096 + 0.4096 - 0.183501)}] 1e-5]} {
+    lappend problems "relative gain at 0.8 V [::pk_fit::relative_gain $fit 0.8]"
+}
 if {[dict get $fit points] != 37}           { lappend problems "[dict get $fit points] points used, 37 lie within 0.9 V" }
-lappend problems {*}[refuses {::pk_fit::compression [lrange $rows 18 20] 0.9} {points for degree}]
+lappend problems {*}[refuses {::pk_fit::compression [lrange $rows 15 20] 0.9} {6 points for 6 coefficients}]
 set falling [lmap row $rows {list [lindex $row 0] [expr {-[lindex $row 1]}]}]
 lappend problems {*}[refuses {::pk_fit::compression $falling 0.9} {not positive}]
 report compression $problems
