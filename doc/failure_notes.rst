@@ -230,13 +230,54 @@ the start-up row reads 604 mV under it at tt.
 23. Differential input moves the extracted common mode at ss_cold
 =================================================================
 
-On the extracted core, cmhold with a 0.4 V differential input reads
+On the extracted core, cmhold with a 0.4 V differential input read
 +8.8 mV at ss_cold against -1.9 mV on the schematic, and one of ten
-mismatch samples reaches 20.1 mV. The extraction shows unequal wiring
+mismatch samples reached 20.1 mV. The extraction showed unequal wiring
 capacitance between the two halves (ctrl to outn 29.6 fF against ctrl to
-outp 24.5 fF, drvp to o1n 16.7 fF against drvn to o1p 11.0 fF), which
-accounts for about 2 mV of the sensing error alone. The cause of the rest
-is not yet isolated, and the row stands in signoff/pending.
+outp 24.5 fF, drvp to o1n 16.7 fF against drvn to o1p 11.0 fF). The
+attempts below were measured with ``signoff sim`` of cmhold at ss_cold,
+nominal and with ten samples, and with a full run of signoff/pk_core.toml
+for DRC and LVS.
+
+Attempt 1. The layout was mirrored about the centre line. The capacitors
+of the right half have their straps on the left, mirrored nets share one
+track height, two-track nets are joined at both ends, nets that serve both
+halves have a lane on each side, and the clamps changed places. ctrl then
+couples 33.7 fF to each output, and drvp to o1n equals drvn to o1p. The
+nominal error was +4.3 mV (run a1_nom) and the worst sample +15.7 mV
+(sample 6, run a1_mc), so the row still failed. DRC and LVS were clean
+(run a1_core).
+
+Attempt 2. Three differences were left in the extraction of attempt 1.
+det ran beside drvp for 36 um and beside drvn for 14 um (8.1 fF against
+4.0 fF). The shared stage 1 load had four drain diffusions on o1n and three
+on o1p, so o1n carried 20.0 um^2 of drain against 17.1 um^2. The Miller straps made zp longer
+than zn (40.4 fF against 35.7 fF to vss). det now has en and enb2 for
+neighbours, the load drains sit on the odd columns, the right-hand Miller
+capacitors are mirrored with channel 8 drawn as channel 7 mirrored, and
+each track of a mirrored pair also covers the mirror image of its
+partner's span. No wiring capacitance then differs between the halves by
+more than 2.7 fF. The nominal error was +4.4 mV (a2_nom), nearly
+unchanged, and the worst sample +12.2 mV (sample 9, a2_mc). The row
+passed, and DRC and LVS were clean (a2_core).
+
+Reruns of the nominal deck of a2_nom with parts of the extracted
+capacitance removed placed the remaining shift. With no wiring capacitance
+the error was -0.3 mV. Without the wiring from the clocks to bp and bn it
+was +2.0 mV, and without that to ap and an +3.5 mV. The PMOS half of each
+detector switch is twice as wide as its NMOS half, so the wiring coupled
+each plate about twice as much to the inverse clock (bp to q1b 1.85 fF
+against 0.94 fF to q1), and every clock edge left a net charge on the
+plates.
+
+Attempt 3. The plate tracks of channel 5 now lie just above q1 and q2,
+low in the channel, so that their stubs from the NMOS row cross those two
+clocks alone. Every other track of that channel spans the centre line
+evenly. The coupling of each plate to the clocks then sums to within
+0.5 fF of its coupling to the inverse clocks. The nominal error is
+-3.3 mV (a3_nom) against -1.9 mV on the schematic, and the ten samples
+read -5.7 to +4.1 mV (a3_mc), so the row passes with 9.3 mV to spare. DRC
+and LVS are clean (a3_core), and this layout is the one kept.
 
 24. Test load forward-biased by the parked outputs
 ==================================================

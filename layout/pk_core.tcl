@@ -224,14 +224,18 @@ proc cap_unit {group} {
     return [list [expr {$w / double($cols)}] [expr {$l / double($rows)}]]
 }
 
-# top plate, then the kit's m4 strap of the bottom plate, both downward
-proc capacitor {name group x y row top bottom} {
+# top plate, then the kit's m4 strap of the bottom plate, both downward.
+# A mirrored capacitor has its strap on the left.
+proc capacitor {name group x y row top bottom {mirror 0}} {
     lassign [cap_unit $group] w l
     set cell [device_cell sky130_fd_pr__cap_mim_m3_1 w $w l $l]
-    place $name $cell $x $y
-    set tx [expr {$x - 0.73}]
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$mirror} { getcell $cell child 0 0 h } else { getcell $cell child 0 0 }
+    identify $name
+    set side [expr {$mirror ? -1 : 1}]
+    set tx [expr {$x - $side * 0.73}]
     set ty [expr {$y - $l / 2.0 + 0.195}]
-    set bx [expr {$x + $w / 2.0 + 0.67}]
+    set bx [expr {$x + $side * ($w / 2.0 + 0.67)}]
     set by [expr {$y - $l / 2.0 - 0.14}]
     pin [expr {$row - 1}] $top $tx $ty m4 1.0
     pin [expr {$row - 1}] $bottom $bx $by m4 0.48
@@ -269,7 +273,7 @@ proc resistor {name group x y row first second} {
 # ---------------------------------------------------------------- rows
 # row items, placed left to right:
 #   mos  NAME GROUP TYPE ORIENT SIDE GATE EVEN ODD TOWARD_EVEN TOWARD_ODD
-#   cap  NAME GROUP TOP BOTTOM
+#   cap  NAME GROUP TOP BOTTOM [mirror]
 #   res  NAME GROUP FIRST SECOND
 #   gap  WIDTH
 proc item_extent {item} {
@@ -341,8 +345,8 @@ proc row {index items {margin {}} {axis {}}} {
                 mos $name $type $w $l $nf $cx $y $orient $side $index $gate $even $odd $te $to
             }
             cap {
-                lassign $item kind name group top bottom
-                capacitor $name $group $cx $y $index $top $bottom
+                lassign $item kind name group top bottom mirror
+                capacitor $name $group $cx $y $index $top $bottom [expr {$mirror eq "mirror"}]
             }
             res {
                 lassign $item kind name group first second
@@ -377,16 +381,25 @@ proc grow {box d} {
 # ---------------------------------------------------------------- channels
 # Tracks run from the bottom in the order given. Nets in the upper list
 # get a second track on top for the row above, so that stubs coming from
-# the two rows never cross.
+# the two rows never cross. Mirrored nets written as outp|outn share one
+# height, one in each half, so that both see the same neighbours.
 proc channel {index nets {extra 0.0} {upper {}}} {
-    global ytop track_pitch channel_nets track_y channel_box
-    set keys $nets
-    foreach net $upper { lappend keys $net^ }
-    set channel_nets($index) $keys
+    global ytop track_pitch channel_nets track_y channel_box shared
+    set levels {}
+    foreach entry $nets { lappend levels [split $entry |] }
+    foreach entry $upper {
+        set level {}
+        foreach net [split $entry |] { lappend level $net^ }
+        lappend levels $level
+    }
+    set channel_nets($index) [concat {*}$levels]
     set y0 [expr {$ytop + $extra / 2.0 + 0.6}]
     set k 0
-    foreach key $keys {
-        set track_y($index,$key) [expr {$y0 + $k * $track_pitch}]
+    foreach level $levels {
+        foreach key $level {
+            set track_y($index,$key) [expr {$y0 + $k * $track_pitch}]
+        }
+        if {[llength $level] > 1} { lappend shared($index) $level }
         incr k
     }
     set bottom $ytop
@@ -467,7 +480,7 @@ proc ring_pins {channel net x1 x2 y from} {
 # Stubs on m2 (m4 from capacitors) down or up to the tracks on m3, and m4
 # lanes at the sides for nets in several channels
 proc route {} {
-    global pins channel_nets track_y track_width lane_x channel_box track_reach
+    global pins channel_nets track_y track_width lane_x channel_box track_reach shared mirrored balanced
     set reach {}
     foreach channel [lsort -integer [array names channel_nets]] {
         if {![info exists pins($channel)]} { set pins($channel) {} }
@@ -490,7 +503,9 @@ proc route {} {
         }
         check_stubs $channel $stubs
 
-        # two tracks of a net without a lane
+        # Two tracks of a net without a lane are joined at both ends, so
+        # that the joins cross the mirrored nets of both halves alike. A net
+        # sharing its height is joined at its outer end alone.
         foreach key $channel_nets($channel) {
             if {[string index $key end] ne "^"} { continue }
             set net [string range $key 0 end-1]
@@ -498,30 +513,68 @@ proc route {} {
             set lo $track_y($channel,$net)
             set hi $track_y($channel,$key)
             set xs [lsort -real [concat [dict get $reach "$channel,$net"] [dict get $reach "$channel,$key"]]]
-            set x [free_x $stubs [lindex $xs 0] [lindex $xs end] $lo $hi]
-            rect m2 [expr {$x - 0.14}] $lo [expr {$x + 0.14}] $hi
-            via2 $x $lo
-            via2 $x $hi
-            lappend stubs [list $net $x $lo $hi m2 0.14]
-            dict lappend reach "$channel,$net" $x
-            dict lappend reach "$channel,$key" $x
+            set sides {-1 1}
+            if {[info exists shared($channel)]} {
+                foreach level $shared($channel) {
+                    set partner [lsearch -inline -not $level $net]
+                    if {$net ni $level || $partner eq {}} { continue }
+                    set other [lindex [dict get $reach "$channel,$partner"] 0]
+                    set sides [expr {$other > [lindex $xs 0] ? -1 : 1}]
+                }
+            }
+            foreach side $sides {
+                set x [free_x $stubs [lindex $xs 0] [lindex $xs end] $lo $hi $side]
+                rect m2 [expr {$x - 0.14}] $lo [expr {$x + 0.14}] $hi
+                via2 $x $lo
+                via2 $x $hi
+                lappend stubs [list $net $x $lo $hi m2 0.14]
+                dict lappend reach "$channel,$net" $x
+                dict lappend reach "$channel,$key" $x
+            }
         }
     }
     foreach net [array names lane_x] {
-        set ys {}
-        foreach channel [array names channel_nets] {
-            foreach key [list $net $net^] {
-                if {[info exists track_y($channel,$key)]} {
-                    dict lappend reach "$channel,$key" $lane_x($net)
-                    lappend ys $track_y($channel,$key)
-                    via3 $lane_x($net) $track_y($channel,$key)
+        foreach x $lane_x($net) {
+            set ys {}
+            foreach channel [array names channel_nets] {
+                foreach key [list $net $net^] {
+                    if {[info exists track_y($channel,$key)]} {
+                        dict lappend reach "$channel,$key" $x
+                        lappend ys $track_y($channel,$key)
+                        via3 $x $track_y($channel,$key)
+                    }
                 }
             }
+            set ys [lsort -real $ys]
+            rect m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] \
+                    [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
         }
-        set ys [lsort -real $ys]
-        rect m4 [expr {$lane_x($net) - 0.2}] [expr {[lindex $ys 0] - 0.2}] \
-                [expr {$lane_x($net) + 0.2}] [expr {[lindex $ys end] + 0.2}]
     }
+
+    # Each track of a mirrored pair is drawn over the mirror image of its
+    # partner's reach too, so that both halves carry the same length.
+    foreach {first second} $mirrored {
+        foreach key [dict keys $reach] {
+            lassign [split $key ,] channel name
+            set base [string trimright $name ^]
+            set mark [string range $name [string length $base] end]
+            if {$base eq $first} { set partner $second } elseif {$base eq $second} { set partner $first } else { continue }
+            if {![dict exists $reach "$channel,$partner$mark"]} { continue }
+            foreach x [dict get $reach "$channel,$partner$mark"] { lappend extra($key) [expr {-$x}] }
+        }
+    }
+    foreach key [array names extra] {
+        dict lappend reach $key {*}$extra($key)
+    }
+
+    # In a balanced channel every other track spans the centre line evenly,
+    # so that the two halves meet the same clock tracks.
+    foreach key [dict keys $reach] {
+        lassign [split $key ,] channel name
+        if {$channel ni $balanced || [string trimright $name ^] in $mirrored} { continue }
+        foreach x [dict get $reach $key] { dict lappend reach $key [expr {-$x}] }
+    }
+
     foreach key [dict keys $reach] {
         set xs [lsort -real [dict get $reach $key]]
         set track_reach($key) $xs
@@ -532,12 +585,24 @@ proc route {} {
     foreach key [array names track_y] {
         if {![dict exists $reach $key]} { error "track $key has no pin" }
     }
+
+    # shared heights: the two halves must stay apart
+    foreach channel [array names shared] {
+        foreach level $shared($channel) {
+            lassign $level first second
+            lassign [list $track_reach($channel,$first) $track_reach($channel,$second)] a b
+            if {[lindex $a end] > [lindex $b 0]} { lassign [list $b $a] a b }
+            if {[lindex $b 0] - [lindex $a end] < 1.0} {
+                error "channel $channel: tracks $first and $second overlap"
+            }
+        }
+    }
 }
 
-# x beside the span, clear of m2 between two heights
-proc free_x {stubs x1 x2 lo hi} {
+# x beside the span on one side, clear of m2 between two heights
+proc free_x {stubs x1 x2 lo hi side} {
     for {set step 0} {$step < 200} {incr step} {
-        foreach x [list [expr {$x1 - 0.6 - $step * 0.1}] [expr {$x2 + 0.6 + $step * 0.1}]] {
+        foreach x [expr {$side < 0 ? $x1 - 0.6 - $step * 0.1 : $x2 + 0.6 + $step * 0.1}] {
             set clear 1
             foreach stub $stubs {
                 lassign $stub net sx slo shi layer hw
@@ -601,34 +666,36 @@ row 1 {
     {mos M7s2 sinkbias n -1  1 vbias    vss   sn     1 -1}
     {mos M8s2 sinkctrl n -1  1 ctrl     vss   sn     1 -1}
 }
-channel 1 {sp sn o1p o1n vss ncas} 0.0 {sp sn}
+channel 1 {sp|sn vss o1n|o1p ncas} 0.0 {sp|sn}
 
-# cascodes, output detector and its clamps
+# cascodes, output detector and its clamps, each clamp beside its own
+# output's lane
 row 2 {
     {mos M13s2 detin   n  1 -1 drvp     det   vss    1 -1}
-    {mos M16s2 clamp   n  1 -1 det      o1p   vss   -1 -1}
+    {mos M17s2 clamp   n  1 -1 det      o1n   vss   -1 -1}
     {mos M3s2  cascode n -1 -1 ncas     drvp  sp    -1  1}
     {mos M4s2  cascode n -1  1 ncas     drvn  sn    -1  1}
-    {mos M17s2 clamp   n  1  1 det      o1n   vss   -1 -1}
-    {mos M14s2 detin   n  1  1 drvn     det   vss    1 -1}
+    {mos M16s2 clamp   n  1  1 det      vss   o1p   -1 -1}
+    {mos M14s2 detin   n  1  1 drvn     vss   det   -1  1}
     {mos M12s2 inv2n   n  1  1 en       enb2  vss    1 -1}
 } {} {M3s2 M4s2}
 ring p [span row1 row2] 0.8 vss {bottom 0}
-channel 2 {det drvp drvn enb2 en o1cm o1p o1n} 0.0 {drvp drvn det enb2 en}
+channel 2 {enb2 det en drvp|drvn vss o1n vdd o1p} 0.0 {vss o1cm vdd drvp|drvn en det enb2}
 
-# PMOS of both stages; the loads share one device, alternating drains
+# PMOS of both stages. The loads share one device with the drains on the
+# odd columns, so that o1n and o1p get three diffusions each.
 row 3 {
     {mos M15s2 detload p -1 -1 enb2     det   vdd    1 -1}
     {mos M11s2 inv2p   p -1 -1 en       enb2  vdd    1 -1}
     {mos M9s2  park    p -1 -1 en       drvp  vdd    1 -1}
     {mos M1s2  drive   p -1 -1 o1n      vdd   drvp  -1  1}
-    {mos M45s1 load    p -1  1 o1cm     {o1n o1p}  vdd   1 -1}
+    {mos M45s1 load    p -1  1 o1cm     vdd   {o1n o1p}  -1  1}
     {mos M2s2  drive   p -1  1 o1p      vdd   drvn  -1  1}
-    {mos M10s2 park    p -1  1 en       drvn  vdd    1 -1}
+    {mos M10s2 park    p -1  1 en       vdd   drvn  -1  1}
 } {} M45s1
 set well [ring n [span row3] 0.8 vdd {top 3}]
 rect nwell {*}[grow $well 0.6]
-channel 3 {vdd o1n o1p vss}
+channel 3 {vdd o1n vss o1p} 0.0 vdd
 
 # Stage 1: tail units beside the common-centroid pair. The margin and the
 # gaps leave room for the pair's deep n-well and its rings.
@@ -675,9 +742,9 @@ rect nwell $ox1 $iy1 $ix1 $iy2
 rect nwell $ix2 $iy1 $ox2 $iy2
 rect pwell $ix1 $iy1 $ix2 $iy2
 rect dnwell {*}[grow $pair 2.6]
-channel 4 {tail inp inn ntail vss}
+channel 4 {ntail inp tail inn vss}
 
-# detector switches and phase logic, NMOS
+# detector switches and phase logic, NMOS, switches mirrored
 row 5 {
     {mos M1c   refn    n  1 -1 q1d      ap    ref    1  1}
     {mos M3c   biasn   n  1 -1 q1       bp    vbias  1  1}
@@ -695,16 +762,22 @@ row 5 {
     {mos M37c  logn1   n  1  1 q2       q2db  vss    1 -1}
     {mos M39c  logn1   n  1  1 q2db     q2d   vss    1 -1}
     {mos M31c  logn1   n  1  1 enb      ctrl  vss    1 -1}
-    {mos M15c  biasn   n  1  1 q2       bn    ctrl   1  1}
-    {mos M13c  outn    n  1  1 q2d      an    outn   1  1}
-    {mos M7c   biasn   n  1  1 q1       bn    vbias  1  1}
+    {mos M15c  biasn   n  1  1 q2       ctrl  bn     1  1}
+    {mos M13c  outn    n  1  1 q2d      outn  an     1  1}
+    {mos M7c   biasn   n  1  1 q1       vbias bn     1  1}
     {mos M5c   refn    n  1  1 q1d      an    ref    1  1}
 }
 ring p [span row5] 0.8 vss {bottom 4}
-channel 5 {nand2 q1 q2 q1b q2b q1d q2d q1db q2db ap bp an bn ref vbias outp outn ctrl en enb p1 p2} 0.0 \
-          {ap bp an bn ref vbias outp outn ctrl en enb p1 p2 q1b q2b q1 q2 q1d q2d q1db q2db nor1}
 
-# detector switches and phase logic, PMOS
+# The switched-capacitor plates ap, an, bp and bn take the tracks just above
+# q1 and q2, so that their stubs from the NMOS row cross those clocks alone.
+# The wiring then couples each plate to the clocks about as much as the
+# wider PMOS switches couple it to the inverse clocks, and the edges inject
+# nearly equal and opposite charge.
+channel 5 {nand2 q1 q2 bp|bn ap|an vss q2d q1d q1b q2b q1db q2db p1 p2 en enb ref vbias outp|outn ctrl} 0.0 \
+          {ctrl outp|outn bp|bn ap|an vbias ref vss en enb p1 p2 q1b q2b q1 q2 q1d q2d q1db q2db nor1}
+
+# detector switches and phase logic, PMOS, switches mirrored
 row 6 {
     {mos M2c   refp    p -1 -1 q1db     ap    ref    1  1}
     {mos M4c   biasp   p -1 -1 q1b      bp    vbias  1  1}
@@ -721,74 +794,82 @@ row 6 {
     {mos M26c  logp    p -1  1 en       q2b   vdd    1 -1}
     {mos M36c  logp2   p -1  1 q2       q2db  vdd    1 -1}
     {mos M38c  logp2   p -1  1 q2db     q2d   vdd    1 -1}
-    {mos M16c  biasp   p -1  1 q2b      bn    ctrl   1  1}
+    {mos M16c  biasp   p -1  1 q2b      ctrl  bn     1  1}
     {mos M14c  outp    p -1  1 q2db     an    outn   1  1}
-    {mos M8c   biasp   p -1  1 q1b      bn    vbias  1  1}
+    {mos M8c   biasp   p -1  1 q1b      vbias bn     1  1}
     {mos M6c   refp    p -1  1 q1db     an    ref    1  1}
 }
 set well [ring n [span row6] 0.8 vdd {top 6}]
 rect nwell {*}[grow $well 0.6]
-channel 6 {vdd vss o1cm o1p o1n drvp drvn}
+channel 6 {vdd drvp|drvn vss o1n|o1p o1cm}
 
 # resistors of both stages and the stage 1 capacitors, mirrored
 row 7 {
-    {cap C1s1  cm      o1p   o1cm}
-    {res R1s1  cm      o1p   o1cm}
+    {cap C2s1  cm      o1n   o1cm}
+    {res R2s1  cm      o1n   o1cm}
     {res R1s2  zero    drvp  zp}
     {res R2s2  zero    drvn  zn}
-    {res R2s1  cm      o1cm  o1n}
-    {cap C2s1  cm      o1n   o1cm}
+    {res R1s1  cm      o1cm  o1p}
+    {cap C1s1  cm      o1p   o1cm  mirror}
 }
 ring p [span row7] 0.8 vss {bottom 6}
-channel 7 {zp zn o1n o1p}
+channel 7 {o1n zp vss zn o1p}
 
-# Miller capacitors, common centroid over two rows
+# Miller capacitors, common centroid over two rows, the right half
+# mirrored. Channel 8 is channel 7 mirrored, so that each of o1p, o1n, zp
+# and zn runs the same length over the two channels.
 row 8 {
     {cap C1as2 miller  o1n   zp}
     {cap C2as2 miller  o1p   zn}
-    {cap C2bs2 miller  o1p   zn}
-    {cap C1bs2 miller  o1n   zp}
+    {cap C2bs2 miller  o1p   zn    mirror}
+    {cap C1bs2 miller  o1n   zp    mirror}
 }
-channel 8 {o1n zp o1p zn}
+channel 8 {o1p zn vss zp o1n}
 row 9 {
     {cap C2cs2 miller  o1p   zn}
     {cap C1cs2 miller  o1n   zp}
-    {cap C1ds2 miller  o1n   zp}
-    {cap C2ds2 miller  o1p   zn}
+    {cap C1ds2 miller  o1n   zp    mirror}
+    {cap C2ds2 miller  o1p   zn    mirror}
 }
-channel 9 {ctrl outp outn vss}
+channel 9 {vss ctrl outp|outn} 0.0 vss
 
 # sensing capacitors between dummies
 row 10 {
     {cap CDac  sense   vss   vss}
     {cap C1c   sense   ctrl  outp}
-    {cap C2c   sense   ctrl  outn}
-    {cap CDbc  sense   vss   vss}
+    {cap C2c   sense   ctrl  outn  mirror}
+    {cap CDbc  sense   vss   vss   mirror}
 }
-channel 10 {bp ap bn an vss}
+channel 10 {bp|bn ap|an vss}
 
 # switched capacitors between dummies
 row 11 {
     {cap CDcc  switch  vss   vss}
     {cap C3c   switch  bp    ap}
-    {cap C4c   switch  bn    an}
-    {cap CDdc  switch  vss   vss}
+    {cap C4c   switch  bn    an   mirror}
+    {cap CDdc  switch  vss   vss  mirror}
 }
 
 # ---------------------------------------------------------------- lanes
-# pairs mirrored about the centre line, outward from the widest row
+# Pairs mirrored about the centre line, outward from the widest row. Nets
+# that serve both halves get a lane on each side, and a vss lane keeps ctrl
+# away from the switched capacitors' plates.
 set edge 0.0
 foreach name [array names rowbox row*] {
     set edge [expr {max($edge, [lindex $rowbox($name) 2])}]
 }
 set edge [expr {$edge + 2.5}]
 set k 0
-foreach {left right} {o1n o1p  zp zn  drvp drvn  vss vdd  en ctrl  vbias o1cm  ap an  bp bn  outp outn} {
-    set lane_x($left)  [expr {-$edge - $k * $lane_pitch}]
-    set lane_x($right) [expr { $edge + $k * $lane_pitch}]
+foreach {left right} {o1n o1p  zp zn  drvp drvn  vss vss  o1cm o1cm  vdd vdd  en en  vbias vbias
+                       ctrl ctrl  vss vss  ap an  bp bn  outp outn} {
+    lappend lane_x($left)  [expr {-$edge - $k * $lane_pitch}]
+    lappend lane_x($right) [expr { $edge + $k * $lane_pitch}]
     incr k
 }
 
+# mirrored pairs and balanced channels
+set mirrored {o1n o1p  zp zn  drvp drvn  sp sn  inp inn  outp outn  ap an  bp bn}
+set balanced 5
 route
 
 # ---------------------------------------------------------------- ports
