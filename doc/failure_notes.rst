@@ -368,3 +368,19 @@ the top of the swing, because the output PMOS nears triode at 1.7 V and
 0.8 V. The static transfer now takes fifth and seventh powers as well, fitted
 on 15 levels instead of 9, and the model's THD at ss_hot is -78.2 dB
 (delta +1.3 dB), with +2.2 dB at tt.
+
+33. Slow-clock transfer overstated HD3 at tt
+============================================
+
+On the mirrored core the model bench gave +2.94 dB at tt, against +3 dB
+allowed. The transistors' THD had improved to -94.9 dB while the model,
+fitted from the 250 ns clock of note 30, stayed at -91.9 dB with 3 dB more
+HD3. The stage on the 10 MHz clock has less HD3 than its slowly settled
+transfer, and its saturation reads 1.64 V against 1.57 V on the slow
+clock, so the slow clock does not show the transfer that the THD signal
+meets. The output common mode at the sampling instant still carries part
+of the kick of each amplify step, and the differential gain moves with
+it. The swing sweep now runs on the 10 MHz bench clock and is read at the
+sampling instants. Refitted on the logs of the runs that gave +2.94 dB,
+the deltas are -1.2 dB at tt, 0.0 dB at ss_hot and -3.9 dB at ss_cold,
+against +2.9, +0.9 and -13.4 dB from the slow clock.

@@ -168,43 +168,21 @@ set sample_noise_deck [join [list \
     ".end"] \n]
 
 # ---------------------------------------------------------------- swing sweep
-# The gain stage on a slow clock of its own, 250 ns a period, so that every
-# amplify phase settles fully and the readings hold the static transfer
-# alone. The settling error of the 10 MHz clock comes from the model's own
-# poles and slew limit. On the 10 MHz clock at ss_cold the settling error
-# was fitted as static compression and counted twice. Each level is held
-# for three periods and read at the end of the second amplify phase after
-# the change, so that the amplify phase before the reading ran at the same
-# level. Levels change 60 % into a period, while p2 holds the input
-# switches open. The two overdrive levels at the end show the output
-# saturation, and the slope of their steps between a quarter and two thirds
-# of the final value is the slew rate.
+# The gain stage on the 10 MHz clock with DC levels, read at the sampling
+# instant, so that the fit holds the transfer that the THD signal meets,
+# with the common-mode kick of each amplify step. On a slow clock the
+# static transfer held 3 dB more HD3 than the 10 MHz stage shows at tt.
+# Each level is held for three periods and read at the end of the second
+# amplify phase after the change, so that the amplify phase before the
+# reading ran at the same level. Levels change 60 % into a period, while p2
+# holds the input switches open. The two overdrive levels at the end show
+# the output saturation, and the slope of their steps between a quarter
+# and two thirds of the value at the end of the amplify phase is the slew
+# rate.
 
 set levels    {0 0.15 -0.15 0.2 -0.2 0.3 -0.3 0.35 -0.35 0.4 -0.4 0.425 -0.425 0.45 -0.45 0.9 -0.9}
-set period_ns 250.0
-
-# the six phases of the bench clock at the slow period
-proc sweep_clocks {period} {
-    set edge  0.3
-    set gap   2.5
-    set early 1.0
-    set high  [expr {$period / 2.0 - $gap - 2.0 * $edge}]
-    set fall1 [expr {$period / 2.0 + 1.0}]
-    set rise2 [expr {$fall1 + $edge + $gap}]
-    set low   [expr {$period - $high - 2.0 * $edge}]
-    set lines {}
-    foreach {name from to first width} [list \
-            p1   {{vdd}} 0       $fall1                   $low \
-            p1b  0       {{vdd}} $fall1                   $low \
-            p1e  {{vdd}} 0       [expr {$fall1 - $early}] [expr {$low + $early}] \
-            p1eb 0       {{vdd}} [expr {$fall1 - $early}] [expr {$low + $early}] \
-            p2   0       {{vdd}} $rise2                   $high \
-            p2b  {{vdd}} 0       $rise2                   $high] {
-        lappend lines [format "x%-5s %-4s 0 pk_phase from=%s to=%s first=%gn width=%gn period=%gn cycles=100" \
-            $name $name $from $to $first $width $period]
-    }
-    return [join $lines \n]
-}
+# period of pk_clocks
+set period_ns 100.0
 
 proc sweep_deck {} {
     global cells levels period_ns
@@ -224,7 +202,7 @@ proc sweep_deck {} {
     set slew_lines {}
     foreach {name at} [list rise $rise_ns fall $fall_ns] {
         lappend slew_lines \
-            "meas tran final_$name find difference at=[expr {$at + 100}]n" \
+            "meas tran final_$name find difference at=[expr {$at + $period_ns / 2.0 - 4.0}]n" \
             "let low_$name = 0.25*final_$name" \
             "let high_$name = 0.65*final_$name" \
             "meas tran low_time_$name when difference=\$&low_$name cross=1 td=${at}n" \
@@ -240,7 +218,7 @@ proc sweep_deck {} {
         "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18" \
         "xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top" \
         "xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load" \
-        [sweep_clocks $period_ns] \
+        "xclocks p1 p1b p2 p2b p1e p1eb 0 pk_clocks" \
         "xref   ref 0 pk_ref" \
         "vlevel level 0 pwl($points)" \
         "bp     sp 0 v = 0.9 + v(level)/2" \
