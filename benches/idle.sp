@@ -30,7 +30,9 @@ xref   ref 0 pk_ref
 * en is low from the start, so the operating point is the idle state. The
 * currents are averaged over the last ten clock periods, and over the ten
 * before them as a check that they have settled. A supply current that
-* still moves by more than 10 % and 1 nA is left unprinted. ref_ua is the
+* still moves by more than 10 % and 10 nA is left unprinted. The floor is 1 %
+* of the 1 uA row, because clock edges make the nA average wander by a few
+* nA from one microsecond to the next with no trend. ref_ua is the
 * current that the macro draws from ref.
 .control
 set num_threads=1
@@ -44,7 +46,7 @@ let ref_ua       = -1e6*iref_late
 echo "idd_early_ua = $&idd_early_ua"
 echo "ref_ua = $&ref_ua"
 let drift_ua = abs(idd_now_ua - idd_early_ua)
-if drift_ua > 0.1*abs(idd_now_ua) + 1m
+if drift_ua > 0.1*abs(idd_now_ua) + 10m
   echo "idle: supply current still moving, $&drift_ua uA between the last two microseconds"
 else
   let idd_ua = idd_now_ua

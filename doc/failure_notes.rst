@@ -384,3 +384,14 @@ it. The swing sweep now runs on the 10 MHz bench clock and is read at the
 sampling instants. Refitted on the logs of the runs that gave +2.94 dB,
 the deltas are -1.2 dB at tt, 0.0 dB at ss_hot and -3.9 dB at ss_cold,
 against +2.9, +0.9 and -13.4 dB from the slow clock.
+
+34. Idle current left unprinted at tt
+=====================================
+
+On the mirrored core the idle bench printed no supply current at tt,
+because its average moved from 8.2 nA to 14.8 nA between the last two
+microseconds, more than the settling check's 10 % and 1 nA. A 24 us run
+of the same deck gave 11.5 to 13.6 nA and then 6.7 to 11.4 nA over 2 us
+windows, so the average wanders by a few nA with the clock edges and
+shows no trend. The floor of the check is now 10 nA, 1 % of the 1 uA row,
+and the bench prints 0.0148 uA at tt and 0.0025 uA at ss_cold.
