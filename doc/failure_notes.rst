@@ -381,9 +381,9 @@ clock, so the slow clock does not show the transfer that the THD signal
 meets. The output common mode at the sampling instant still carries part
 of the kick of each amplify step, and the differential gain moves with
 it. The swing sweep now runs on the 10 MHz bench clock and is read at the
-sampling instants. Refitted on the logs of the runs that gave +2.94 dB,
-the deltas are -1.2 dB at tt, 0.0 dB at ss_hot and -3.9 dB at ss_cold,
-against +2.9, +0.9 and -13.4 dB from the slow clock.
+sampling instants. A 10 MHz sweep beside the other logs of the runs that
+gave +2.94 dB refitted the deltas to -1.2 dB at tt, 0.0 dB at ss_hot and
+-3.9 dB at ss_cold, against +2.9, +0.9 and -13.4 dB from the slow clock.
 
 34. Idle current left unprinted at tt
 =====================================

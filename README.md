@@ -18,6 +18,13 @@ on its extraction.
 ## 1. Block diagram
 
 ```
+      sclk sen sdi rst_n
+         |   |   |   |
+   +-----v---v---v---v--+
+   | pk_ctrl            |---> sdo
+   | 8-bit serial       |
+   | register           |
+   +-----+------+--+----+
      trim[4:0] en ten             o1cm  ref             p1 p2 ref
          |      |  |                |    |                |  |  |
    +-----v------v--v----+  ibias  +-v----v--------+ vbias +v--v--v-----------+
@@ -47,13 +54,19 @@ by scripts/make_pk_iref.tcl. pk_core is drawn as one Magic cell by
 layout/pk_core.tcl (doc/pk_core_layout.png), so pk_core.spice carries no
 wire loads. pk_top keeps estimated loads for its own nets.
 
+pk_ctrl (rtl/pk_ctrl.sv) is the synthesisable serial register beside the
+analog macro that drives en, ten and trim[4:0]. model/ holds a real-number
+SystemVerilog model of the OTA in its gain-of-two stage, whose parameters
+the model bench fits from block runs of the extracted core at each corner,
+and a model of the whole macro that the pk_ctrl testbench drives.
+
 ## 2. Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of
-commit 44a6018, which ran `signoff run` on signoff/phase_keeper.toml over
-the corners tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V, -40 C), ff_cold
-(1.9 V, -40 C) and fs_hot (fs, 1.7 V, 125 C, passives low), and on
-signoff/pk_core.toml. Every figure is simulated on the extracted pk_core
+Unless a row says otherwise, every figure below comes from one run:
+`signoff run signoff/phase_keeper.toml` on a clean clone of commit
+af7b2bc, over the corners tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V,
+-40 C), ff_cold (1.9 V, -40 C) and fs_hot (fs, 1.7 V, 125 C, passives
+low). Every transistor figure is simulated on the extracted pk_core
 (capacitance only) with pk_iref and pk_bias as schematics, so signoff's
 table calls the rows schematic, because two of the three cells are not
 drawn. Each row gives the worst figure over the corners and mismatch
@@ -61,58 +74,83 @@ samples it is judged at, the bench that printed it and where.
 
 | row | limit | worst figure | bench | where |
 |---|---|---|---|---|
-| thd_typical | at most -60 dB | -94.2 dB | thd | tt |
-| thd | at most -60 dB | -70.0 dB | thd | fs_hot |
-| ugf | at least 40 MHz | 109.8 MHz | openloop | ss_cold |
-| ugf_extracted (pk_core.toml) | at least 40 MHz | 109.8 MHz | openloop | ss_cold |
+| thd_typical | at most -60 dB | -94.9 dB | thd | tt |
+| thd | at most -60 dB | -71.5 dB | thd | fs_hot |
+| ugf | at least 40 MHz | 109.5 MHz | openloop | ss_cold |
+| ugf_extracted (pk_core.toml) | at least 40 MHz | 109.5 MHz | openloop | ss_cold |
 | power | at most 2.8 mW | 2.23 mW | thd | tt |
-| diff_pm_sample | at least 45 deg | 76.3 deg | stability | ss_cold |
-| diff_pm_amplify | at least 60 deg | 91.0 deg | stability | tt |
-| replica_pm | at least 60 deg | 82.9 deg | stability | fs_hot |
-| cm_pm_phase1 | at least 45 deg | 65.1 deg | cmloop | fs_hot |
-| cm_pm_phase2 | at least 45 deg | 78.1 deg | cmloop | ss_cold |
-| cm_held | within 15 mV | -5.6 mV | cmhold | tt, sample 9 of 10 |
-| cm_ringing | at most 5 % | 0.0005 % | cmstep | ss_hot |
-| cm_settle | at most 10 us | 2.8 us | startup | ss_cold |
+| diff_pm_sample | at least 45 deg | 76.7 deg | stability | ss_cold |
+| diff_pm_amplify | at least 60 deg | 91.1 deg | stability | tt |
+| replica_pm | at least 60 deg | 82.8 deg | stability | fs_hot |
+| cm_pm_phase1 | at least 45 deg | 63.3 deg | cmloop | fs_hot |
+| cm_pm_phase2 | at least 45 deg | 78.2 deg | cmloop | ss_cold |
+| cm_held | within 15 mV | -10.5 mV | cmhold | tt, sample 9 of 10 |
+| cm_ringing | at most 5 % | 0.52 % | cmstep | ff_cold |
+| cm_settle | at most 10 us | 2.7 us | startup | ss_cold |
 | iref_trimmed | within 4 % | 2.35 % | trim | tt, 27 C, 1.8 V, sample 5 of 10 |
 | ref_startup | at most 5 us | 1.16 us | refstart | ss_cold |
-| cm_ripple (stretch) | at most 2 mV | 41.3 mV, unmet | cmhold | fs_hot |
-| input_noise (stretch) | at most 15 nV/rtHz | 43.9 nV/rtHz, unmet | noise | ss_hot |
+| model_agreement | within 3 dB | -1.12 dB | model | tt, `make model-corners` at commit f598c8c |
+| logic_bench | 0 failures | 0 of 264 checks | logic | RTL |
+| logic_reset | 0 unknown outputs | 0 | logic | RTL |
+| setup_slack_slow | at least 0 ns | 35.71 ns | flow | ss, 100 C, 1.60 V, 5 % derate |
+| hold_slack_slow | at least 0 ns | 1.31 ns | flow | ss, 100 C, 1.60 V, 5 % derate |
+| setup_slack_fast | at least 0 ns | 38.52 ns | flow | ff, -40 C, 1.95 V, 5 % derate |
+| hold_slack_fast | at least 0 ns | 0.32 ns | flow | ff, -40 C, 1.95 V, 5 % derate |
+| route_violations | 0 | 0 | flow | detailed route |
+| cm_ripple (stretch) | at most 2 mV | 40.5 mV, unmet | cmhold | fs_hot |
+| input_noise (stretch) | at most 15 nV/rtHz | 44.0 nV/rtHz, unmet | noise | ss_hot |
+
+The model bench of the run above still fitted the stage on a slow clock
+and gave +2.94 dB at tt, so the model_agreement row names the run of the
+present bench (phase-keeper failure notes, note 33). Its deltas at the other
+corners are 0.0 dB (ss_hot), -3.9 dB (ss_cold), +2.1 dB (ff_cold) and
++0.2 dB (fs_hot), recorded in sweeps/model_corners.txt.
 
 The project's own rows, from the same run, are listed in the following
 table. They check that a settled value is the right one, that the common
 mode holds with a signal and with ref moved, that the macro is off with en
-low, and the trim span.
+low, the trim span and the model's slew rate.
 
 | row | limit | worst figure | bench | where |
 |---|---|---|---|---|
 | thd_swing | at least 1.6 V | 1.614 V | thd | ff_cold |
-| cm_start_final_ramp | within 15 mV | -2.51 mV | startup | tt |
-| cm_start_final_low | within 15 mV | -2.27 mV | startup | tt |
-| cm_held_diff_input | within 15 mV | 20.1 mV, unmet (pending) | cmhold | ss_cold, sample 5 of 10 |
-| cm_held_ref_low | within 15 mV | -2.07 mV | cmhold | tt, ref 0.875 V |
-| cm_held_ref_high | within 15 mV | 5.52 mV | cmhold | ss_cold, ref 0.925 V |
-| cm_kick_phase1 | at most 5 % | 1.55 % | cmstep | fs_hot |
-| cm_kick_phase2 | at most 5 % | 0.87 % | cmstep | fs_hot |
+| cm_start_final_ramp | within 15 mV | -7.76 mV | startup | tt |
+| cm_start_final_low | within 15 mV | -7.50 mV | startup | tt |
+| cm_held_diff_input | within 15 mV | -9.03 mV | cmhold | tt, sample 9 of 10 |
+| cm_held_ref_low | within 15 mV | -7.36 mV | cmhold | fs_hot, ref 0.875 V |
+| cm_held_ref_high | within 15 mV | -7.95 mV | cmhold | tt, ref 0.925 V |
+| cm_kick_phase1 | at most 5 % | 1.32 % | cmstep | fs_hot |
+| cm_kick_phase2 | at most 5 % | 0.52 % | cmstep | fs_hot |
 | trim_span_low | at most 0.65 | 0.608 | trim | ss_cold, 27 C, 1.8 V |
 | trim_span_high | at least 1.45 | 1.639 | trim | ff_cold, 27 C, 1.8 V |
-| idle_supply | at most 1 uA | 0.0083 uA | idle | tt |
-| idle_supply_corners (stretch) | at most 1 uA | 0.42 uA at fs_hot; no figure at ss_cold | idle | every corner |
+| idle_supply | at most 1 uA | 0.0148 uA | idle | tt, `signoff sim` at commit a4c07d9 |
+| idle_supply_corners (stretch) | at most 1 uA | 0.43 uA | idle | fs_hot |
 | idle_ref | within 0.1 uA | -0.0002 uA | idle | fs_hot |
+| model_slew | at least 100 V/us | 113.1 V/us | model | tt, `make model-corners` at commit f598c8c |
 
-The drawn core (signoff/pk_core.toml) has zero DRC errors in Magic and the
-kit's KLayout deck, matches its schematic in LVS, and measures 25,047 um^2
-with 1,971 fF of wiring capacitance. The planted faults are caught: the
-swapped replica-amplifier inputs move cm_start_final_ramp to 604 mV at tt, and
-the cross-wired pair finger fails LVS.
+The idle bench of the run above left the supply current unprinted at tt
+and ff_cold, where its average wandered by a few nA between its two
+windows. The bench's settling check now has a 10 nA floor (note 34), and
+idle_supply names the run of that bench.
 
-cm_held_diff_input misses at one mismatch sample at ss_cold and stands in
-signoff/pending (doc/failure_notes.rst, note 23). The stretch row
-idle_supply_corners printed no figure at ss_cold, where the idle bench's
-settling check found the 3.6 nA supply current not yet steady. The model, pk_ctrl and its
-flow are not built yet, so their rows (model_agreement, logic_bench,
-logic_reset, the four slack rows and route_violations) have no figure and
-stand in signoff/pending with the remaining planted faults.
+The drawn core (signoff/pk_core.toml, run on the same clone of af7b2bc)
+has zero DRC errors in Magic and the kit's KLayout
+deck, matches its schematic in LVS, and measures 26,521 um^2 with 2,338 fF
+of wiring capacitance. Its two halves are mirrored (note 23). The planted
+faults are caught in the same runs: the swapped replica-amplifier inputs
+move cm_start_final_ramp to 565 to 671 mV, the halved bias-master width
+moves the model's slew rate to 54.6 V/us, the count compare slip in
+pk_ctrl fails 3 checks of the logic bench, and the cross-wired pair
+finger fails LVS.
+
+signoff/pending holds only the two stretch rows. The closing review of
+the model and the logic (phase-keeper design review, section 7) leaves open
+findings for the next revision: the held common mode with a full-scale
+signal at ss_cold, the -6 mV shift of the held common mode on the
+mirrored core, and the model's disagreement at ss_cold and against
+frequency. With that shift the worst of 100 mismatch samples of cm_held at
+tt is -14.03 mV (`make cm-mismatch` on commit af7b2bc,
+sweeps/cm_mismatch.txt), within 1 mV of the row.
 
 ## 3. Set-up and use
 
@@ -139,15 +177,20 @@ their results are recorded in sweeps/ and in the datasheet.
 | `make crossings` | each block's short benches at nine corner crossings, into sweeps/crossings.txt |
 | `make cm-mismatch` | cmhold on 100 samples at tt and 40 at ss_cold, into sweeps/cm_mismatch.txt |
 | `make plots` | the datasheet plots in doc/ from thd, cmstep and startup at tt |
+| `make model-corners` | the model bench at the five corners, into sweeps/model_corners.txt |
+| `make model-sweeps` | model THD against output swing and input frequency at tt, with transistor spot checks, into sweeps/model_thd_swing.txt and sweeps/model_thd_frequency.txt |
+| `make logic` | the pk_ctrl testbench and reset test in Icarus, as the logic bench |
+| `make flow` | pk_ctrl through the stock OpenROAD flow, as the flow bench, into build/flow |
 
 `make plots` needs ImageMagick (`magick`), which no other target uses.
 
 `.ci/run` builds everything, runs the tests and the whole sign-off of both
 configurations, and prints signoff/pending.
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, tclsh 8.6
-with tcllib, GNU make, the sky130A PDK under `$PDK_ROOT` and `signoff`, the
-sign-off command. `signoff run signoff/phase_keeper.toml` judges every row
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus
+Verilog 13, OpenROAD and Yosys with the stock flow under `$FLOW_HOME`,
+tclsh 8.6 with tcllib, GNU make, the sky130A PDK under `$PDK_ROOT` and
+`signoff`, the sign-off command. `signoff run signoff/phase_keeper.toml` judges every row
 of the specification at every corner, on the extracted core, and `signoff
 run signoff/pk_core.toml` checks the drawn core (DRC, LVS, extraction and
 its own row). The last line of each run is the verdict, and only SIGNOFF
@@ -163,8 +206,11 @@ The folders are listed in the following table.
 | xschem/ | leaf schematics |
 | spice/ | pk_core and pk_top |
 | layout/ | Magic script of the drawn core |
+| rtl/ | pk_ctrl and its testbenches |
+| model/ | real-number models of the OTA stage and the macro, and the THD testbench of the model |
+| flow/ | stock-flow settings, constraints and timing script of pk_ctrl |
 | benches/ | one ngspice deck a bench, the test load and the bench sources |
-| scripts/ | THD post-script, trim procedure and its command bench, generators, sweep and picture scripts |
+| scripts/ | THD post-script, trim procedure and its command bench, model and logic benches with the model fit, generators, sweep and picture scripts |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | sweeps/ | configuration of the make-target sweeps and their recorded results |
 | tests/ | own tests, their cases, planted faults |
