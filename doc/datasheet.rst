@@ -15,7 +15,7 @@ biases the macro through cascoded mirrors. A serial configuration register
 (pk_ctrl) beside the analog macro holds the enable, the test-mirror switch
 and the trim code. The analog macro uses nfet_01v8, pfet_01v8, cap_mim_m3_1
 and res_high_po only. The OTA and detector core (pk_core) is drawn, and
-every transistor figure of section 6 comes from its extraction.
+every figure of section 6 that involves it comes from its extraction.
 
 2. Operation
 ============
@@ -99,8 +99,9 @@ bit   field     reset   function
 The reset value is therefore 0x12. A frame is shifted in on the rising
 edges of sclk while sen is high, MSB first. The first rising edge of sclk
 with sen low loads the frame into the register if exactly eight bits were
-shifted, and refuses it otherwise, so a short or long frame, a strobe with
-no data and a frame cut by rst_n leave the register unchanged. Between
+shifted, and refuses it otherwise, so a short or long frame and a strobe
+with no data leave the register unchanged. A frame cut by rst_n leaves the
+reset value. Between
 frames the shift register holds a copy of the register, so sdo presents
 its MSB and the next frame reads the old value out while the new one
 shifts in. rst_n is asynchronous and loads the reset value into both the
@@ -362,7 +363,7 @@ transistors'.
 The parameters and figures that the model bench fitted at each corner
 (``make model-corners`` at commit f598c8c, recorded in
 sweeps/model_corners.txt) are listed in the following table. The
-compression is the fall of the static gain at 0.8 V of output against
+compression is the fall of the fitted gain at 0.8 V of output against
 small signals, and a negative value is an expansion. The dynamic range is
 the estimate of section 8.2.
 
