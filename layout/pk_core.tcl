@@ -769,13 +769,13 @@ row 5 {
 }
 ring p [span row5] 0.8 vss {bottom 4}
 
-# The switched-capacitor plates ap, an, bp and bn take the tracks just above
-# q1 and q2, so that their stubs from the NMOS row cross those clocks alone.
-# The wiring then couples each plate to the clocks about as much as the
-# wider PMOS switches couple it to the inverse clocks, and the edges inject
-# nearly equal and opposite charge.
-channel 5 {nand2 q1 q2 bp|bn ap|an vss q2d q1d q1b q2b q1db q2db p1 p2 en enb ref vbias outp|outn ctrl} 0.0 \
-          {ctrl outp|outn bp|bn ap|an vbias ref vss en enb p1 p2 q1b q2b q1 q2 q1d q2d q1db q2db nor1}
+# Each clock's coupling to bp and bn moves ctrl once a cycle, by the
+# coupling to q1b and q2 less that to q1 and q2b, times the supply. A vss
+# track keeps the plate tracks off the clock tracks, and the order of q2, q1
+# below and of q2b, q1b above gives the longer gate stubs to the pair that
+# evens the two sums.
+channel 5 {nand2 q2 q1 vss bp|bn ap|an q2d q1d q1b q2b q1db q2db p1 p2 en enb ref vbias outp|outn ctrl} 0.0 \
+          {ctrl outp|outn bp|bn ap|an vbias ref vss en enb p1 p2 q2b q1b q1 q2 q1d q2d q1db q2db nor1}
 
 # detector switches and phase logic, PMOS, switches mirrored
 row 6 {
