@@ -66,7 +66,7 @@ cm-mismatch: netlist layout
 # The prints go to sweeps/crossings.txt.
 CROSSINGS        ?= sf_cold sf_hot fs_cold fs_cold_low ff_hot ff_hot_high \
                     ff_cold_high ss_cold_low ss_hot_low
-CROSSING_BENCHES ?= cmloop openloop stability cmhold startup trim refstart
+CROSSING_BENCHES ?= cmloop openloop stability cmhold cmsignal startup trim refstart
 crossings: netlist layout
 	tclsh scripts/crossings.tcl sweeps/crossings.toml sweeps/crossings.txt $(JOBS) \
 	    "$(CROSSINGS)" "$(CROSSING_BENCHES)"
