@@ -24,8 +24,8 @@ set mos(refn)      {  12      0.15     1     1      2 }  ;# detector M1 M5, fold
 set mos(refp)      {  24      0.15     1     1      4 }  ;# detector M2 M6, folded to the row height
 set mos(biasn)     {   1.5    0.15     1     1      1 }  ;# detector M3 M7 M11 M15
 set mos(biasp)     {   3      0.15     1     1      1 }  ;# detector M4 M8 M12 M16
-set mos(outn)      {   4.5    0.15     1     1      1 }  ;# detector M9 M13
-set mos(outp)      {  14      0.25     1     1      2 }  ;# detector M10 M14, folded to the row height
+set mos(outn)      {   9      0.15     1     1      2 }  ;# detector M9 M13, folded to the row height
+set mos(outp)      {  28      0.18     1     1      4 }  ;# detector M10 M14, folded to the row height
 set mos(logn)      {   0.5    0.15     1     1      1 }  ;# detector M18 M21 M22 M24 M30
 set mos(logn1)     {   1      0.15     1     1      1 }  ;# detector M27 M28 M31 M33 M35 M37 M39
 set mos(logp)      {   1      0.15     1     1      1 }  ;# detector M17 M23 M25 M26 M29
@@ -774,7 +774,7 @@ ring p [span row5] 0.8 vss {bottom 4}
 # track keeps the plate tracks off the clock tracks, and the order of q2, q1
 # below and of q2b, q1b above gives the longer gate stubs to the pair that
 # evens the two sums.
-channel 5 {nand2 q2 q1 vss bp|bn ap|an q2d q1d q1b q2b q1db q2db p1 p2 en enb ref vbias outp|outn ctrl} 0.0 \
+channel 5 {nand2 q2 q1 vss bp|bn ap|an q1d q2d q1b q2b q1db q2db p1 p2 en enb ref vbias outp|outn ctrl} 0.0 \
           {ctrl outp|outn bp|bn ap|an vbias ref vss en enb p1 p2 q2b q1b q1 q2 q1d q2d q1db q2db nor1}
 
 # detector switches and phase logic, PMOS, switches mirrored
