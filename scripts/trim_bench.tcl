@@ -6,7 +6,7 @@
 # in SIGNOFF_DIR. Every deck includes the same header, and with it the same
 # seed, so all the runs of a sample share one mismatch draw.
 
-source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] trim trim.tcl]
 
 proc fail {message} {
     puts stderr "trim_bench: $message"

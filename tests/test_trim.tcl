@@ -6,7 +6,7 @@
 
 set here  [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
-source [file join $here .. scripts trim.tcl]
+source [file join $here .. trim trim.tcl]
 
 set failures 0
 

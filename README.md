@@ -210,7 +210,8 @@ The folders are listed in the following table.
 | model/ | real-number models of the OTA stage and the macro, and the THD testbench of the model |
 | flow/ | stock-flow settings, constraints and timing script of pk_ctrl |
 | benches/ | one ngspice deck a bench, the test load and the bench sources |
-| scripts/ | THD post-script, trim procedure and its command bench, model and logic benches with the model fit, generators, sweep and picture scripts |
+| trim/ | production trim procedure and its generated design table |
+| scripts/ | THD and common-mode step post-scripts, the trim command bench, model and logic benches with the model fit, generators, sweep and plot scripts |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | sweeps/ | configuration of the make-target sweeps and their recorded results |
 | tests/ | own tests, their cases, planted faults |
