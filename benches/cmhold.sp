@@ -7,10 +7,11 @@ phase-keeper held common-mode testbench
 .include $ROOT/spice/pk_top.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
+.param code = 18
 
 * ---------------------------------------------------------------- macro and load
 vdd    vdd 0 {vdd}
-xpins  en ten trim0 trim1 trim2 trim3 trim4 itest 0 pk_pins code=18
+xpins  en ten trim0 trim1 trim2 trim3 trim4 itest 0 pk_pins code={code}
 xdut   vdd 0 en ten trim0 trim1 trim2 trim3 trim4 itest inp inn outp outn ref p1 p2
 +      pk_top
 vwell  well  0 0.9

@@ -6,12 +6,13 @@ phase-keeper common-mode loop testbench
 .include $ROOT/spice/pk_core.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
+.param code = 18
 
 * ---------------------------------------------------------------- supplies and pins
 
 vdd    vdd   0 {vdd}
 vwell  well  0 0.9
-xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
+xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code={code}
 
 * gain stage held in the sample phase with the detector in phase 1
 * (phase = 1), or in the amplify phase with the detector in phase 2

@@ -7,6 +7,7 @@ phase-keeper idle current testbench
 .include $ROOT/spice/pk_top.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
+.param code = 18
 
 * ---------------------------------------------------------------- macro and load
 * vdd feeds the macro alone. The clocks, the switch bodies and ref have
@@ -16,7 +17,7 @@ phase-keeper idle current testbench
 vdd    vdd   0 {vdd}
 vwell  well  0 0.9
 vnwell nwell 0 {vdd}
-xpins  en ten trim0 trim1 trim2 trim3 trim4 itest 0 pk_pins code=18 enable=0
+xpins  en ten trim0 trim1 trim2 trim3 trim4 itest 0 pk_pins code={code} enable=0
 xdut   vdd 0 en ten trim0 trim1 trim2 trim3 trim4 itest inp inn outp outn ref p1 p2
 +      pk_top
 xload  well nwell 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load

@@ -9,6 +9,7 @@ phase-keeper open-loop differential gain testbench
 .include $ROOT/spice/pk_top.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
+.param code = 18
 
 * ---------------------------------------------------------------- circuit
 * The gain stage is held in its amplify phase, as is the detector.
@@ -16,7 +17,7 @@ phase-keeper open-loop differential gain testbench
 vdd    vdd   0 {vdd}
 vwell  well  0 0.9
 
-xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
+xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code={code}
 xhold  p1 p1b p2 p2b p1e p1eb 0 pk_hold phase=2
 xlevel vinp vinn 0 pk_level difference=0
 xref   ref 0 pk_ref

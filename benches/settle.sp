@@ -7,6 +7,7 @@ phase-keeper amplify-phase residue against step size
 .include $ROOT/spice/pk_top.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
+.param code = 18
 
 * ---------------------------------------------------------------- circuit
 * The stage inverts, so a negative input difference gives a positive
@@ -22,7 +23,7 @@ xload   well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load
 xclocks p1 p1b p2 p2b p1e p1eb 0 pk_clocks cycles=20
 xlevel  vinp vinn 0 pk_level difference={-step_mv/2000}
 xref    ref 0 pk_ref
-xpins   en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
+xpins   en ten t0 t1 t2 t3 t4 itest 0 pk_pins code={code}
 
 .save v(outp) v(outn)
 

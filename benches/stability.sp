@@ -6,12 +6,13 @@ phase-keeper loop stability testbench
 .include $ROOT/spice/pk_core.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
+.param code = 18
 
 * ---------------------------------------------------------------- supplies and pins
 
 vdd    vdd   0 {vdd}
 vwell  well  0 0.9
-xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
+xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code={code}
 
 * gain stage and detector held in the sample phase (phase = 1) or the
 * amplify phase (phase = 2)

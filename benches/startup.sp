@@ -7,6 +7,7 @@ phase-keeper common-mode start-up testbench
 .include $ROOT/spice/pk_top.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
+.param code = 18
 
 * ---------------------------------------------------------------- start states
 * ramp = 1: the supply ramps over 10 us and en rises 2 us after it. Timed
@@ -40,11 +41,11 @@ xpdn   outn hold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=20
 * switches' PMOS junctions on well.
 
 vten   ten 0 0
-vtrim0 trim0 0 0
-vtrim1 trim1 0 {vdd}
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 {vdd}
+vtrim0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vitest itest 0 0.9
 xdut   vdd 0 en ten trim0 trim1 trim2 trim3 trim4 itest inp inn outp outn ref p1 p2
 +      pk_top

@@ -7,6 +7,7 @@ phase-keeper THD testbench
 .include $ROOT/spice/pk_top.spice
 .include $ROOT/benches/pk_load.spice
 .include $ROOT/benches/pk_clocks.spice
+.param code = 18
 
 * ---------------------------------------------------------------- circuit
 * vdd feeds the macro alone, so its current is the macro's power.
@@ -23,7 +24,7 @@ xclocks p1 p1b p2 p2b p1e p1eb 0 pk_clocks
 * low, the lowest DC gain, and at most 2.3 % over elsewhere.
 xsine   vinp vinn 0 pk_sine amplitude=0.2055 frequency=234.375k
 xref    ref 0 pk_ref
-xpins   en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
+xpins   en ten t0 t1 t2 t3 t4 itest 0 pk_pins code={code}
 
 .save v(outp) v(outn) v(vdd) i(vdd)
 

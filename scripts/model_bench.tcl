@@ -27,6 +27,15 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set root   [pwd]
 set folder $::env(SIGNOFF_DIR)
 
+# trim code of the run, 18 unless the corner or the row sets one
+set code 18
+if {[info exists ::env(SIGNOFF_CODE)]} {
+    if {![string is double -strict $::env(SIGNOFF_CODE)]} {
+        fail "SIGNOFF_CODE '$::env(SIGNOFF_CODE)' is not a number"
+    }
+    set code [expr {round($::env(SIGNOFF_CODE))}]
+}
+
 # ---------------------------------------------------------------- common parts
 # The amplify phase is held by DC levels, with the summing nodes and bottom
 # plates closed at DC through 1e12 H inductors and ctrl through one from
@@ -44,10 +53,10 @@ set cells [join [list $netlists \
     ".include $root/benches/pk_load.spice" \
     ".include $root/benches/pk_clocks.spice"] \n]
 
-set amplify_phase {
+set amplify_phase [string map [list @code@ $code] {
 vdd    vdd   0 {vdd}
 vwell  well  0 0.9
-xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18
+xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=@code@
 xhold  p1 p1b p2 p2b p1e p1eb 0 pk_hold phase=2
 xlevel vinp vinn 0 pk_level difference=0
 xref   ref 0 pk_ref
@@ -67,7 +76,7 @@ lctl ctlset xdut.ctrl 1e12
 
 .nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-0.9}
 .nodeset v(outp)=0.9 v(outn)=0.9 v(pinp)=0.9 v(pinn)=0.9
-}
+}]
 
 # Each inductor must carry no voltage, or the operating point fell back to
 # a transient one with the closures open.
@@ -144,7 +153,7 @@ set sample_noise_deck [join [list \
     $cells \
     "vdd    vdd   0 {vdd}" \
     "vwell  well  0 0.9" \
-    "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18" \
+    "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=$code" \
     "xhold  p1 p1b p2 p2b p1e p1eb 0 pk_hold phase=1" \
     "xlevel vinp vinn 0 pk_level difference=0" \
     "xref   ref 0 pk_ref" \
@@ -185,7 +194,7 @@ set levels    {0 0.15 -0.15 0.2 -0.2 0.3 -0.3 0.35 -0.35 0.4 -0.4 0.425 -0.425 0
 set period_ns 100.0
 
 proc sweep_deck {} {
-    global cells levels period_ns
+    global cells levels period_ns code
     set start_ns [expr {5.6 * $period_ns}]
     set hold_ns  [expr {3.0 * $period_ns}]
     set points "0 0"
@@ -215,7 +224,7 @@ proc sweep_deck {} {
         $cells \
         "vdd    vdd 0 {vdd}" \
         "vwell  well 0 0.9" \
-        "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18" \
+        "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=$code" \
         "xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top" \
         "xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load" \
         "xclocks p1 p1b p2 p2b p1e p1eb 0 pk_clocks" \
@@ -254,7 +263,7 @@ set cmstep_deck [join [list \
     $cells \
     "vdd    vdd 0 {vdd}" \
     "vwell  well 0 0.9" \
-    "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=18" \
+    "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=$code" \
     "xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top" \
     "xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load" \
     "xclk   p1 p1b p2 p2b p1e p1eb 0 pk_clocks" \
@@ -282,7 +291,7 @@ set cmstep_deck [join [list \
 # The thd bench as it stands, with the netlists included here.
 
 proc thd_deck {} {
-    global netlists root
+    global netlists root code
     set handle [open [file join $root benches thd.sp] r]
     set text [read $handle]
     close $handle
@@ -292,6 +301,9 @@ proc thd_deck {} {
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+\$ROOT/spice/pk_core\.spice} $line]} {
             continue
+        }
+        if {[regexp {^\.param\s+code\s*=} $line]} {
+            set line ".param code = $code"
         }
         lappend body [string map [list {$ROOT} $root] $line]
     }

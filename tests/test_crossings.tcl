@@ -45,6 +45,68 @@ Not a sign-off.}
     report $name $problems
 }
 
+# ---------------------------------------------------------------- trimmed codes
+
+set problems {}
+if {[catch {crossings::parse_codes "tt=18 ss_cold=24 fs_hot=8"} codes]} {
+    lappend problems "failed: $codes"
+} elseif {$codes ne {tt 18 ss_cold 24 fs_hot 8}} {
+    lappend problems "read $codes"
+}
+report codes $problems
+
+foreach {name text} {
+    code_range {tt=18 ss_cold=32}
+    code_text  {tt=18 ss_cold=high}
+    code_bare  {tt 18}
+    code_twice {tt=18 tt=17}
+    code_none  {}
+} {
+    set problems {}
+    if {![catch {crossings::parse_codes $text} codes]} {
+        lappend problems "accepted: $codes"
+    }
+    report $name $problems
+}
+
+# A deck bench runs at the code given, the trim bench at none.
+set problems {}
+set command [crossings::command sweeps/crossings.toml ss_cold cmhold 24 build/x]
+if {[lsearch -exact $command --at] < 0 || [lindex $command [expr {[lsearch -exact $command --at] + 1}]] ne "code=24"} {
+    lappend problems "cmhold command: $command"
+}
+set command [crossings::command sweeps/crossings.toml ss_cold trim 24 build/x]
+if {[lsearch -glob $command code=*] >= 0} {
+    lappend problems "trim command: $command"
+}
+report command $problems
+
+# Summary lines must name the code they ran at.
+set text {cmhold ss_cold code=24.0: cm_avg=0.8945, error_mv=-5.51
+row cm_held, met on the schematic: -5.51 mV (at least -15, at most 15) at ss_cold code=24.0
+Not a sign-off.}
+set problems {}
+if {[catch {crossings::kept_lines $text cmhold ss_cold 24} kept]} {
+    lappend problems "failed: $kept"
+} elseif {[llength $kept] != 2} {
+    lappend problems "kept [llength $kept] lines, expected 2"
+}
+report coded $problems
+
+foreach {name code} {code_other 2 code_prefix 240} {
+    set problems {}
+    if {![catch {crossings::kept_lines $text cmhold ss_cold $code} kept]} {
+        lappend problems "accepted at code $code: $kept"
+    }
+    report $name $problems
+}
+
+set problems {}
+if {![catch {crossings::kept_lines {cmhold ss_cold: cm_avg=0.8945, error_mv=-5.51} cmhold ss_cold 24} kept]} {
+    lappend problems "accepted a line without its code: $kept"
+}
+report code_missing $problems
+
 if {$failures > 0} {
     puts "$failures failed"
     exit 1
