@@ -128,9 +128,11 @@ model-corners: netlist layout
 	tclsh scripts/model_corners.tcl sweeps/model_corners.txt build/model-corners $(MODEL_CORNERS)
 
 # Datasheet plots from thd, cmstep and startup at tt, outside CI. Each run
-# folder's deck is rerun by hand to write the waveforms. Needs ImageMagick.
+# folder's deck is rerun by hand to write the waveforms, and gnuplot draws
+# them with the scripts in doc/plots.
 .PHONY: plots
 plots: netlist layout
+	command -v gnuplot >/dev/null || apt-get install -y gnuplot-nox
 	tclsh scripts/plots.tcl
 
 clean:

@@ -1,12 +1,16 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# test_plots.tcl   tests of the plot procedure and the rerun checks
+# test_plots.tcl   tests of the plot data and the rerun checks
 # ----------------------------------------------------------------------------
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root scripts plots.tcl]
 source [file join $root tests testing.tcl]
+
+set folder [file join $root build test_plots]
+file delete -force $folder
+file mkdir $folder
 
 proc check_equal {name value expected problemsName} {
     upvar $problemsName problems
@@ -29,136 +33,11 @@ proc check_fails {name script problemsName} {
     }
 }
 
-# ---------------------------------------------------------------- ticks
-
-set problems {}
-foreach {span count expected} {
-    10      5  2
-    1       5  0.2
-    0.2     5  0.05
-    64      5  10
-    141.3   5  20
-    2.2     5  0.5
-    0.0031  5  0.0005
-    7e-6    4  2e-6
-} {
-    check_near "step of $span in $count" [plot::tick_step $span $count] $expected problems
-}
-check_fails "zero span"     {plot::tick_step 0 5} problems
-check_fails "negative span" {plot::tick_step -1 5} problems
-check_fails "text span"     {plot::tick_step abc 5} problems
-report tick_step $problems
-
-set problems {}
-foreach {low high expected} {
-    -141.3  0      {-160 0 20}
-    3.3     5.5    {3 5.5 0.5}
-    -0.812  0.14   {-1 0.2 0.2}
-    0.02    1.81   {0 2 0.5}
-    5       5      {4.4 5.6 0.2}
-} {
-    set range [plot::nice_range $low $high]
-    foreach name {low high step} value $range wanted $expected {
-        check_near "$name of $low to $high" $value $wanted problems
-    }
-}
-check_fails "reversed range" {plot::nice_range 2 1} problems
-check_fails "nan end"        {plot::nice_range nan 1} problems
-check_fails "text end"       {plot::nice_range 0 1.0e} problems
-report nice_range $problems
-
-set problems {}
-set ticks [plot::ticks 5.25 5.45 0.05]
-check_equal "tick count" [llength $ticks] 5 problems
-check_near "last tick" [lindex $ticks end] 5.45 problems
-check_equal "ticks -160 to 0" [llength [plot::ticks -160 0 20]] 9 problems
-check_equal "label 5.3"   [plot::tick_label 5.3 0.05] 5.30 problems
-check_equal "label -0"    [plot::tick_label -1e-12 0.2] 0.0 problems
-check_equal "label -160"  [plot::tick_label -160.0 20] -160 problems
-check_equal "label 0.25"  [plot::tick_label 0.25 0.05] 0.25 problems
-report ticks $problems
-
-set problems {}
-foreach {magnitude expected} {
-    5.35e-6  {-6 u}
-    0.08     {-3 m}
-    1.8      {0 {}}
-    999      {0 {}}
-    1000     {3 k}
-    0        {0 {}}
-} {
-    check_equal "prefix of $magnitude" [plot::prefix $magnitude] $expected problems
-}
-set axis [plot::axis {3.0e-6 5.5e-6} time s 1]
-check_equal "time label" [dict get $axis label] "time (us)" problems
-check_near  "time low"   [dict get $axis low] 3.0 problems
-check_near  "time high"  [dict get $axis high] 5.5 problems
-check_near  "time factor" [dict get $axis factor] 1e6 problems
-set axis [plot::axis {-0.812 0.14} "outp - outn" V 0 {0}]
-check_equal "voltage label" [dict get $axis label] "outp - outn (V)" problems
-check_near  "voltage low" [dict get $axis low] -1.0 problems
-set axis [plot::axis {-0.079 0.021} "common mode less ref" V 1 {0}]
-check_equal "millivolt label" [dict get $axis label] "common mode less ref (mV)" problems
-check_near  "millivolt low" [dict get $axis low] -80 problems
-check_fails "empty axis" {plot::axis {} time s 1} problems
-check_fails "bad fixed axis" {plot::fixed_axis 64 0 8 bin} problems
-report axes $problems
-
-# ---------------------------------------------------------------- scaling
-
-set problems {}
-check_near "left end"   [plot::scale 0 0 64 72 620] 72 problems
-check_near "right end"  [plot::scale 64 0 64 72 620] 620 problems
-check_near "middle"     [plot::scale 32 0 64 72 620] 346 problems
-check_near "y bottom"   [plot::scale -160 -160 0 324 52] 324 problems
-check_near "y top"      [plot::scale 0 -160 0 324 52] 52 problems
-check_fails "no span"   {plot::scale 1 2 2 0 100} problems
-report scale $problems
-
-# A dense sine keeps its extremes and at most two points a column, and
-# points outside the range are dropped.
-set problems {}
-set points {}
-for {set index 0} {$index <= 10000} {incr index} {
-    set time [expr {$index * 1e-3}]
-    lappend points $time [expr {sin(2.0 * acos(-1.0) * $time)}]
-}
-set kept [plot::envelope $points 1.0 9.0 40]
-if {[llength $kept] / 2 > 80} {
-    lappend problems "kept [expr {[llength $kept] / 2}] points, at most 80 expected"
-}
-set xs {}
-set ys {}
-foreach {x y} $kept {
-    lappend xs $x
-    lappend ys $y
-}
-check_near "highest kept" [tcl::mathfunc::max {*}$ys] 1.0 problems
-check_near "lowest kept"  [tcl::mathfunc::min {*}$ys] -1.0 problems
-if {[tcl::mathfunc::min {*}$xs] < 1.0 || [tcl::mathfunc::max {*}$xs] > 9.0} {
-    lappend problems "points outside 1 to 9 kept"
-}
-if {[lsort -real $xs] ne $xs} {
-    lappend problems "kept points out of order"
-}
-check_equal "sparse trace" [plot::envelope {0 1 1 2 2 3} 0 2 100] {0 1 1 2 2 3} problems
-check_fails "odd points" {plot::envelope {0 1 2} 0 2 10} problems
-report envelope $problems
-
-set problems {}
-foreach line [plot::wrap [string repeat "word " 60] 50] {
-    if {[string length $line] > 50} {
-        lappend problems "line of [string length $line] characters"
-    }
-}
-check_equal "one line" [plot::wrap "a short caption" 50] [list "a short caption"] problems
-report wrap $problems
-
 # ---------------------------------------------------------------- data files
 
 set problems {}
 set names {time plot_cm v(en)}
-if {[catch {plot::read_columns [file join $cases plots_good.txt] $names} columns]} {
+if {[catch {plots::read_columns [file join $cases plots_good.txt] $names} columns]} {
     lappend problems "good file failed: $columns"
 } else {
     check_equal "columns" [llength $columns] 3 problems
@@ -179,73 +58,9 @@ foreach {case reason} {
     missing  "no file"
 } {
     set problems {}
-    check_fails $reason {plot::read_columns [file join $cases plots_$case.txt] $names} problems
+    check_fails $reason {plots::read_columns [file join $cases plots_$case.txt] $names} problems
     report read_$case $problems
 }
-
-set problems {}
-check_fails "pairs of unequal columns" {plot::pairs {1 2 3} {1 2}} problems
-foreach value [plot::pairs {1e-6 2e-6} {0.9 0.95} 1e6 1e3 0.9] expected {1.0 0.0 2.0 50.0} {
-    check_near "scaled pair" $value $expected problems
-}
-report pairs $problems
-
-# ---------------------------------------------------------------- drawing
-
-# The MVG holds the title, every tick label and one polyline a trace, and
-# every point lies within the image.
-set problems {}
-set folder [file join [file dirname [file normalize [info script]]] .. build test_plots]
-file mkdir $folder
-set spec [dict create \
-    title   "test plot" \
-    caption [list "a caption"] \
-    x [plot::axis {0 1e-6} time s 1] \
-    y [plot::axis {-0.5 0.5} level V 0] \
-    traces [list \
-        [dict create points {0 -0.5 0.5 0.5 1.0 0.0} label first] \
-        [dict create points {0 0 1.0 0.1} label second dots {0.5 0.05}]] \
-    bands [list [list 0.2 0.4 "#eeeeee" band]] \
-    marks [list [list 0.5 "mark"]] \
-    levels [list [list 0.25 "level"]]]
-set mvg_path [plot::draw [file join $folder test.mvg] $spec]
-set channel [open $mvg_path r]
-set mvg [read $channel]
-close $channel
-check_equal "polylines" [regexp -all -line {^polyline } $mvg] 2 problems
-foreach label {"test plot" "time (us)" "level (V)" "0.0" "1.0" "-0.4" "first" "second" "band" "mark"} {
-    if {[string first "\"$label\"" $mvg] < 0} {
-        lappend problems "no label $label"
-    }
-}
-foreach pair [regexp -all -inline {[-0-9.]+,[-0-9.]+} [join [regexp -all -inline -line {^polyline .*$} $mvg]]] {
-    lassign [split $pair ,] x y
-    if {$x < $plot::left || $x > $plot::width - $plot::right || $y < $plot::top || $y > $plot::height - $plot::bottom} {
-        lappend problems "point $pair outside the frame"
-    }
-}
-check_fails "quote in a label" {plot::quoted {say "x"}} problems
-check_fails "trace without points" {
-    plot::draw [file join $folder bad.mvg] [dict replace $spec traces [list [dict create points {} label none]]]
-} problems
-report draw $problems
-
-# A long caption makes the image taller, and tags go into the drawing.
-set problems {}
-set long_spec [dict replace $spec caption [list [string repeat "caption words " 60]] \
-    tags [list [list 0.5 0.25 "H3"]]]
-set channel [open [plot::draw [file join $folder long.mvg] $long_spec] r]
-set long_mvg [read $channel]
-close $channel
-if {![regexp -line {^viewbox 0 0 (\d+) (\d+)$} $long_mvg -> image_width image_height]} {
-    lappend problems "no viewbox"
-} elseif {$image_height <= $plot::height} {
-    lappend problems "image height $image_height with a long caption"
-}
-if {[string first {"H3"} $long_mvg] < 0} {
-    lappend problems "no tag H3"
-}
-report caption_height $problems
 
 # ---------------------------------------------------------------- reruns
 
@@ -297,19 +112,42 @@ check_near "falling edge" [plots::edge_time {0 1 2 3} {1.8 1.8 0 0}] 2 problems
 check_fails "no edge"     {plots::edge_time {0 1 2} {0.9 0.9 0.9}} problems
 report edge_time $problems
 
-# ---------------------------------------------------------------- plots from run files
+# ---------------------------------------------------------------- plot data
 
-# Samples of three cycles in 128, as the thd bench writes them.
-proc write_samples {path} {
-    set channel [open $path w]
-    for {set index 0} {$index < 128} {incr index} {
-        set time [expr {1.3e-6 + $index * 100e-9}]
-        set value [expr {0.8 * sin(2.0 * acos(-1.0) * 3 * $index / 128.0) \
-            + 1e-4 * sin(2.0 * acos(-1.0) * 9 * $index / 128.0)}]
-        puts $channel [format "%.10e %.10e" $time $value]
+# Spectrum of the thd_tone case: fundamental at bin 3, the 2nd harmonic at
+# -66 dBc on bin 6, the 3rd at -72 dBc on bin 9, the bin-4 spur at -50 dBc
+# among the other bins.
+set problems {}
+set samples [thd::read_samples [file join $cases thd_tone thd_samples.txt]]
+lassign [plots::spectrum $samples] other marked
+check_equal "other bins" [llength $other] 55 problems
+check_equal "harmonics" [lmap row $marked {lindex $row 2}] {2 3 4 5 6 7 8 9 10} problems
+check_near "fundamental" [lindex [lsearch -index 0 -inline $other 3] 1] 0.0 problems
+check_near "spur" [lindex [lsearch -index 0 -inline $other 4] 1] -50.0 problems
+check_near "2nd" [lindex [lsearch -index 0 -inline $marked 6] 1] -66.0 problems
+check_near "3rd" [lindex [lsearch -index 0 -inline $marked 9] 1] -72.0 problems
+check_equal "bin 6 is the 2nd" [lindex [lsearch -index 0 -inline $marked 6] 2] 2 problems
+check_fails "no fundamental" {plots::spectrum [lrepeat 128 0.0]} problems
+report spectrum $problems
+
+# Common mode less ref: (0.95 + 0.87)/2 - 0.9 = 10 mV at the first
+# instant, (0.80 + 0.98)/2 - 0.9 = -10 mV at the third, and ref moves in
+# the fourth.
+set problems {}
+if {[catch {plots::sampled_common_mode [file join $cases plots_samples.txt] 4} rows]} {
+    lappend problems "good file failed: $rows"
+} else {
+    foreach row $rows expected {{1 10.0 0.08} {2 0.0 0.0} {3 -10.0 -0.18} {4 2.0 0.3}} {
+        foreach value $row number $expected {
+            check_near "row $expected" $value $number problems
+        }
     }
-    close $channel
 }
+check_fails "count" {plots::sampled_common_mode [file join $cases plots_samples.txt] 128} problems
+check_fails "garbled" {plots::sampled_common_mode [file join $cases plots_samples_garbled.txt] 4} problems
+check_fails "cut" {plots::sampled_common_mode [file join $cases plots_samples_cut.txt] 4} problems
+check_fails "missing" {plots::sampled_common_mode [file join $cases plots_samples_missing.txt] 4} problems
+report sampled_common_mode $problems
 
 # Waveforms of the clocked output on a 0.5 ns grid: zero in the sample
 # phase, the value of the sample that ends it in the amplify phase, which
@@ -331,66 +169,65 @@ proc write_amplify {path samples {with_p2 1}} {
     close $channel
 }
 
+# The largest sample is the 29th, and the amplify phase that holds its
+# instant (4.1 us) runs from 4.0535 to 4.101 us. Reversed, it is the 100th.
 set problems {}
-set run_folder [file join $folder rerun]
-file mkdir $run_folder
-write_samples [file join $run_folder thd_samples.txt]
-set samples [thd::read_samples [file join $run_folder thd_samples.txt]]
-write_amplify [file join $run_folder plot_amplify.txt] $samples
-if {[catch {plots::amplify_phase [file join $folder amplify.mvg] $run_folder "run"} result]} {
-    lappend problems "amplify phase failed: $result"
-} else {
-    set channel [open $result r]
-    set mvg [read $channel]
-    close $channel
-    check_equal "polylines" [regexp -all -line {^polyline } $mvg] 1 problems
-    foreach label {"sampled" "amplify (p2)" "sample (p1)" "time (ns)"} {
-        if {[string first "\"$label\"" $mvg] < 0} {
-            lappend problems "no label $label"
-        }
+set values {}
+for {set index 0} {$index < 128} {incr index} {
+    lappend values [expr {0.5 * sin(2.0 * acos(-1.0) * 3 * $index / 128.0)}]
+}
+lset values 28 -0.9
+set instants [lmap index [lsearch -all $values *] {expr {1.3e-6 + $index * 100e-9}}]
+set largest 0
+foreach value $values index [lsearch -all $values *] {
+    if {abs($value) > abs([lindex $values $largest])} {
+        set largest $index
     }
 }
-write_amplify [file join $run_folder plot_amplify.txt] $samples 0
+check_equal "largest sample" $largest 28 problems
+write_amplify [file join $folder plot_amplify.txt] $values
+lassign [plots::read_columns [file join $folder plot_amplify.txt] {time plot_difference v(p1) v(p2)}] \
+    times differences p1 p2
+set phases [plots::phases $times $p1 $p2]
+check_equal "first phase" [lindex $phases 0 0] amplify problems
+check_equal "second phase" [lindex $phases 1 0] sample problems
+lassign [plots::largest_amplify $phases $instants $values] span point
+check_near "amplify start" [lindex $span 0] 4.0535e-6 problems
+check_near "amplify end" [lindex $span 1] 4.101e-6 problems
+check_near "sample time" [lindex $point 0] 4.1e-6 problems
+check_near "sample value" [lindex $point 1] [lindex $values 28] problems
+set reversed [lreverse $values]
+lassign [plots::largest_amplify $phases $instants $reversed] span point
+check_near "reversed sample time" [lindex $point 0] [expr {1.3e-6 + 99 * 100e-9}] problems
+write_amplify [file join $folder plot_amplify.txt] $values 0
+lassign [plots::read_columns [file join $folder plot_amplify.txt] {time plot_difference v(p1) v(p2)}] \
+    times differences p1 p2
 check_fails "no amplify phase" {
-    plots::amplify_phase [file join $folder amplify.mvg] $run_folder "run"
+    plots::largest_amplify [plots::phases $times $p1 $p2] $instants $values
 } problems
-set channel [open [file join $run_folder plot_amplify.txt] w]
-puts $channel " time plot_difference v(p1)\n 0 0 0\n 1e-9 0 0"
-close $channel
-check_fails "no p2 column" {
-    plots::amplify_phase [file join $folder amplify.mvg] $run_folder "run"
-} problems
+check_fails "samples without instants" {plots::largest_amplify $phases {} $values} problems
+check_fails "no clocks" {plots::phases {0 1 2} {0 0 0} {0 0 0}} problems
 report amplify_phase $problems
 
 set problems {}
-set plots::out [file join $folder signoff_out]
-set thd_folder [plots::run_folder thd]
-file mkdir $thd_folder
-write_samples [file join $thd_folder thd_samples.txt]
-set summaries {{thd tt: power_mw=2.227, thd_db=-94.188, swing_vpp=1.6296}}
-if {[catch {plots::thd_spectrum [file join $folder spectrum.mvg] $summaries "run"} result]} {
-    lappend problems "spectrum failed: $result"
-} else {
-    set channel [open $result r]
-    set mvg [read $channel]
-    close $channel
-    for {set harmonic 2} {$harmonic <= 10} {incr harmonic} {
-        if {[string first "\"H$harmonic\"" $mvg] < 0} {
-            lappend problems "no tag H$harmonic"
-        }
-    }
-    if {[string first "-94.2 dB" $mvg] < 0} {
-        lappend problems "no THD figure in the caption"
-    }
-}
-check_fails "no thd figure" {
-    plots::thd_spectrum [file join $folder spectrum.mvg] {{thd tt: power_mw=2.227}} "run"
-} problems
-file delete [file join $thd_folder thd_samples.txt]
-check_fails "no samples" {
-    plots::thd_spectrum [file join $folder spectrum.mvg] $summaries "run"
-} problems
-report thd_spectrum $problems
+set rows [plots::window {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6 10e-6 11e-6 12e-6} \
+    {0 1 2 3 4 5 6 7 8 9 10 11 12} 2e-6 1e-6 9e-6]
+check_equal "window rows" [llength $rows] 11 problems
+check_near "window start" [lindex $rows 0 0] -1.0 problems
+check_near "window end" [lindex $rows end 0] 9.0 problems
+check_near "window value" [lindex $rows end 1] 11.0 problems
+check_fails "short window" {plots::window {0 1e-6 2e-6} {0 1 2} 1e-6 1e-6 1e-6} problems
+report window $problems
+
+set problems {}
+set path [file join $folder blocks.dat]
+plots::write_data $path {{{1 2} {3 4}} {{5 6 7}}}
+set channel [open $path r]
+set text [read $channel]
+close $channel
+check_equal "blocks" $text "1 2\n3 4\n\n\n5 6 7\n" problems
+check_fails "empty block" {plots::write_data $path {{{1 2}} {}}} problems
+report write_data $problems
 
 file delete -force $folder
 if {$failures > 0} {

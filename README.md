@@ -182,7 +182,8 @@ their results are recorded in sweeps/ and in the datasheet.
 | `make logic` | the pk_ctrl testbench and reset test in Icarus, as the logic bench |
 | `make flow` | pk_ctrl through the stock OpenROAD flow, as the flow bench, into build/flow |
 
-`make plots` needs ImageMagick (`magick`), which no other target uses.
+`make plots` needs gnuplot (Debian's gnuplot-nox), which it installs with
+apt-get where it is missing and which no other target uses.
 
 `.ci/run` builds everything, runs the tests and the whole sign-off of both
 configurations, and prints signoff/pending.
@@ -215,4 +216,4 @@ The folders are listed in the following table.
 | signoff/ | sign-off configuration, locked limits, pending list |
 | sweeps/ | configuration of the make-target sweeps and their recorded results |
 | tests/ | own tests, their cases, planted faults |
-| doc/ | datasheet, design review table, failure notes, layout picture and plots |
+| doc/ | datasheet, design review table, failure notes, layout picture, plots and their gnuplot scripts |
