@@ -182,7 +182,8 @@ their results are recorded in sweeps/ and in the datasheet.
 | `make logic` | the pk_ctrl testbench and reset test in Icarus, as the logic bench |
 | `make flow` | pk_ctrl through the stock OpenROAD flow, as the flow bench, into build/flow |
 
-`make plots` needs ImageMagick (`magick`), which no other target uses.
+`make plots` needs gnuplot (Debian's gnuplot-nox), which it installs with
+apt-get where it is missing and which no other target uses.
 
 `.ci/run` builds everything, runs the tests and the whole sign-off of both
 configurations, and prints signoff/pending.
@@ -210,8 +211,9 @@ The folders are listed in the following table.
 | model/ | real-number models of the OTA stage and the macro, and the THD testbench of the model |
 | flow/ | stock-flow settings, constraints and timing script of pk_ctrl |
 | benches/ | one ngspice deck a bench, the test load and the bench sources |
-| scripts/ | THD post-script, trim procedure and its command bench, model and logic benches with the model fit, generators, sweep and picture scripts |
+| trim/ | production trim procedure and its generated design table |
+| scripts/ | THD and common-mode step post-scripts, the trim command bench, model and logic benches with the model fit, generators, sweep and plot scripts |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | sweeps/ | configuration of the make-target sweeps and their recorded results |
 | tests/ | own tests, their cases, planted faults |
-| doc/ | datasheet, design review table, failure notes, layout picture and plots |
+| doc/ | datasheet, design review table, failure notes, layout picture, plots and their gnuplot scripts |
