@@ -13,14 +13,14 @@ set core_n_w      2.7     ;# MN1, one unit of MN2 and MN5
 set core_n_l      8
 set core_p_w      12      ;# MP3, MP4
 set core_p_l      2.5
-set out_p_w       12      ;# one unit of MP6 and of each output
-set out_p_l       5
+set out_p_w       30      ;# one unit of MP6 and of each output
+set out_p_l       5       ;# W/L 6, overdrive under 0.17 V at fs, 125 C
 set out_p_units   8
-set cas_p_w       12      ;# one cascode unit, 5 uA at tt
-set cas_p_l       0.25
+set cas_p_w       17      ;# one cascode unit, 5 uA at tt, W/L as at 12/0.25
+set cas_p_l       0.35    ;# threshold lifts bsource, room for the cascode
 set cas_p_units   4       ;# each output; MP6C has half
 set cas_r_w       1.41    ;# cascode gate resistor
-set cas_r_l       24
+set cas_r_l       12
 set unit_r_w      1.73    ;# one trim unit, 0.9 square
 set unit_r_l      1.55
 set fixed_r_w     1.73
@@ -119,28 +119,28 @@ for {set i 1} {$i <= 4} {incr i} {
 # ---------------------------------------------------------------- outputs
 
 note 3000 -1480 "Outputs: 1:4 of the core, as 1:2 low-voltage cascode mirrors from the 10 uA diode MP6"
-note 3000 -1450 "The 16 output units (about 6 pF) hang on pgo, not pg, so the core loop stays fast."
-note 3000 -1420 "pcas sits RC times 5 uA under pgo. Most of each mirror's drain margin comes from the lower threshold of the short cascodes."
+note 3000 -1450 "The 16 output units (about 13 pF) hang on pgo, not pg, so the core loop stays fast."
+note 3000 -1420 "pcas sits RC times 5 uA under pgo. RC and the cascodes' threshold share the room above ncas: each mirror keeps about 50 mV above saturation, each cascode over 250 mV."
 note 3000 -1390 "Only MN5_2 drains through RC, so MN5_1 keeps its headroom at the hot corners and at code 31."
 for {set i 1} {$i <= $out_p_units} {incr i} {
     set column [expr {4 + $i}]
-    mos pfet MPB$i $column -6 $out_p_w $out_p_l 1 bsource pgo vdd vdd "ibias unit, 480 um2 a side for 1.5 % at 3 sigma"
+    mos pfet MPB$i $column -6 $out_p_w $out_p_l 1 bsource pgo vdd vdd "ibias unit, W/L 6 for room at the hot corners; 1200 um2 a side keeps 1.5 % at 3 sigma"
     mos pfet MPT$i $column -5 $out_p_w $out_p_l 1 tsource pgo vdd vdd "itest unit, same as MPB$i"
 }
 for {set i 1} {$i <= 4} {incr i} {
     mos pfet MP6_$i [expr {4 + $i}] -4 $out_p_w $out_p_l 1 dsource pgo vdd vdd "output diode, four units at 10 uA"
 }
-mos nfet MN5_1 9 -4 $core_n_w $core_n_l 1 pgo ng vss vss "copies MN1, with MN5_2 slews pgo within 1 us"
+mos nfet MN5_1 9 -4 $core_n_w $core_n_l 1 pgo ng vss vss "copies MN1, with MN5_2 slews pgo at enable"
 mos nfet MN5_2 10 -4 $core_n_w $core_n_l 1 pcas ng vss vss "copies MN1, its 5 uA through RC sets pcas"
 for {set i 1} {$i <= $cas_p_units} {incr i} {
     set column [expr {12 + $i}]
-    mos pfet MPBC$i $column -6 $cas_p_w $cas_p_l 1 ibias pcas bsource vdd "ibias cascode, short for a low threshold, wide for room"
+    mos pfet MPBC$i $column -6 $cas_p_w $cas_p_l 1 ibias pcas bsource vdd "ibias cascode, 0.35 um long so that its threshold gives it the room of the stack"
     mos pfet MPTC$i $column -5 $cas_p_w $cas_p_l 1 tdrain pcas tsource vdd "itest cascode, same as MPBC$i"
 }
 for {set i 1} {$i <= $cas_p_units / 2} {incr i} {
     mos pfet MP6C_$i [expr {12 + $i}] -4 $cas_p_w $cas_p_l 1 pgo pcas dsource vdd "diode cascode, output density"
 }
-res RC 9000 -880 $cas_r_w $cas_r_l pgo pcas "RC: about 6 kohm, 30 mV at tt"
+res RC 9000 -880 $cas_r_w $cas_r_l pgo pcas "RC: about 3 kohm, 15 mV at tt"
 mos pfet MPG 17 -5 4 0.15 1 itest tenb tdrain vdd "test gate, PMOS half"
 mos nfet MNG 17 -4 2 0.15 1 tdrain ten itest vss "test gate, NMOS half carries most at 0.9 V"
 

@@ -20,11 +20,11 @@ C {ipin.sym} -400 -280 0 0 {name=p10 lab=sense}
 T {the reference current enters at ncas; rep and sense are joined one level up, where a loop-gain bench breaks them} -400 -240 0 0 0.2 0.2 {}
 
 T {self-biased cascode master} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l1 lab=ncas}
 C {lab_pin.sym} 0 -70 0 1 {name=l2 lab=ntail}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=vss}
-T {IR near 0.17 V sets the sinks one saturation voltage plus 50 mV above ground; tracks the overdrive under constant gm} 40 -60 0 0 0.2 0.2 {}
+T {IR near 0.38 V at tt keeps the sinks 50 mV above saturation at the 0.5 V trough at ss, -40 C; tracks the overdrive under constant gm} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M1 L=0.15 W=4 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -130 0 1 {name=l4 lab=ntail}
 C {lab_pin.sym} 380 -100 0 0 {name=l5 lab=ncas}
@@ -43,6 +43,12 @@ C {lab_pin.sym} 780 -100 0 0 {name=l13 lab=enb}
 C {lab_pin.sym} 820 -70 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 820 -100 0 1 {name=l15 lab=vss}
 T {holds the cascodes off while en is low} 860 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M17 L=0.15 W=24 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 -130 0 1 {name=l70 lab=ncas}
+C {lab_pin.sym} 1180 -100 0 0 {name=l71 lab=ntail}
+C {lab_pin.sym} 1220 -70 0 1 {name=l72 lab=ntail}
+C {lab_pin.sym} 1220 -100 0 1 {name=l73 lab=ncas}
+T {clamps R1's drop near one PMOS threshold, so that the constant-gm current of the hot corners with passives low does not lift ncas 130 mV too high; its current still reaches the master} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M4 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 70 0 1 {name=l16 lab=ntail}
 C {lab_pin.sym} 780 100 0 0 {name=l17 lab=enb}
