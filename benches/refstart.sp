@@ -13,9 +13,33 @@ ren    ensrc  en     1k
 vtest  tsrc   0      0.9
 rtest  tsrc   itest  1k
 
-* ---------------------------------------------------------------- reference at code 18
+* ---------------------------------------------------------------- trim codes
+* The reference runs at code until 40 us and then at spare, the code that
+* the room estimate below compares it with: 0 from code 16 up, else 31.
 
-xref   vdd 0 en 0 0 vdd 0 0 vdd ibias itest pk_iref
+.param code  = 18
+.param spare = {code >= 16 ? 0 : 31}
+.param c0 = {floor(code/1)  - 2*floor(code/2)}
+.param c1 = {floor(code/2)  - 2*floor(code/4)}
+.param c2 = {floor(code/4)  - 2*floor(code/8)}
+.param c3 = {floor(code/8)  - 2*floor(code/16)}
+.param c4 = {floor(code/16) - 2*floor(code/32)}
+.param s0 = {floor(spare/1)  - 2*floor(spare/2)}
+.param s1 = {floor(spare/2)  - 2*floor(spare/4)}
+.param s2 = {floor(spare/4)  - 2*floor(spare/8)}
+.param s3 = {floor(spare/8)  - 2*floor(spare/16)}
+.param s4 = {floor(spare/16) - 2*floor(spare/32)}
+
+vpick  pick   0      pwl(0 0  40u 0  40.1u 1)
+btrim0 trim0  0      v = v(vdd) * ({c0} + ({s0} - {c0}) * v(pick))
+btrim1 trim1  0      v = v(vdd) * ({c1} + ({s1} - {c1}) * v(pick))
+btrim2 trim2  0      v = v(vdd) * ({c2} + ({s2} - {c2}) * v(pick))
+btrim3 trim3  0      v = v(vdd) * ({c3} + ({s3} - {c3}) * v(pick))
+btrim4 trim4  0      v = v(vdd) * ({c4} + ({s4} - {c4}) * v(pick))
+
+* ---------------------------------------------------------------- reference
+
+xref   vdd 0 en 0 trim0 trim1 trim2 trim3 trim4 ibias itest pk_iref
 
 * ---------------------------------------------------------------- bias block
 * pk_bias takes ibias into its cascode master. o1cm stands in for the first stage at
@@ -28,21 +52,25 @@ vref   rsrc   0      {vref}
 rref   rsrc   ref    1k
 
 * ---------------------------------------------------------------- copies under a drain step
-* A second reference at code 18, with ten high and its own supply so that
+* A second reference at code, with ten high and its own supply so that
 * idd_off_ua stays that of the blocks above, sources both copies into one node
 * that steps from 0.6 V to 1.2 V after the ramp.
 
 vcsup  vcopy  0      pwl(0 0  10u {vdd})
-xcopy  vcopy 0 en vcopy 0 vcopy 0 0 vcopy cbias ctest pk_iref
+ecopy0 ctrim0 0      vcopy 0 {c0}
+ecopy1 ctrim1 0      vcopy 0 {c1}
+ecopy2 ctrim2 0      vcopy 0 {c2}
+ecopy3 ctrim3 0      vcopy 0 {c3}
+ecopy4 ctrim4 0      vcopy 0 {c4}
+xcopy  vcopy 0 en vcopy ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 cbias ctest pk_iref
 vcb    cbias  cdrain 0
 vct    ctest  cdrain 0
 vdrain cdrain 0      pwl(0 0.6  14u 0.6  15u 1.2)
 
-.save i(vib) i(vsup) v(vbias) v(ibias) v(xref.bsource) i(vcb) i(vct)
-.save @m.xref.xmpbc1.msky130_fd_pr__pfet_01v8[vdsat]
+.save i(vib) i(vsup) v(vbias) v(ibias) v(xref.bsource) v(xref.pcas) i(vcb) i(vct)
 * gear integration, since trapezoidal rings on the ibias current at this step
 .option method=gear
-.tran 10n 40u
+.tran 10n 46u
 
 .control
 set num_threads=1
@@ -54,14 +82,29 @@ let vbias_mv = vbias_end * 1000
 echo "vbias_mv = $&vbias_mv"
 
 * ---------------------------------------------------------------- ibias headroom
-* ncas is the pk_iref output's drain. The room is what its cascode keeps above
-* its saturation voltage there, read from pk_iref's schematic names.
+* ncas is the drain of pk_iref's ibias cascode, and the room is what that
+* cascode keeps above its saturation voltage there. The saturation voltage
+* is taken as its overdrive, estimated from its source-gate voltage
+* (bsource less pcas, both labelled nets of pk_iref) at two currents, code
+* and spare: the difference over 1 - sqrt(I_spare / I_code) by the square
+* law. In weak inversion the same ratio gives 2 to 2.5 n kT/q, near where
+* the device saturates there. No device parameter is read, since a drawn
+* pk_iref's devices are renumbered.
 meas tran ncas_end avg v(ibias) from=39.9u to=40u
 meas tran cascode_source avg v(xref.bsource) from=39.9u to=40u
-meas tran cascode_vdsat avg @m.xref.xmpbc1.msky130_fd_pr__pfet_01v8[vdsat] from=39.9u to=40u
+meas tran gate_code avg v(xref.pcas) from=39.9u to=40u
+meas tran source_spare avg v(xref.bsource) from=45.9u to=46u
+meas tran gate_spare avg v(xref.pcas) from=45.9u to=46u
+meas tran i_code avg i(vib) from=39.9u to=40u
+meas tran i_spare avg i(vib) from=45.9u to=46u
+let vsg_code = cascode_source - gate_code
+let vsg_spare = source_spare - gate_spare
+let cascode_overdrive = (vsg_code - vsg_spare) / (1 - sqrt(i_spare / i_code))
 let ncas_mv = ncas_end * 1000
-let ibias_room_mv = (cascode_source - ncas_end - cascode_vdsat) * 1000
+let cascode_overdrive_mv = cascode_overdrive * 1000
+let ibias_room_mv = (cascode_source - ncas_end - cascode_overdrive) * 1000
 echo "ncas_mv = $&ncas_mv"
+echo "cascode_overdrive_mv = $&cascode_overdrive_mv"
 echo "ibias_room_mv = $&ibias_room_mv"
 
 * ---------------------------------------------------------------- copies
@@ -88,7 +131,7 @@ echo "idd_off_ua = $&idd_off_ua"
 * ---------------------------------------------------------------- settling
 * A latched core is always within 1 % of its own leakage, so a settling time
 * is printed only when the final current lies in 8 to 45 uA. At code 18 the
-* corner runs give 11.7 uA (ss_cold) to 37.8 uA (fs_hot). The window adds
+* corner runs give 11.7 uA (ss_cold) to 38.4 uA (fs_hot). The window adds
 * three sigma of mismatch (5.9 %) and about 12 %.
 let low_ua = 8
 let high_ua = 45
