@@ -12,7 +12,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := pk_iref pk_bias pk_stage1 pk_stage2 pk_cmfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test run settle vdd-sweep cm-mismatch crossings generated trim-table clean
+.PHONY: all netlist sim test run settle vdd-sweep cm-mismatch crossings headroom generated trim-table clean
 
 all: netlist
 
@@ -70,6 +70,12 @@ CROSSING_BENCHES ?= cmloop openloop stability cmhold startup trim refstart
 crossings: netlist layout
 	tclsh scripts/crossings.tcl sweeps/crossings.toml sweeps/crossings.txt $(JOBS) \
 	    "$(CROSSINGS)" "$(CROSSING_BENCHES)"
+
+# VDS - VDSAT of the stage-2 stack with the outputs at 1.3 V and 0.5 V, on
+# the schematics, outside CI. The prints go to sweeps/headroom.txt.
+HEADROOM_CORNERS ?= fs_hot ss_hot
+headroom: netlist layout
+	tclsh scripts/headroom.tcl $(SWEEPS) sweeps/headroom.txt "$(HEADROOM_CORNERS)"
 
 # generated sources, committed beside their generators
 generated:
