@@ -6,7 +6,28 @@
 
 source [file join [file dirname [file normalize [info script]]] crossings.tcl]
 
-proc headroom_main {arguments} {
+namespace eval headroom {}
+
+# ---------------------------------------------------------------- output of one run
+
+# The summary line of one run. Fails unless every room figure of both
+# stacks was printed as a number.
+proc headroom::kept_line {text corner} {
+    set kept [crossings::kept_lines $text headroom $corner]
+    set line [lindex $kept 0]
+    foreach device {driver cascode sink_bias sink_ctrl} {
+        foreach side {high low} {
+            if {![regexp "\[ ,:\]${device}_${side}_mv=(-?\[0-9.\]+(e\[-+\]?\[0-9\]+)?)(,|$)" $line]} {
+                error "headroom at $corner printed no ${device}_${side}_mv"
+            }
+        }
+    }
+    return $line
+}
+
+# ---------------------------------------------------------------- runs
+
+proc headroom::main {arguments} {
     if {[llength $arguments] != 3} {
         puts stderr "usage: headroom.tcl CONFIG OUTPUT \"CORNERS\""
         exit 1
@@ -32,14 +53,11 @@ proc headroom_main {arguments} {
         catch {exec {*}$command 2>@1} text
         puts $text
         lappend lines "" "# ---- $corner"
-        if {[catch {crossings::kept_lines $text headroom $corner} kept]} {
+        if {[catch {kept_line $text $corner} kept]} {
             incr failed
             lappend lines "FAILED headroom $corner: $kept"
-        } elseif {![string match "*sink_ctrl_low_mv=*" [lindex $kept 0]]} {
-            incr failed
-            lappend lines "FAILED headroom $corner: no room printed"
         } else {
-            lappend lines {*}$kept
+            lappend lines $kept
         }
     }
 
@@ -52,4 +70,6 @@ proc headroom_main {arguments} {
     }
 }
 
-headroom_main $::argv
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    headroom::main $::argv
+}
