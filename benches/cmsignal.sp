@@ -27,22 +27,24 @@ xpins   en ten t0 t1 t2 t3 t4 itest 0 pk_pins code={code}
 .save v(outp) v(outn)
 
 * ---------------------------------------------------------------- run
-* Data are kept from 1.2 us. The 43 sampling instants from 1.3 us to 5.5 us
-* span one period of the signal, both zero crossings included, where the
-* outputs move most from one sample to the next. linearize on the 100 ns
-* step reads them, as in the THD bench. The figures are printed only when
-* the grid holds those 43 instants.
+* Data are kept from 2.4 us. With mismatch the operating point can need
+* gmin stepping and leave ctrl off, and the common mode then takes about
+* 2 us to settle. The 43 sampling instants from 2.5 us to 6.7 us span one
+* period of the signal, both zero crossings included, where the outputs
+* move most from one sample to the next. linearize on the 100 ns step reads
+* them, as in the THD bench. The figures are printed only when the grid
+* holds those 43 instants.
 .control
 set num_threads=1
-tran 100n 5.5u 1.2u 0.5n
+tran 100n 6.7u 2.4u 0.5n
 
 linearize v(outp) v(outn)
 let cm_mv = 1000*((v(outp) + v(outn))/2 - ref_level)
 let sample_mv = cm_mv[1,43]
 let sample_time = time[1,43]
 let count = length(sample_mv)
-let first_error = abs(sample_time[0] - 1.3u)
-let last_error = abs(sample_time[count - 1] - 5.5u)
+let first_error = abs(sample_time[0] - 2.5u)
+let last_error = abs(sample_time[count - 1] - 6.7u)
 if count = 43 & first_error < 1p & last_error < 1p
   let highest = vecmax(sample_mv)
   let lowest = vecmin(sample_mv)
