@@ -89,7 +89,10 @@ echo "vbias_mv = $&vbias_mv"
 * and spare: the difference over 1 - sqrt(I_spare / I_code) by the square
 * law. In weak inversion the same ratio gives 2 to 2.5 n kT/q, near where
 * the device saturates there. No device parameter is read, since a drawn
-* pk_iref's devices are renumbered.
+* pk_iref's devices are renumbered. The estimate lies 60 to 100 mV above the
+* model's saturation voltage at the corners, because the body effect and the
+* lower drain at spare both shrink the spare source-gate voltage, so the room
+* errs on the safe side.
 meas tran ncas_end avg v(ibias) from=39.9u to=40u
 meas tran cascode_source avg v(xref.bsource) from=39.9u to=40u
 meas tran gate_code avg v(xref.pcas) from=39.9u to=40u
