@@ -43,12 +43,6 @@ C {lab_pin.sym} 780 -100 0 0 {name=l13 lab=enb}
 C {lab_pin.sym} 820 -70 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 820 -100 0 1 {name=l15 lab=vss}
 T {holds the cascodes off while en is low} 860 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M17 L=0.15 W=24 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 -130 0 1 {name=l70 lab=ncas}
-C {lab_pin.sym} 1180 -100 0 0 {name=l71 lab=ntail}
-C {lab_pin.sym} 1220 -70 0 1 {name=l72 lab=ntail}
-C {lab_pin.sym} 1220 -100 0 1 {name=l73 lab=ncas}
-T {clamps R1's drop near one PMOS threshold, so that the constant-gm current of the hot corners with passives low does not lift ncas 130 mV too high; its current still reaches the master} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M4 L=0.15 W=1 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 70 0 1 {name=l16 lab=ntail}
 C {lab_pin.sym} 780 100 0 0 {name=l17 lab=enb}
@@ -134,3 +128,9 @@ C {lab_pin.sym} 20 1220 0 1 {name=l66 lab=enb}
 C {lab_pin.sym} -20 1250 0 0 {name=l67 lab=en}
 C {lab_pin.sym} 20 1280 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 20 1250 0 1 {name=l69 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=M17 L=0.15 W=24 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 -130 0 1 {name=l70 lab=ncas}
+C {lab_pin.sym} 1180 -100 0 0 {name=l71 lab=ntail}
+C {lab_pin.sym} 1220 -70 0 1 {name=l72 lab=ntail}
+C {lab_pin.sym} 1220 -100 0 1 {name=l73 lab=ncas}
+T {clamps R1's drop near one PMOS threshold, so that the constant-gm current of the hot corners with passives low does not lift ncas 130 mV too high; its current still reaches the master} 1260 -60 0 0 0.2 0.2 {}
