@@ -781,7 +781,9 @@ channel 5 {nand2 q2 q1 vss bp|bn ap|an q1d q2d q1b q2b q1db q2db p1 p2 en enb re
 row 6 {
     {mos M2c   refp    p -1 -1 q1db     ap    ref    1  1}
     {mos M4c   biasp   p -1 -1 q1b      bp    vbias  1  1}
+    {gap 4.0}
     {mos M10c  outp    p -1 -1 q2db     ap    outp   1  1}
+    {gap 4.0}
     {mos M12c  biasp   p -1 -1 q2b      bp    ctrl   1  1}
     {mos M17c  logp    p -1  1 en       enb   vdd    1 -1}
     {mos M19c  logp2   p -1  1 p1       nor1  vdd    1 -1}
@@ -795,12 +797,23 @@ row 6 {
     {mos M36c  logp2   p -1  1 q2       q2db  vdd    1 -1}
     {mos M38c  logp2   p -1  1 q2db     q2d   vdd    1 -1}
     {mos M16c  biasp   p -1  1 q2b      ctrl  bn     1  1}
+    {gap 4.0}
     {mos M14c  outp    p -1  1 q2db     an    outn   1  1}
+    {gap 4.0}
     {mos M8c   biasp   p -1  1 q1b      vbias bn     1  1}
     {mos M6c   refp    p -1  1 q1db     an    ref    1  1}
 }
-set well [ring n [span row6] 0.8 vdd {top 6}]
-rect nwell {*}[grow $well 0.6]
+foreach group {{M2c M4c} {M12c M16c} {M8c M6c}} {
+    set well [ring n [span {*}$group] 0.8 vdd {top 6}]
+    rect nwell {*}[grow $well 0.6]
+}
+
+# Each output switch's PMOS sits in its own n-well, tied to its output, so
+# that no body effect raises its threshold near the top of the swing.
+foreach {name output} {M10c outp M14c outn} {
+    set well [ring n [span $name] 0.8 $output {bottom 5}]
+    rect nwell {*}[grow $well 0.6]
+}
 channel 6 {vdd drvp|drvn vss o1n|o1p o1cm}
 
 # resistors of both stages and the stage 1 capacitors, mirrored
