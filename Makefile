@@ -66,11 +66,11 @@ cm-mismatch: netlist layout
 # and at the lock corners at their trimmed codes, outside CI. The prints go
 # to sweeps/crossings.txt. The trimmed codes are the code figures of the
 # trim bench on nominal devices at 27 C and 1.8 V, from `signoff sim
-# signoff/phase_keeper.toml trim --corner CORNER --samples 0` at bb7d734.
+# signoff/phase_keeper.toml trim --corner CORNER --samples 0` at 7f74946.
 CROSSINGS        ?= sf_cold sf_hot fs_cold fs_cold_low ff_hot ff_hot_high \
                     ff_cold_high ss_cold_low ss_hot_low
 CROSSING_BENCHES ?= cmloop openloop stability cmhold cmsignal startup trim refstart
-TRIMMED          ?= tt=18 ss_hot=24 ss_cold=24 ff_cold=9 fs_hot=8
+TRIMMED          ?= tt=18 ss_hot=24 ss_cold=24 ff_cold=9 fs_hot=7
 crossings: netlist layout
 	tclsh scripts/crossings.tcl sweeps/crossings.toml sweeps/crossings.txt $(JOBS) \
 	    "$(CROSSINGS)" "$(CROSSING_BENCHES)" "$(TRIMMED)"
