@@ -63,12 +63,12 @@ C {lab_pin.sym} -20 600 0 0 {name=l25 lab=ncas}
 C {lab_pin.sym} 20 630 0 1 {name=l26 lab=rs}
 C {lab_pin.sym} 20 600 0 1 {name=l27 lab=vss}
 T {half of a stage-2 cascode, single fingers} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M7[11:0] L=0.5 W=5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M7[11:0] L=0.5 W=4.9 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 770 0 1 {name=l28 lab=rs}
 C {lab_pin.sym} -20 800 0 0 {name=l29 lab=vbias}
 C {lab_pin.sym} 20 830 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l31 lab=vss}
-T {half of the sink units of a stage-2 leg, single fingers} 60 840 0 0 0.2 0.2 {}
+T {half of the sink units of a stage-2 leg, single fingers, 4.9 um against the legs' 5 um: the 2 % lower replica current centres the drawn core's held common mode on ref, which sat 1.7 to 4.8 mV above it at every corner with 5 um} 60 840 0 0 0.2 0.2 {}
 
 T {replica amplifier} 800 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M8 L=0.5 W=15 nf=2 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
