@@ -395,3 +395,104 @@ of the same deck gave 11.5 to 13.6 nA and then 6.7 to 11.4 nA over 2 us
 windows, so the average wanders by a few nA with the clock edges and
 shows no trend. The floor of the check is now 10 nA, 1 % of the 1 uA row,
 and the bench prints 0.0148 uA at tt and 0.0025 uA at ss_cold.
+
+35. Held common mode shifted by clock wiring on the detector plates
+===================================================================
+
+On the mirrored core the held common mode sat 6 to 8 mV below ref at every
+corner, against -0.3 mV at tt on the schematic. Each plate that ctrl and
+vbias take in turn (bp, bn) keeps its charge while it floats, so a wiring
+capacitance from a net that differs between the end of p1 and the end of
+p2 moves charge into ctrl every cycle. For the clocks that charge is the
+supply times the plate's coupling to q1b and q2 less its coupling to q1
+and q2b. Attempt 3 of note 23 had balanced each clock against its inverse
+instead, which left 1.27 fF on bp and 1.12 fF on bn, and the plate track
+ran beside the q2 track along the whole channel. A vss track now separates
+the plate tracks from the clocks, and the order of the clock tracks gives
+the longer gate stubs to the pair that evens the sums. The extraction
+leaves +0.02 fF on bp and -0.08 fF on bn, and the held common mode at tt
+moved from -7.75 mV to -1.0 mV (cmhold at tt, code 18, commit 82241c8).
+
+36. Common mode not held while amplifying at ss, -40 C
+======================================================
+
+With the THD signal present the output common mode at the sampling
+instants reached +32.3 mV at ss_cold on the schematic, in bursts around
+the signal's zero crossings. At the end of the amplify phase the plate of
+the switched capacitor on an output between 0.95 and 1.1 V stayed up to
+98 mV short of it. There the 4.5 um NMOS gate is cut off by its body, and
+the 14/0.25 um PMOS gate is near threshold, so the charge sharing did not
+finish within the phase. Gates of 9 um NMOS and 28/0.18 um PMOS brought
+the schematic to -2.0 mV at ss_cold, but the drawn core, whose plates
+carry about 117 fF of wiring each, still gave +8.0 mV there, with the
+plates 20 mV short at the zero crossings. The same core with 42 um PMOS
+gave +6.1 mV. With the PMOS bodies on their outputs instead of vdd it gave
++2.4 mV, because the threshold no longer rises by the body effect near
+the top of the swing. Each output switch's PMOS now sits in an n-well of
+its own, tied to its output, and the drawn core gives +3.5 mV at ss_cold.
+These are cmsignal runs at ss_cold, code 18, on commit 9667b14, on two
+copies of its extraction with the PMOS widened or their bodies moved, and
+on commit 276ff49. The clock ripple at tt is 26.3 mV there against
+19.3 mV on commit 82241c8. The wells put each PMOS's gate-to-body
+capacitance on its output and are the likely cause, which was not
+isolated.
+
+37. Start-up inside the with-signal window
+==========================================
+
+With mismatch the cmsignal bench's operating point needed gmin stepping,
+and the common mode settled only after about 2 us. Read from 1.3 us, a
+sample gave +8.6 mV against +5.6 mV settled, so the bench reads its
+signal period from 2.5 us.
+
+38. Kick rows read before the undershoot
+========================================
+
+cm_kick_phase1 and cm_kick_phase2 read each kick from its landing, 16 ns
+into its phase, to 29 or 30 ns later. That is before the common-mode loop
+undershoots, 30 to 50 ns after a step, so they printed 0 % at tt and
+ss_cold. The kicks now land 4 ns into each phase, and a post-script reads
+the difference through the next phase change, at the next three sampling
+instants and over the three clock periods after the landing, against the
+level settled 0.7 us later.
+
+39. cmstep stopped on a time step too small
+===========================================
+
+The kick source was a PWL with corners 4 ns into each phase. At tt,
+ss_cold and fs_hot the two runs without the kick, where that PWL sits at
+0 V, stopped at 5.55 us (the p1e edge) with a 2.5e-22 s step, and a
+100 ohm series resistor did not help. The PWL's breakpoints fell out of
+step with the clocks' breakpoints. The kick is now a behavioural source
+with 0.2 ns tanh edges, which sets no breakpoints.
+
+40. ibias cascode out of room at fs_hot
+=======================================
+
+pk_iref's ibias cascode kept 22 mV above saturation at fs, 125 C, code 18.
+ncas was ntail plus the drop across R1 in pk_bias, and that drop grows
+with the constant-gm current, 1.9 times typical with passives low. The
+12/5 um output mirror also took 246 mV of saturation voltage. A PMOS diode
+across R1 (M17, well on ncas) now limits the drop to about one threshold,
+R1 is 18 um long, and the mirror is 30/5 um with 17/0.35 um cascodes and a
+3 kohm RC. The room is 210 mV at fs_hot and at least 154 mV at every
+corner and crossing run. A weak-inversion NMOS diode across R1 was tried
+first and barely clamped, because the body effect at ntail lifts its
+threshold, and an NMOS from ncas to the master's drain only rescaled R1.
+
+41. Stage-2 stack at the output trough
+======================================
+
+At the 0.5 V output trough the stage-2 cascode kept 33 mV above saturation
+at fs_hot and the sinks 18 mV at ss_cold, from the same ncas level, which
+no single resistor places right at both corners. With the clamp and R1 of
+note 40 the cascode keeps 139 mV at fs_hot and the sinks 51 mV at ss_cold
+(sweeps/headroom.txt).
+
+42. Mismatch draws moved by a new device
+========================================
+
+Adding M17 in the middle of pk_bias's netlist shifted the mismatch draws
+of every device after it, so sample k no longer matched its earlier draw
+and the spreads before and after could not be compared. New devices go at
+the end of the schematic.
