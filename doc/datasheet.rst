@@ -29,11 +29,21 @@ quarters of each second-stage sink and vbias the remaining quarter.
 vbias comes from a replica of half of one second-stage leg: a PMOS
 gated from the first stage's common-mode node o1cm over a cascode on ncas
 and a sink. A five-transistor amplifier with a Miller capacitor across the
-sink holds the replica's drain at ref. ncas comes from a self-biased
-cascode master, whose resistor sets the sinks about 0.25 V above ground at
-tt and tracks their saturation voltage over the corners. The main legs
-then balance with their outputs at ref when ctrl equals vbias, and the
-detector only corrects mismatch.
+sink holds the replica's drain at ref. The replica's sink units are 2 %
+narrower than the legs', which centres the drawn core's held common mode
+on ref. ncas comes from a self-biased cascode master, whose resistor drops
+about 0.38 V at tt and tracks the sinks' saturation voltage over the
+corners. A PMOS diode across that resistor limits its drop to about one
+threshold at the hot corners with passives low, where the reference
+current runs 1.9 times high, so that pk_iref's output cascode keeps its
+room. The main legs then balance with their outputs at ref when ctrl
+equals vbias, and the detector only corrects mismatch.
+
+The detector's switches on the outputs are transmission gates whose PMOS
+halves sit in n-wells of their own, tied to their outputs. Their threshold
+then does not rise with the body effect near the top of the swing, and the
+switched capacitor follows an output through 0.9 to 1.1 V within the
+amplify phase at ss, -40 C, 1.7 V, where the NMOS halves are cut off.
 
 While en is low every current is off, the reference start-up branch draws
 nothing, PMOS pull-ups park outp and outn at vdd, ctrl and vbias are held
@@ -134,7 +144,8 @@ load                 gain-of-two stage, 2 pF sampling and 1 pF feedback a
                      side, 1 pF load a side
 input                sine through 1 kohm a side
 ref                  0.9 V behind 1 kohm
-trim                 code 18 in every bench except trim
+trim                 code 18 unless a table names another, a parameter
+                     of every bench
 sclk                 at most 20 MHz
 ==================== =======================================================
 
@@ -254,13 +265,13 @@ same run, are shown below.
 =================
 
 The reference is trimmed once, at test, through itest. The tester sets ten
-high and holds itest at 0.9 V, and the procedure (scripts/trim.tcl) runs
+high and holds itest at 0.9 V, and the procedure (trim/trim.tcl) runs
 the following steps.
 
 1. Read itest at code 18 and convert it to the reference current with the
    design's ratio of ibias to itest at that code.
 2. From the design's table of reference current against code
-   (scripts/trim_table.tcl, generated from the pk_iref schematic by
+   (trim/trim_table.tcl, generated from the pk_iref schematic by
    ``make trim-table``), choose the code predicted nearest to 20 uA.
 3. Apply it and read itest again.
 4. Step once to the neighbouring code if the table predicts that it lands
@@ -449,9 +460,12 @@ dummy, M1, M2, M2, M1, dummy in an isolated p-well tied to the tail, the
 detector rows, the resistors and stage-1 capacitors, the Miller capacitors
 as a common-centroid array of four units each, and the sensing and
 switched capacitors between dummies. Every group sits in its own guard
-ring, and every port is labelled on metal 3. The plate tracks of the
-detector lie beside the two clocks that switch them, so that each plate
-couples as much to a clock as to its inverse.
+ring, and every port is labelled on metal 3. The PMOS of each output-side
+detector switch has an n-well and tap ring of its own on its output. A
+vss track separates the tracks of the switched capacitors' ctrl-side
+plates from the clock tracks, and the clock tracks are ordered so that
+each plate couples as much to q1 and q2b together as to q1b and q2, which
+leaves no net clock charge on ctrl over a cycle.
 
 .. image:: pk_core_layout.png
    :width: 40%

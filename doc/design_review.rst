@@ -12,7 +12,8 @@ figures quoted in sections 1 to 3 and 6 come from the sign-off run of
 commit bcf1f98 (``.ci/run`` on a clean clone), on the first-cut schematics
 with estimated wire loads. Sections 4 and 5 hold the review of that build
 and of the revised plan, with figures from the drawn and extracted core.
-Section 7 holds the review of the model, the logic and the mirrored core.
+Section 7 holds the review of the model, the logic and the mirrored core,
+and section 8 the review of the complete build with its signal present.
 
 The findings of the plan review are listed in the following table.
 
@@ -489,3 +490,115 @@ sweeps/model_thd_frequency.txt, each naming the commit it ran on.
        Run: ``make cm-mismatch`` on commit af7b2bc: at tt the 100
        samples give a mean of -7.58 mV, a sigma of 2.41 mV and a worst of
        -14.03 mV (sample 86), within 1 mV of the row. Open, for the next revision.
+
+8. Review of the complete build
+===============================
+
+The complete build of commit bb7d734 was run beyond its rows on the
+extracted core: the common mode at the sampling instants with the THD
+signal present, every bench at the codes that the trim procedure picks,
+the corner crossings, and the netlists, benches and layout script read
+through. Findings R8-1 to R8-9 came from that run. R9-2 and R9-5 came from
+the reading of the revised plan that followed it. Unless a row says
+otherwise, the figures come from the sign-off run of commit 2259444
+(``.ci/run`` on a clean clone) on the extracted core with pk_iref and
+pk_bias as schematics, at code 18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R8-1
+     - With the THD signal present at ss_cold the output common mode at the
+       sampling instants reached +34.7 mV from ref, in bursts around the
+       signal's zero crossings. The crossings sf, -40 C and ss, -40 C with
+       passives low missed as well (+20.0 and +26.0 mV).
+     - serious
+     - The detector's output-side gates are 9/0.15 um NMOS and
+       28/0.18 um PMOS, each PMOS in an n-well of its own tied to its
+       output, so that the plates follow the outputs through 0.9 to 1.1 V
+       within the phase (failure note 36). Power is unchanged.
+     - Own row cm_held_signal, every corner with 10 samples, and cmsignal
+       in ``make crossings``. Run: @CI:signal@
+   * - R8-2
+     - The held common mode sat 6 to 8 mV below ref at every corner on the
+       extracted core, so the worst of 100 samples at tt was -14.03 mV.
+     - serious
+     - The plate tracks are shielded from the clock tracks by vss, and
+       the order of the clock tracks evens each plate's coupling to q1b
+       and q2 against q1 and q2b, now within 0.1 fF (failure note 35).
+       The replica sink units are 2 % narrower than the legs', which
+       takes out the +1.7 to +4.8 mV that the drawn core then held at
+       every corner.
+     - cm_held with 10 samples at every corner, ``make cm-mismatch``.
+       Run: @CI:held@ @MM@
+   * - R8-3
+     - The kick rows read each kick for 30 ns from 16 ns into its phase,
+       before the common-mode loop undershoots.
+     - moderate
+     - The kicks land 4 ns into each phase, and a post-script
+       (scripts/cmstep.tcl) reads through the next phase change at three
+       sampling instants and over three period averages (failure note 38).
+     - cm_kick_phase1, cm_kick_phase2, and tests/test_cmstep.tcl on known
+       second-order responses. Run: @CI:kick@
+   * - R8-4
+     - Every bench ran at code 18, which no trimmed part at a process
+       corner has.
+     - moderate
+     - Every deck takes the code as a parameter, 18 by default.
+       ``make crossings`` runs the lock corners at the codes that the trim
+       bench picks (24 at ss, 9 at ff_cold and 7 at fs_hot).
+     - sweeps/crossings.txt and section 10 of the datasheet. Run: @XC@
+   * - R8-5, R9-2
+     - pk_iref's ibias cascode kept 21.8 mV of room at fs_hot, code 18,
+       and refstart read the saturation voltage from device names that a
+       drawn pk_iref renumbers.
+     - serious
+     - A PMOS diode across pk_bias's R1 clamps ncas at the hot corners, R1
+       is 18 um long, and pk_iref's output mirror is 30/5 um with
+       17/0.35 um cascodes (failure notes 40 and 41). refstart estimates
+       the room from node voltages at two codes.
+     - Own row ibias_room, at least 150 mV at every lock corner, and
+       ``make headroom``. Run: @CI:room@ The stage-2 stack keeps 139 mV
+       (cascode) and 52 mV (sinks) at the 0.5 V trough at fs_hot, and
+       246 mV at the PMOS at 1.3 V at ss_hot (sweeps/headroom.txt, commit
+       8f618e6).
+   * - R8-6
+     - THD has 7 dB of margin at ff, 125 C, 1.7 V with passives low, and
+       DC gain is 45 to 57 dB.
+     - moderate
+     - None in this revision. The revision on gain, linearity and noise
+       trades the spare unity-gain frequency for gain.
+     - thd at every corner. Open, for that revision.
+   * - R8-7
+     - Input noise is 41.5 to 44.0 nV/rtHz against the 15 nV/rtHz stretch
+       row.
+     - stretch
+     - None in this revision, as R8-6.
+     - noise. Open, in signoff/pending.
+   * - R8-8
+     - The clock ripple on the common mode is 19.7 to 40.5 mV against the
+       2 mV stretch row.
+     - stretch
+     - None in this revision, as R8-6. The n-wells of R8-1 raised it.
+     - cmhold. Run: @CI:ripple@ Open, in signoff/pending.
+   * - R8-9
+     - signoff calls every row schematic, because pk_iref and pk_bias are
+       not drawn.
+     - moderate
+     - None in this revision. The revision that draws pk_iref and pk_bias
+       and assembles the macro answers it.
+     - The status column of the sign-off table. Open.
+   * - R9-5
+     - CI had no time budget, and a with-signal row on the 14 us THD
+       record with samples would have added about 18 minutes.
+     - serious
+     - cmsignal reads one signal period of 43 sampling instants from
+       2.5 us (6.7 us of simulation), and CI is held within 60 minutes on
+       8 cores.
+     - Run: @CI:time@

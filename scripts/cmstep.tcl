@@ -3,6 +3,8 @@
 # cmstep.tcl   common-mode kick overshoot from the cmstep bench
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval cmstep {
     variable file_name cmstep_kicks.txt
     variable period    100e-9
@@ -21,48 +23,11 @@ namespace eval cmstep {
 
 # Returns {times values} from wrdata's two columns, times rising at one step.
 proc cmstep::read_waveform {path} {
-    if {![file isfile $path]} {
-        error "no waveform file $path"
+    set waveform [wrdata::read_evenly $path]
+    if {[llength [lindex $waveform 0]] < 3} {
+        error "$path holds [llength [lindex $waveform 0]] points"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # a decimal or exponent number, nothing else (no nan, inf or hex)
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-    set times  {}
-    set values {}
-    set line_number 0
-    foreach line [split [string trimright $text "\n"] "\n"] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "line $line_number of $path: expected time and value, got '$line'"
-        }
-        foreach field $fields {
-            if {![regexp $number $field]} {
-                error "line $line_number of $path: '$field' is not a number"
-            }
-        }
-        lappend times  [expr {double([lindex $fields 0])}]
-        lappend values [expr {double([lindex $fields 1])}]
-    }
-    if {[llength $times] < 3} {
-        error "$path holds [llength $times] points"
-    }
-
-    set step [expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}]
-    if {$step <= 0} {
-        error "times in $path do not increase"
-    }
-    for {set index 1} {$index < [llength $times]} {incr index} {
-        set this_step [expr {[lindex $times $index] - [lindex $times [expr {$index - 1}]]}]
-        if {abs($this_step - $step) > 1e-3 * $step} {
-            error "times in $path are not evenly spaced at line [expr {$index + 1}]"
-        }
-    }
-    return [list $times $values]
+    return $waveform
 }
 
 # ---------------------------------------------------------------- readings

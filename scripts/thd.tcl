@@ -3,6 +3,8 @@
 # thd.tcl   THD and swing from the thd bench samples
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval thd {
     variable file_name       thd_samples.txt
     variable sample_count    128
@@ -16,49 +18,9 @@ namespace eval thd {
 proc thd::read_samples {path} {
     variable sample_count
 
-    if {![file isfile $path]} {
-        error "no sample file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # a decimal or exponent number, nothing else (no nan, inf or hex)
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
-    set times  {}
-    set values {}
-    set line_number 0
-    foreach line [split [string trimright $text "\n"] "\n"] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "line $line_number of $path: expected time and value, got '$line'"
-        }
-        foreach field $fields {
-            if {![regexp $number $field]} {
-                error "line $line_number of $path: '$field' is not a number"
-            }
-        }
-        lappend times  [expr {double([lindex $fields 0])}]
-        lappend values [expr {double([lindex $fields 1])}]
-    }
-
+    lassign [wrdata::read_evenly $path] times values
     if {[llength $values] != $sample_count} {
         error "$path holds [llength $values] samples, expected $sample_count"
-    }
-
-    # Require increasing times at one step. A reversed or reshuffled file
-    # would give the same spectrum magnitudes and pass unseen otherwise.
-    set step [expr {[lindex $times 1] - [lindex $times 0]}]
-    if {$step <= 0} {
-        error "sample times in $path do not increase"
-    }
-    for {set index 1} {$index < $sample_count} {incr index} {
-        set this_step [expr {[lindex $times $index] - [lindex $times [expr {$index - 1}]]}]
-        if {abs($this_step - $step) > 1e-3 * $step} {
-            error "sample times in $path are not evenly spaced at line [expr {$index + 1}]"
-        }
     }
     return $values
 }

@@ -13,35 +13,6 @@ source [file join $cases cmstep_cases.tcl]
 
 source [file join [file dirname [file normalize [info script]]] testing.tcl]
 
-# Runs the script as signoff does and returns {exit_code output}.
-proc run_post {folder} {
-    global script
-    set ::env(SIGNOFF_DIR) $folder
-    set code [catch {exec tclsh $script 2>@1} output options]
-    if {$code == 0} {
-        return [list 0 $output]
-    }
-    set status [lindex [dict get $options -errorcode] 0]
-    if {$status eq "CHILDSTATUS"} {
-        return [list [lindex [dict get $options -errorcode] 2] $output]
-    }
-    return [list -1 $output]
-}
-
-proc figure {output name} {
-    if {[regexp -line "^$name = (\\S+)$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
-
-proc check_near {name value expected tolerance problemsName} {
-    upvar $problemsName problems
-    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
-        lappend problems "$name $value, expected [format %.4f $expected] +/- $tolerance"
-    }
-}
-
 # ---------------------------------------------------------------- known answers
 # The expected readings come from the closed forms of the responses: the
 # value at each sampling instant, and the integral over each period after

@@ -174,9 +174,10 @@ their results are recorded in sweeps/ and in the datasheet.
 | `make layout-png` | doc/pk_core_layout.png from the drawn core |
 | `make settle` | amplify-phase residue against step size at tt, ss_hot, ss_cold and fs_cold |
 | `make vdd-sweep` | held common mode at 1.7, 1.8 and 1.9 V at tt |
-| `make crossings` | each block's short benches at nine corner crossings, into sweeps/crossings.txt |
+| `make crossings` | each block's short benches at nine corner crossings at code 18, and at the five sign-off corners at their trimmed codes, into sweeps/crossings.txt |
 | `make cm-mismatch` | cmhold on 100 samples at tt and 40 at ss_cold, into sweeps/cm_mismatch.txt |
-| `make plots` | the datasheet plots in doc/ from thd, cmstep and startup at tt |
+| `make plots` | the datasheet plots in doc/ from thd, cmstep and startup at tt, drawn by gnuplot |
+| `make headroom` | VDS - VDSAT of the stage-2 stack with the outputs at 0.5 V and 1.3 V at fs_hot and ss_hot, into sweeps/headroom.txt |
 | `make model-corners` | the model bench at the five corners, into sweeps/model_corners.txt |
 | `make model-sweeps` | model THD against output swing and input frequency at tt, with transistor spot checks, into sweeps/model_thd_swing.txt and sweeps/model_thd_frequency.txt |
 | `make logic` | the pk_ctrl testbench and reset test in Icarus, as the logic bench |
