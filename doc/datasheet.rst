@@ -166,7 +166,7 @@ fs_hot    fs        1.7 V   125 C        low
 =============================
 
 Unless a row says otherwise, the figures come from ``signoff run`` of
-signoff/phase_keeper.toml on a clean clone of commit af7b2bc, over the
+signoff/phase_keeper.toml on a clean clone of commit 2259444, over the
 five corners of section 5, with ten fixed-seed mismatch samples where a
 row asks for them. Every transistor figure is simulated on the extracted
 pk_core (capacitance only) with pk_iref and pk_bias as schematics. The
@@ -180,20 +180,20 @@ of the specification are listed in the following table.
 ================= ============= ======= ===== ============ =========
 parameter         limit         typical worst worst at     source
 ================= ============= ======= ===== ============ =========
-THD, 1.6 Vpp      <= -60 dB     -94.9   -71.5 fs_hot       extracted
-unity-gain freq.  >= 40 MHz     169.0   109.5 ss_cold      extracted
-power             <= 2.8 mW     2.23    2.23  tt           extracted
-diff. PM, sample  >= 45 deg     83.8    76.7  ss_cold      extracted
-diff. PM, amplify >= 60 deg     91.1    91.1  tt           extracted
-replica loop PM   >= 60 deg     83.6    82.8  fs_hot       extracted
-CM loop PM, p1    >= 45 deg     82.8    63.3  fs_hot       extracted
-CM loop PM, p2    >= 45 deg     97.0    78.2  ss_cold      extracted
-held CM less ref  +/-15 mV      -7.41   -10.5 tt, sample 9 extracted
-CM ringing        <= 5 %        0.0     0.52  ff_cold      extracted
-CM settling       <= 10 us      1.7     2.7   ss_cold      extracted
-trimmed current   +/-4 %        -0.15   2.35  tt, sample 5 schematic
-reference start   <= 5 us       0.84    1.16  ss_cold      schematic
-model THD delta   +/-3 dB       -1.1    -1.1  tt           model
+THD, 1.6 Vpp      <= -60 dB     -95.7   -70.4 fs_hot       extracted
+unity-gain freq.  >= 40 MHz     162.5   103.5 ss_cold      extracted
+power             <= 2.8 mW     2.19    2.19  tt           extracted
+diff. PM, sample  >= 45 deg     82.9    75.2  ss_cold      extracted
+diff. PM, amplify >= 60 deg     90.5    90.5  tt           extracted
+replica loop PM   >= 60 deg     83.6    82.3  fs_hot       extracted
+CM loop PM, p1    >= 45 deg     83.3    56.6  fs_hot       extracted
+CM loop PM, p2    >= 45 deg     98.2    81.2  fs_hot       extracted
+held CM less ref  +/-15 mV      0.42    -8.40 ss_cold, 9   extracted
+CM ringing        <= 5 %        0.0     0.10  ff_cold      extracted
+CM settling       <= 10 us      2.1     3.0   ss_cold      extracted
+trimmed current   +/-4 %        -0.38   -1.95 ff_cold, 10  schematic
+reference start   <= 5 us       1.53    2.37  ss_cold      schematic
+model THD delta   +/-3 dB       -1.4    -1.4  tt           model
 logic failures    0             0       0     RTL          logic
 reset unknowns    0             0       0     RTL          logic
 setup slack, slow >= 0 ns       35.71   35.71 ss, 100 C    flow
@@ -201,52 +201,63 @@ hold slack, slow  >= 0 ns       1.31    1.31  ss, 100 C    flow
 setup slack, fast >= 0 ns       38.52   38.52 ff, -40 C    flow
 hold slack, fast  >= 0 ns       0.32    0.32  ff, -40 C    flow
 route violations  0             0       0     routed       flow
-CM clock ripple   <= 2 mV       20.0    40.5  fs_hot       extracted
-input noise       <= 15 nV/rtHz 42.2    44.0  ss_hot       extracted
+CM clock ripple   <= 2 mV       26.8    43.4  ff_cold      extracted
+input noise       <= 15 nV/rtHz 42.3    44.0  ss_hot       extracted
 ================= ============= ======= ===== ============ =========
 
-The model's delta comes from ``make model-corners`` at commit f598c8c,
-because the model bench of the run above still fitted on the slow clock of
-failure note 30 and gave +2.94 dB. The last two rows are stretch rows of
-the specification and are unmet. The clock ripple is dominated by the
-switching of the test load, and the input noise by the flicker noise of
-the input pair. Both stand in signoff/pending.
+The last two rows are stretch rows of the specification and are unmet.
+The clock ripple is dominated by the switching of the test load, and the
+input noise by the flicker noise of the input pair. Both stand in
+signoff/pending. The phase-1 margin of the common-mode loop at fs_hot fell
+from 63.3 to 56.6 degrees with the changes of this revision, and the
+reference takes up to 2.37 us to start, against 1.16 us before, because
+its larger output mirror puts about 13 pF on its gate node.
 
 The project's own rows, from the same run, check that a settled value is
-the right one, that the common mode holds with a signal and with ref
-moved, that the macro is off with en low, and the trim span and the
-model's slew rate. They are listed in the following table.
+the right one, that the common mode holds while the stage amplifies, with
+a DC input and with ref moved, that the macro is off with en low, the trim
+span, the room of the reference's output cascode and the model's slew
+rate. They are listed in the following table.
 
 =================== =========== ======= ======== ============ =========
 parameter           limit       typical worst    worst at     source
 =================== =========== ======= ======== ============ =========
 output swing        >= 1.6 V    1.630   1.614    ff_cold      extracted
-CM after ramp start +/-15 mV    -7.76   -7.76    tt           extracted
-CM after low start  +/-15 mV    -7.50   -7.50    tt           extracted
-CM, 0.4 V input     +/-15 mV    -5.85   -9.03    tt, sample 9 extracted
-CM, ref 0.875 V     +/-15 mV    -7.22   -7.36    fs_hot       extracted
-CM, ref 0.925 V     +/-15 mV    -7.95   -7.95    tt           extracted
-CM kick, p1         <= 5 %      0.0     1.32     fs_hot       extracted
-CM kick, p2         <= 5 %      0.0     0.52     fs_hot       extracted
+CM after ramp start +/-15 mV    -0.42   -1.28    ss_cold      extracted
+CM after low start  +/-15 mV    -0.33   -1.01    ss_hot       extracted
+CM with THD signal  +/-15 mV    0.91    7.75     ss_cold, 3   extracted
+CM, 0.4 V input     +/-15 mV    0.22    -6.54    ss_hot, 9    extracted
+CM, ref 0.875 V     +/-15 mV    0.67    1.52     fs_hot       extracted
+CM, ref 0.925 V     +/-15 mV    0.88    1.48     ff_cold      extracted
+CM kick, p1         <= 5 %      0.05    1.38     ff_cold      extracted
+CM kick, p2         <= 5 %      0.35    0.48     fs_hot       extracted
 trim span, code 0   <= 0.65     0.597   0.608    ss_cold      schematic
-trim span, code 31  >= 1.45     1.659   1.639    ff_cold      schematic
-idle supply         <= 1 uA     0.0148  0.0148   tt           extracted
-idle current of ref +/-0.1 uA   0.00003 -0.00019 fs_hot       extracted
-model slew rate     >= 100 V/us 113.1   113.1    tt           extracted
+trim span, code 31  >= 1.45     1.663   1.652    ss_cold      schematic
+ibias cascode room  >= 150 mV   473.6   210.4    fs_hot       schematic
+idle supply         <= 1 uA     0.0088  0.0088   tt           extracted
+idle current of ref +/-0.1 uA   0.00003 -0.0135  fs_hot       extracted
+model slew rate     >= 100 V/us 109.6   109.6    tt           extracted
 =================== =========== ======= ======== ============ =========
 
-The idle supply comes from ``signoff sim`` of the idle bench at tt on
-commit a4c07d9, because the run above left it unprinted (failure note 34).
-The run above printed 0.0025 uA at ss_cold, 0.059 uA at ss_hot and
-0.43 uA at fs_hot, and left ff_cold unprinted as well, where its
-averages (6.2 and 3.5 nA) lie within the new floor. The trim figures are
-taken at 27 C and 1.8 V.
+The common mode with the THD signal is read at the 43 sampling instants of
+one signal period after 2.5 us, and its figure is the instant furthest
+from ref. Its means over the ten samples of each corner are +0.43 to
++2.09 mV. The held common mode's means are -0.54 to +1.08 mV, with a
+sigma of 3.3 to 3.7 mV. The kick rows read each kick, landed 4 ns into its
+phase, through the next phase change at three sampling instants and over
+three clock periods. The idle supply reads 0.0040 to 0.0577 uA at the
+other corners and 0.438 uA at fs_hot, where the stretch row holds it. The
+trim figures are taken at 27 C and 1.8 V.
 
-The THD spectrum at tt and the output over the amplify phase of the
-largest sample, from ``make plots`` on the design of commit af7b2bc, are
-shown below.
+The THD spectrum at tt, the output common mode less ref at the 128
+sampling instants of the same run, and the output over the amplify phase
+of the largest sample, drawn by gnuplot from ``make plots`` on the design
+of commit d0ef1fb, are shown below.
 
 .. image:: thd_spectrum.png
+   :width: 80%
+
+.. image:: thd_common_mode.png
    :width: 80%
 
 .. image:: amplify_phase.png
@@ -488,166 +499,248 @@ wiring capacitance     2,338 fF in 537 capacitors of the extraction
 10. Corner crossings
 ====================
 
-``make crossings`` ran cmloop, openloop, stability, cmhold, startup, trim
-and refstart once at each of nine crossings of the corners, on the
-extracted core of commit 9bb0e9e, before the halves of the core were
-mirrored, and was not run again on the present core. Every line printed is in sweeps/crossings.txt.
-The crossings and the worst figures they printed are listed in the
-following table. Every crossing runs at 1.7 V, except ff_cold_high at 1.9 V.
-The common-mode and differential margins are the lower of the two phases,
-and the trim figures are taken at 27 C and 1.8 V.
+``make crossings`` ran cmloop, openloop, stability, cmhold, cmsignal,
+startup, trim and refstart once at each of nine crossings of the corners
+at code 18, and at the five sign-off corners at the codes that the trim
+bench picks there, on the extracted core of commit ad1e305. That commit
+precedes the 2 % narrower replica sink units of section 2, which move
+every held common-mode figure by about -2.5 to -3.5 mV and leave the
+other figures as they are. Every line printed is in sweeps/crossings.txt.
+The figures are listed in the following table. Every crossing runs at
+1.7 V, except the ff, -40 C crossing at 1.9 V. The margins are the lower
+of the two phases, the ref column is the larger error of ref 25 mV
+either side of 0.9 V, and the start-up column is the slower of the two
+start-up cases.
 
 .. list-table::
    :header-rows: 1
 
-   * - crossing
+   * - corner
      - passives
+     - code
      - CM margin (deg)
      - UGF (MHz)
      - diff. margin (deg)
      - held (mV)
      - 0.4 V input (mV)
+     - with signal (mV)
      - ref +/-25 mV (mV)
      - start-up (us)
-     - code 31 ratio
+     - ibias room (mV)
      - reference start (us)
    * - sf, -40 C
      - high
-     - 87.9
-     - 99.4
-     - 75.8
-     - -2.7
-     - 6.0
-     - -2.7
-     - 2.2
-     - 1.647
-     - 1.21
+     - 18
+     - 88.1
+     - 94.8
+     - 75.0
+     - 1.4
+     - 1.7
+     - 2.5
+     - 1.3
+     - 3.0
+     - 606
+     - 2.49
    * - sf, 125 C
      - low
-     - 80.4
-     - 260.9
-     - 81.2
-     - -1.2
-     - 1.4
-     - -1.2
-     - 1.6
-     - 1.577
-     - 0.75
-   * - fs, -40 C
-     - high
+     - 18
+     - 80.6
+     - 263.9
      - 81.9
-     - 106.2
-     - 77.3
-     - 0.6
-     - 7.1
-     - 3.3
-     - 2.3
-     - 1.653
-     - 1.12
+     - 4.5
+     - 3.0
+     - 4.7
+     - 4.6
+     - 1.7
+     - 220
+     - 1.10
+   * - fs, -40 C
+     - high
+     - 18
+     - 83.1
+     - 99.5
+     - 76.5
+     - 1.9
+     - 2.5
+     - 2.6
+     - 2.0
+     - 2.8
+     - 515
+     - 2.28
    * - fs, -40 C
      - low
-     - 62.9
-     - 203.6
-     - 74.9
-     - -0.4
-     - -3.3
-     - 2.6
-     - 1.9
-     - 1.638
-     - 0.81
+     - 18
+     - 63.7
+     - 192.6
+     - 74.5
+     - 2.3
+     - -0.6
+     - 3.0
+     - 2.4
+     - 2.2
+     - 418
+     - 1.53
    * - ff, 125 C
      - low
-     - 86.3
-     - 268.1
-     - 84.5
-     - -1.3
-     - 2.0
-     - -1.3
-     - 1.6
-     - 1.639
-     - 0.76
+     - 18
+     - 85.3
+     - 277.2
+     - 85.3
+     - 5.0
+     - 4.1
+     - 5.1
+     - 5.0
+     - 1.7
+     - 283
+     - 1.07
    * - ff, 125 C
      - high
-     - 99.0
-     - 120.8
-     - 87.9
-     - -1.5
-     - 4.7
-     - -1.5
-     - 1.7
-     - 1.650
-     - 0.93
+     - 18
+     - 98.5
+     - 122.4
+     - 88.5
+     - 3.8
+     - 3.2
+     - 3.9
+     - 3.9
+     - 2.0
+     - 420
+     - 1.55
    * - ff, -40 C
      - high
-     - 93.7
-     - 107.5
-     - 87.2
-     - -1.2
-     - 4.1
-     - -1.4
-     - 1.9
-     - 1.650
-     - 1.09
+     - 18
+     - 93.4
+     - 104.5
+     - 86.6
+     - 2.2
+     - 1.2
+     - 2.2
+     - 2.3
+     - 2.8
+     - 759
+     - 2.29
    * - ss, -40 C
      - low
-     - 61.4
-     - 209.5
-     - 73.9
-     - -0.8
-     - -4.6
-     - 5.1
+     - 18
+     - 63.1
+     - 199.8
+     - 73.5
      - 2.4
-     - 1.581
-     - 0.84
+     - -0.6
+     - 4.3
+     - 2.8
+     - 2.4
+     - 454
+     - 1.59
    * - ss, 125 C
      - low
-     - 64.9
-     - 274.6
+     - 18
+     - 62.9
+     - 276.1
+     - 79.8
+     - 4.6
+     - 2.8
+     - 5.0
+     - 4.7
+     - 1.8
+     - 154
+     - 1.09
+   * - tt
+     - typical
+     - 18
+     - 83.6
+     - 162.6
+     - 82.8
+     - 3.2
+     - 2.5
+     - 3.7
+     - 3.2
+     - 2.1
+     - 474
+     - 1.53
+   * - ss_hot
+     - high
+     - 24
+     - 90.0
+     - 182.4
+     - 87.7
+     - 3.9
+     - 2.4
+     - 4.2
+     - 4.0
+     - 1.9
+     - 215
+     - 1.34
+   * - ss_cold
+     - high
+     - 24
+     - 83.4
+     - 127.3
+     - 79.8
+     - 1.7
+     - 2.6
+     - 3.6
+     - 2.2
+     - 2.8
+     - 484
+     - 2.04
+   * - ff_cold
+     - low
+     - 9
      - 79.2
-     - -1.6
-     - 0.4
-     - -1.5
-     - 1.6
-     - 1.581
-     - 0.78
+     - 153.9
+     - 80.0
+     - 3.6
+     - 2.9
+     - 3.6
+     - 3.6
+     - 2.4
+     - 775
+     - 1.87
+   * - fs_hot
+     - low
+     - 7
+     - 67.1
+     - 187.3
+     - 78.1
+     - 4.0
+     - 2.9
+     - 4.5
+     - 4.3
+     - 1.9
+     - 349
+     - 1.29
 
-No row missed at any crossing except the stretch row for clock ripple. The
-lowest common-mode margin, 61.4 degrees, is at ss, -40 C with passives low.
+No row missed at any crossing or trimmed code except the stretch row for
+clock ripple. The lowest common-mode margin, 62.9 degrees, is at ss,
+125 C with passives low, and the same crossing has the least room in the
+reference's output cascode, 154 mV against the 150 mV of its row at the
+lock corners. The trim bench picks codes 7 to 9 with passives low and 24
+to 26 with passives high, at 27 C and 1.8 V.
 
 11. Mismatch
 ============
 
 The held common mode over the ten fixed-seed mismatch samples of the run
-of section 6, on the extracted core, is listed in the following table.
+of section 6, on the extracted core, is listed in the following table as
+mean and sigma in mV against ref.
 
-========= ============================== ==============================
-corner    no input: mean, sigma (mV)     0.4 V input: mean, sigma (mV)
-========= ============================== ==============================
-tt        -7.41, 2.18                    -5.85, 2.20
-ss_hot    -6.61, 2.20                    -4.45, 2.13
-ss_cold   -5.64, 2.55                    -1.22, 3.41
-ff_cold   -6.51, 2.15                    -5.95, 2.16
-fs_hot    -6.95, 2.14                    -4.99, 2.10
-========= ============================== ==============================
+========= ================ ================ ================
+corner    no input         0.4 V input      THD signal
+========= ================ ================ ================
+tt        +0.42, 3.31      +0.22, 2.80      +0.91, 3.50
+ss_hot    +0.31, 3.36      -0.26, 2.69      +0.43, 3.51
+ss_cold   -0.54, 3.43      +1.99, 3.20      +2.09, 4.73
+ff_cold   +1.08, 3.28      +1.01, 2.80      +1.32, 3.06
+fs_hot    +0.87, 3.65      +0.03, 2.79      +1.26, 3.63
+========= ================ ================ ================
 
-Every sample holds within 10.5 mV. Mirroring the halves of the core moved
-the mean by -4 to -6 mV at every corner against the core before it, which
-takes most of the margin that the spread leaves (phase-keeper design
-review, section 7).
+Every sample holds within 8.4 mV with no input and within 7.8 mV with the
+THD signal, whose figure is the sampling instant furthest from ref. The
+means lie within 2.1 mV of ref. The spread is about 40 % wider than on
+commit af7b2bc (sigma 2.1 to 2.6 mV). On the same draws at tt it grew
+from 2.18 to 3.12 mV with the changes to ncas and to pk_iref's output
+stack (phase-keeper failure notes, note 40), and its cause within those
+changes was not isolated.
 
-``make cm-mismatch`` on commit af7b2bc ran cmhold with 100 samples at tt
-and 40 at ss_cold, the ss_cold run started beside the tt run by hand with
-the same command line. Its results (sweeps/cm_mismatch.txt) are listed in
-the following table.
-
-========= =============== ======== ======== ======== ======== ===========
-corner    input           samples  mean     sigma    worst    worst at
-========= =============== ======== ======== ======== ======== ===========
-tt        none            100      -7.58    2.41     -14.03   sample 86
-tt        0.4 V           100      -6.05    2.37     -12.18   sample 86
-ss_cold   none            40       -4.97    2.88     -9.59    sample 25
-ss_cold   0.4 V           40       -1.73    3.87     +11.89   sample 13
-========= =============== ======== ======== ======== ======== ===========
-
-Every sample holds within 15 mV, but at tt the worst of 100 samples lies
-within 1 mV of the limit. The figures are in mV against ref.
+@MM@

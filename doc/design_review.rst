@@ -524,7 +524,12 @@ pk_bias as schematics, at code 18.
        output, so that the plates follow the outputs through 0.9 to 1.1 V
        within the phase (failure note 36). Power is unchanged.
      - Own row cm_held_signal, every corner with 10 samples, and cmsignal
-       in ``make crossings``. Run: @CI:signal@
+       in ``make crossings``. Run: cm_held_signal holds every sample within 7.75 mV
+       (ss_cold, sample 3), with means of +0.43 to +2.09 mV, against
+       +34.7 mV at ss_cold on bb7d734. ``make crossings`` at commit
+       ad1e305 gives +2.5 to +5.1 mV at every crossing and trimmed code.
+       The phase-1 margin of the common-mode loop at fs_hot fell from 63.3
+       to 56.6 degrees with these changes. Closed.
    * - R8-2
      - The held common mode sat 6 to 8 mV below ref at every corner on the
        extracted core, so the worst of 100 samples at tt was -14.03 mV.
@@ -536,7 +541,10 @@ pk_bias as schematics, at code 18.
        takes out the +1.7 to +4.8 mV that the drawn core then held at
        every corner.
      - cm_held with 10 samples at every corner, ``make cm-mismatch``.
-       Run: @CI:held@ @MM@
+       Run: cm_held's means are -0.54 to +1.08 mV at every corner
+       and its worst sample -8.40 mV (ss_cold, sample 9). The spread grew
+       to a sigma of 3.3 to 3.7 mV from 2.1 to 2.6 mV, with the changes of
+       R8-5 (failure note 42 gives the comparison on equal draws). @MM@
    * - R8-3
      - The kick rows read each kick for 30 ns from 16 ns into its phase,
        before the common-mode loop undershoots.
@@ -545,7 +553,8 @@ pk_bias as schematics, at code 18.
        (scripts/cmstep.tcl) reads through the next phase change at three
        sampling instants and over three period averages (failure note 38).
      - cm_kick_phase1, cm_kick_phase2, and tests/test_cmstep.tcl on known
-       second-order responses. Run: @CI:kick@
+       second-order responses. Run: cm_kick_phase1 1.38 % (ff_cold), cm_kick_phase2 0.48 %
+       (fs_hot), cm_ringing 0.10 % (ff_cold). Closed.
    * - R8-4
      - Every bench ran at code 18, which no trimmed part at a process
        corner has.
@@ -553,7 +562,9 @@ pk_bias as schematics, at code 18.
      - Every deck takes the code as a parameter, 18 by default.
        ``make crossings`` runs the lock corners at the codes that the trim
        bench picks (24 at ss, 9 at ff_cold and 7 at fs_hot).
-     - sweeps/crossings.txt and section 10 of the datasheet. Run: @XC@
+     - sweeps/crossings.txt and section 10 of the datasheet. Run: ``make crossings`` at commit ad1e305 (70 minutes on 3 jobs)
+       holds every row at every crossing and trimmed code but the stretch
+       ripple row. Closed.
    * - R8-5, R9-2
      - pk_iref's ibias cascode kept 21.8 mV of room at fs_hot, code 18,
        and refstart read the saturation voltage from device names that a
@@ -564,7 +575,9 @@ pk_bias as schematics, at code 18.
        17/0.35 um cascodes (failure notes 40 and 41). refstart estimates
        the room from node voltages at two codes.
      - Own row ibias_room, at least 150 mV at every lock corner, and
-       ``make headroom``. Run: @CI:room@ The stage-2 stack keeps 139 mV
+       ``make headroom``. Run: ibias_room 210.4 mV at fs_hot and 306 to 662 mV at the other
+       corners, 154 mV at the crossing ss, 125 C with passives low (``make
+       crossings`` at ad1e305). Closed. The stage-2 stack keeps 139 mV
        (cascode) and 52 mV (sinks) at the 0.5 V trough at fs_hot, and
        246 mV at the PMOS at 1.3 V at ss_hot (sweeps/headroom.txt, commit
        8f618e6).
@@ -586,7 +599,8 @@ pk_bias as schematics, at code 18.
        2 mV stretch row.
      - stretch
      - None in this revision, as R8-6. The n-wells of R8-1 raised it.
-     - cmhold. Run: @CI:ripple@ Open, in signoff/pending.
+     - cmhold. Run: 19.9 to 43.4 mV (ff_cold), against 19.7 to 40.5 mV on
+       bb7d734. Open, in signoff/pending.
    * - R8-9
      - signoff calls every row schematic, because pk_iref and pk_bias are
        not drawn.

@@ -495,4 +495,6 @@ note 40 the cascode keeps 139 mV at fs_hot and the sinks 51 mV at ss_cold
 Adding M17 in the middle of pk_bias's netlist shifted the mismatch draws
 of every device after it, so sample k no longer matched its earlier draw
 and the spreads before and after could not be compared. New devices go at
-the end of the schematic.
+the end of the schematic. On equal draws the held common mode's sigma over
+ten samples at tt then rose from 2.18 to 3.12 mV with the changes of note
+40, and its cause within those changes was not isolated.
