@@ -482,7 +482,7 @@ leaves no net clock charge on ctrl over a cycle.
    :width: 40%
 
 The figures of the drawn core from ``signoff run`` of
-signoff/pk_core.toml on the clean clone of commit af7b2bc are listed in
+signoff/pk_core.toml on the clean clone of commit 2259444 are listed in
 the following table.
 
 ====================== =====================================================
@@ -492,8 +492,12 @@ area                   26,521 um^2
 DRC                    zero errors in Magic and in the kit's KLayout deck
 LVS                    match with the schematic of pk_core and its three
                        leaves
-wiring capacitance     2,338 fF in 537 capacitors of the extraction
-                       (o1p 228 fF, o1n 229 fF, ctrl 221 fF)
+wiring capacitance     2,354 fF in 542 capacitors of the extraction
+                       (o1p 228 fF, o1n 229 fF, ctrl 221 fF, each
+                       switched-capacitor plate on an output 117 fF)
+clock charge on ctrl   +0.02 fF (bp) and -0.08 fF (bn) of net coupling
+                       to q1b and q2 less q1 and q2b (signoff extract
+                       at commit 276ff49)
 ====================== =====================================================
 
 10. Corner crossings

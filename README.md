@@ -64,32 +64,33 @@ and a model of the whole macro that the pk_ctrl testbench drives.
 
 Unless a row says otherwise, every figure below comes from one run:
 `signoff run signoff/phase_keeper.toml` on a clean clone of commit
-af7b2bc, over the corners tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V,
+2259444, over the corners tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V,
 -40 C), ff_cold (1.9 V, -40 C) and fs_hot (fs, 1.7 V, 125 C, passives
-low). Every transistor figure is simulated on the extracted pk_core
-(capacitance only) with pk_iref and pk_bias as schematics, so signoff's
-table calls the rows schematic, because two of the three cells are not
-drawn. Each row gives the worst figure over the corners and mismatch
-samples it is judged at, the bench that printed it and where.
+low), at trim code 18. Every transistor figure is simulated on the
+extracted pk_core (capacitance only) with pk_iref and pk_bias as
+schematics, so signoff's table calls the rows schematic, because two of
+the three cells are not drawn. Each row gives the worst figure over the
+corners and mismatch samples it is judged at, the bench that printed it
+and where.
 
 | row | limit | worst figure | bench | where |
 |---|---|---|---|---|
-| thd_typical | at most -60 dB | -94.9 dB | thd | tt |
-| thd | at most -60 dB | -71.5 dB | thd | fs_hot |
-| ugf | at least 40 MHz | 109.5 MHz | openloop | ss_cold |
-| ugf_extracted (pk_core.toml) | at least 40 MHz | 109.5 MHz | openloop | ss_cold |
-| power | at most 2.8 mW | 2.23 mW | thd | tt |
-| diff_pm_sample | at least 45 deg | 76.7 deg | stability | ss_cold |
-| diff_pm_amplify | at least 60 deg | 91.1 deg | stability | tt |
-| replica_pm | at least 60 deg | 82.8 deg | stability | fs_hot |
-| cm_pm_phase1 | at least 45 deg | 63.3 deg | cmloop | fs_hot |
-| cm_pm_phase2 | at least 45 deg | 78.2 deg | cmloop | ss_cold |
-| cm_held | within 15 mV | -10.5 mV | cmhold | tt, sample 9 of 10 |
-| cm_ringing | at most 5 % | 0.52 % | cmstep | ff_cold |
-| cm_settle | at most 10 us | 2.7 us | startup | ss_cold |
-| iref_trimmed | within 4 % | 2.35 % | trim | tt, 27 C, 1.8 V, sample 5 of 10 |
-| ref_startup | at most 5 us | 1.16 us | refstart | ss_cold |
-| model_agreement | within 3 dB | -1.12 dB | model | tt, `make model-corners` at commit f598c8c |
+| thd_typical | at most -60 dB | -95.7 dB | thd | tt |
+| thd | at most -60 dB | -70.4 dB | thd | fs_hot |
+| ugf | at least 40 MHz | 103.5 MHz | openloop | ss_cold |
+| ugf_extracted (pk_core.toml) | at least 40 MHz | 103.5 MHz | openloop | ss_cold |
+| power | at most 2.8 mW | 2.19 mW | thd | tt |
+| diff_pm_sample | at least 45 deg | 75.2 deg | stability | ss_cold |
+| diff_pm_amplify | at least 60 deg | 90.5 deg | stability | tt |
+| replica_pm | at least 60 deg | 82.3 deg | stability | fs_hot |
+| cm_pm_phase1 | at least 45 deg | 56.6 deg | cmloop | fs_hot |
+| cm_pm_phase2 | at least 45 deg | 81.2 deg | cmloop | fs_hot |
+| cm_held | within 15 mV | -8.40 mV | cmhold | ss_cold, sample 9 of 10 |
+| cm_ringing | at most 5 % | 0.10 % | cmstep | ff_cold |
+| cm_settle | at most 10 us | 3.0 us | startup | ss_cold |
+| iref_trimmed | within 4 % | -1.95 % | trim | ff_cold, 27 C, 1.8 V, sample 10 of 10 |
+| ref_startup | at most 5 us | 2.37 us | refstart | ss_cold |
+| model_agreement | within 3 dB | -1.42 dB | model | tt |
 | logic_bench | 0 failures | 0 of 264 checks | logic | RTL |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL |
 | setup_slack_slow | at least 0 ns | 35.71 ns | flow | ss, 100 C, 1.60 V, 5 % derate |
@@ -97,60 +98,58 @@ samples it is judged at, the bench that printed it and where.
 | setup_slack_fast | at least 0 ns | 38.52 ns | flow | ff, -40 C, 1.95 V, 5 % derate |
 | hold_slack_fast | at least 0 ns | 0.32 ns | flow | ff, -40 C, 1.95 V, 5 % derate |
 | route_violations | 0 | 0 | flow | detailed route |
-| cm_ripple (stretch) | at most 2 mV | 40.5 mV, unmet | cmhold | fs_hot |
+| cm_ripple (stretch) | at most 2 mV | 43.4 mV, unmet | cmhold | ff_cold |
 | input_noise (stretch) | at most 15 nV/rtHz | 44.0 nV/rtHz, unmet | noise | ss_hot |
-
-The model bench of the run above still fitted the stage on a slow clock
-and gave +2.94 dB at tt, so the model_agreement row names the run of the
-present bench (phase-keeper failure notes, note 33). Its deltas at the other
-corners are 0.0 dB (ss_hot), -3.9 dB (ss_cold), +2.1 dB (ff_cold) and
-+0.2 dB (fs_hot), recorded in sweeps/model_corners.txt.
 
 The project's own rows, from the same run, are listed in the following
 table. They check that a settled value is the right one, that the common
-mode holds with a signal and with ref moved, that the macro is off with en
-low, the trim span and the model's slew rate.
+mode holds while the stage amplifies the THD signal, with a DC input and
+with ref moved, that the macro is off with en low, the trim span, the room
+of the reference's output cascode and the model's slew rate.
 
 | row | limit | worst figure | bench | where |
 |---|---|---|---|---|
 | thd_swing | at least 1.6 V | 1.614 V | thd | ff_cold |
-| cm_start_final_ramp | within 15 mV | -7.76 mV | startup | tt |
-| cm_start_final_low | within 15 mV | -7.50 mV | startup | tt |
-| cm_held_diff_input | within 15 mV | -9.03 mV | cmhold | tt, sample 9 of 10 |
-| cm_held_ref_low | within 15 mV | -7.36 mV | cmhold | fs_hot, ref 0.875 V |
-| cm_held_ref_high | within 15 mV | -7.95 mV | cmhold | tt, ref 0.925 V |
-| cm_kick_phase1 | at most 5 % | 1.32 % | cmstep | fs_hot |
-| cm_kick_phase2 | at most 5 % | 0.52 % | cmstep | fs_hot |
+| cm_start_final_ramp | within 15 mV | -1.28 mV | startup | ss_cold |
+| cm_start_final_low | within 15 mV | -1.01 mV | startup | ss_hot |
+| cm_held_signal | within 15 mV | +7.75 mV | cmsignal | ss_cold, sample 3 of 10 |
+| cm_held_diff_input | within 15 mV | -6.54 mV | cmhold | ss_hot, sample 9 of 10 |
+| cm_held_ref_low | within 15 mV | +1.52 mV | cmhold | fs_hot, ref 0.875 V |
+| cm_held_ref_high | within 15 mV | +1.48 mV | cmhold | ff_cold, ref 0.925 V |
+| cm_kick_phase1 | at most 5 % | 1.38 % | cmstep | ff_cold |
+| cm_kick_phase2 | at most 5 % | 0.48 % | cmstep | fs_hot |
 | trim_span_low | at most 0.65 | 0.608 | trim | ss_cold, 27 C, 1.8 V |
-| trim_span_high | at least 1.45 | 1.639 | trim | ff_cold, 27 C, 1.8 V |
-| idle_supply | at most 1 uA | 0.0148 uA | idle | tt, `signoff sim` at commit a4c07d9 |
-| idle_supply_corners (stretch) | at most 1 uA | 0.43 uA | idle | fs_hot |
-| idle_ref | within 0.1 uA | -0.0002 uA | idle | fs_hot |
-| model_slew | at least 100 V/us | 113.1 V/us | model | tt, `make model-corners` at commit f598c8c |
+| trim_span_high | at least 1.45 | 1.652 | trim | ss_cold, 27 C, 1.8 V |
+| ibias_room | at least 150 mV | 210.4 mV | refstart | fs_hot |
+| idle_supply | at most 1 uA | 0.0088 uA | idle | tt |
+| idle_supply_corners (stretch) | at most 1 uA | 0.44 uA | idle | fs_hot |
+| idle_ref | within 0.1 uA | -0.0135 uA | idle | fs_hot |
+| model_slew | at least 100 V/us | 109.6 V/us | model | tt |
 
-The idle bench of the run above left the supply current unprinted at tt
-and ff_cold, where its average wandered by a few nA between its two
-windows. The bench's settling check now has a 10 nA floor (note 34), and
-idle_supply names the run of that bench.
+The means of the ten samples of cm_held lie within -0.54 to +1.08 mV of
+ref at every corner, and those of cm_held_signal within +0.43 to
++2.09 mV. `make crossings` on commit ad1e305 ran every block's short
+benches at nine corner crossings and at the sign-off corners at their
+trimmed codes, and missed no row but the stretch ripple row
+(sweeps/crossings.txt, datasheet section 10).
 
-The drawn core (signoff/pk_core.toml, run on the same clone of af7b2bc)
-has zero DRC errors in Magic and the kit's KLayout
-deck, matches its schematic in LVS, and measures 26,521 um^2 with 2,338 fF
-of wiring capacitance. Its two halves are mirrored (note 23). The planted
-faults are caught in the same runs: the swapped replica-amplifier inputs
-move cm_start_final_ramp to 565 to 671 mV, the halved bias-master width
-moves the model's slew rate to 54.6 V/us, the count compare slip in
-pk_ctrl fails 3 checks of the logic bench, and the cross-wired pair
-finger fails LVS.
+The drawn core (signoff/pk_core.toml, run on the same clone of 2259444)
+has zero DRC errors in Magic and the kit's KLayout deck, matches its
+schematic in LVS, and measures 26,521 um^2 with 2,354 fF of wiring
+capacitance. Its two halves are mirrored (note 23). The planted faults are
+caught in the same runs: the swapped replica-amplifier inputs move
+cm_start_final_ramp to 573 to 686 mV, the halved bias-master width moves
+the model's slew rate to 53.4 V/us, the count compare slip in pk_ctrl
+fails 3 checks of the logic bench, and the cross-wired pair finger fails
+LVS.
 
-signoff/pending holds only the two stretch rows. The closing review of
-the model and the logic (phase-keeper design review, section 7) leaves open
-findings for the next revision: the held common mode with a full-scale
-signal at ss_cold, the -6 mV shift of the held common mode on the
-mirrored core, and the model's disagreement at ss_cold and against
-frequency. With that shift the worst of 100 mismatch samples of cm_held at
-tt is -14.03 mV (`make cm-mismatch` on commit af7b2bc,
-sweeps/cm_mismatch.txt), within 1 mV of the row.
+signoff/pending holds only the two stretch rows. The review of the
+complete build (phase-keeper design review, section 8) leaves open for
+the next revisions the gain, the linearity at the crossings, the noise
+and the ripple, the drawing of pk_iref and pk_bias, and the model's
+disagreement at ss_cold and against frequency (section 7).
+
+@MMREADME@
 
 ## 3. Set-up and use
 
