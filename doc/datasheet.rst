@@ -747,4 +747,19 @@ from 2.18 to 3.12 mV with the changes to ncas and to pk_iref's output
 stack (phase-keeper failure notes, note 40), and its cause within those
 changes was not isolated.
 
-@MM@
+``make cm-mismatch`` on commit d0ef1fb ran cmhold with 100 samples at tt
+and 40 at ss_cold, the ss_cold run started beside the tt run by hand with
+the same command line. Its results (sweeps/cm_mismatch.txt) are listed in
+the following table, in mV against ref.
+
+========= =============== ======== ======== ======== ======== ===========
+corner    input           samples  mean     sigma    worst    worst at
+========= =============== ======== ======== ======== ======== ===========
+tt        none            100      +0.32    2.95     +6.93    sample 13
+tt        0.4 V           100      +0.22    2.43     +6.31    sample 13
+ss_cold   none            40       -0.30    2.86     -8.40    sample 9
+ss_cold   0.4 V           40       +1.71    2.90     +6.69    sample 13
+========= =============== ======== ======== ======== ======== ===========
+
+Every sample holds within 8.4 mV, against -14.03 mV at tt on commit
+af7b2bc.

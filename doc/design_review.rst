@@ -544,7 +544,11 @@ pk_bias as schematics, at code 18.
        Run: cm_held's means are -0.54 to +1.08 mV at every corner
        and its worst sample -8.40 mV (ss_cold, sample 9). The spread grew
        to a sigma of 3.3 to 3.7 mV from 2.1 to 2.6 mV, with the changes of
-       R8-5 (failure note 42 gives the comparison on equal draws). @MM@
+       R8-5 (failure note 42 gives the comparison on equal draws).
+       ``make cm-mismatch`` on commit d0ef1fb: 100 samples at tt give a
+       mean of +0.32 mV, a sigma of 2.95 mV and a worst of +6.93 mV, and
+       40 at ss_cold a worst of -8.40 mV with no input and +6.69 mV with
+       the 0.4 V input. Closed.
    * - R8-3
      - The kick rows read each kick for 30 ns from 16 ns into its phase,
        before the common-mode loop undershoots.

@@ -149,7 +149,9 @@ the next revisions the gain, the linearity at the crossings, the noise
 and the ripple, the drawing of pk_iref and pk_bias, and the model's
 disagreement at ss_cold and against frequency (section 7).
 
-@MMREADME@
+`make cm-mismatch` on commit d0ef1fb puts the worst of 100 samples of
+cm_held at tt at +6.93 mV (mean +0.32 mV, sigma 2.95 mV) and the worst of
+40 at ss_cold at -8.40 mV (sweeps/cm_mismatch.txt).
 
 ## 3. Set-up and use
 
