@@ -619,6 +619,7 @@ pk_bias as schematics, at code 18.
      - cmsignal reads one signal period of 43 sampling instants from
        2.5 us (6.7 us of simulation), and CI is held within 60 minutes on
        8 cores.
-     - Run: ``.ci/run`` on a clean clone of commit 2259444 took 62
-       minutes with ``make crossings``, ``make cm-mismatch`` and ``make
-       plots`` sharing the same 8 cores. It was not timed alone.
+     - Run: ``.ci/run`` on a clean clone of commit 068de3e, alone on
+       8 cores with an empty HOME, took 39.5 minutes (spec 29 minutes,
+       faults 10 minutes) and ended in SIGNOFF PASS for both
+       configurations. Closed.
