@@ -15,7 +15,7 @@ namespace eval plots {
     variable scripts   doc/plots
     variable tolerance 1e-6
     variable largest   100000
-    variable number    {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable number    $wrdata::number
 
     # Lines added to each bench's run.sp for its rerun. The new vectors are
     # written from the bench's own transient plots, named in the order the
