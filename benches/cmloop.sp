@@ -90,7 +90,7 @@ lctl ctlset ctrl 1e12
 
 .options noopiter
 .param hint = 0.72
-.nodeset v(ctrl)={hint} v(vbias)={hint} v(o1cm)={vdd-0.9}
+.nodeset v(ctrl)={hint} v(vbias)={hint} v(o1cm)={vdd-1.03}
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.9 v(inn)=0.9
 .csparam ref_level = {vref}
 .save v(outp) v(outn) v(drvp) v(drvn) v(inp) v(inn) v(ctlset) v(ctrl)

@@ -53,7 +53,7 @@ rfbn   outp  inn  2meg
 bctl ctlset 0 v = v(vbias) + (v(outp) + v(outn))/2 - v(ref)
 lctl ctlset ctrl 1e12
 
-.nodeset v(ctrl)=0.72 v(vbias)=0.72 v(o1cm)={vdd-0.9}
+.nodeset v(ctrl)=0.72 v(vbias)=0.72 v(o1cm)={vdd-1.03}
 
 .control
 set num_threads=1

@@ -66,7 +66,7 @@ lctl ctlset xdut.ctrl 1e12
 
 .options sparse
 .param hint = 0.72
-.nodeset v(xdut.ctrl)={hint} v(xdut.vbias)={hint} v(xdut.o1cm)={vdd-0.9}
+.nodeset v(xdut.ctrl)={hint} v(xdut.vbias)={hint} v(xdut.o1cm)={vdd-1.03}
 .nodeset v(outp)=0.9 v(outn)=0.9 v(pinp)=0.9 v(pinn)=0.9
 .csparam ref_level = {vref}
 

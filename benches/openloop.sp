@@ -60,7 +60,7 @@ lctl ctlset xdut.ctrl 1e12
 * if none holds, no figure is printed.
 
 .param hint = 0.72
-.nodeset v(xdut.ctrl)={hint} v(xdut.vbias)={hint} v(xdut.o1cm)={vdd-0.9}
+.nodeset v(xdut.ctrl)={hint} v(xdut.vbias)={hint} v(xdut.o1cm)={vdd-1.03}
 .nodeset v(outp)=0.9 v(outn)=0.9 v(pinp)=0.9 v(pinn)=0.9
 .csparam ref_level = {vref}
 .save v(outp) v(outn) v(pinp) v(pinn) v(sump) v(sumn) v(ctlset) v(xdut.ctrl)

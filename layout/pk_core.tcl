@@ -7,10 +7,10 @@
 # drawn as and the fingers of a unit (0.5 units: two devices share one).
 # The floorplan places as many units as given here.
 #                      W       L       nf    units  fingers
-set mos(pair)      {  52      0.3     16     2      8 }  ;# stage 1 M1 M2
+set mos(pair)      {  96      0.55    16     2      8 }  ;# stage 1 M1 M2
 set mos(tail)      { 400      0.5     40     2     20 }  ;# stage 1 M3
-set mos(load)      {  60      0.18     6     0.5   12 }  ;# stage 1 M4 M5
-set mos(drive)     { 160      0.18    16     1     16 }  ;# stage 2 M1 M2
+set mos(load)      {  96      0.3      6     0.5   12 }  ;# stage 1 M4 M5
+set mos(drive)     { 256      0.3     16     1     16 }  ;# stage 2 M1 M2
 set mos(cascode)   {  80      0.15    16     1     16 }  ;# stage 2 M3 M4
 set mos(sinkbias)  {  30      0.5      6     1      6 }  ;# stage 2 M5 M7
 set mos(sinkctrl)  {  90      0.5     18     1     18 }  ;# stage 2 M6 M8
@@ -38,10 +38,10 @@ set mos(dummy) [list [expr {2.0 * [lindex $mos(pair) 0] / ([lindex $mos(pair) 3]
 # MIM capacitors: W, L and units a capacitor (the kit's cell stops at 30 um,
 # and the Miller rows place four units)
 #                      W       L       units
-set cap(miller)    {  31      32       4 }  ;# stage 2 C1 C2
+set cap(miller)    {  31      33       4 }  ;# stage 2 C1 C2
 set cap(sense)     {  15.8    15.8     1 }  ;# detector C1 C2
 set cap(switch)    {  11.2    11.2     1 }  ;# detector C3 C4
-set cap(cm)        {   5       5       1 }  ;# stage 1 C1 C2
+set cap(cm)        {   8       8       1 }  ;# stage 1 C1 C2
 
 # res_high_po: W, L and series segments
 #                      W       L       segments

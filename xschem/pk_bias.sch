@@ -51,12 +51,12 @@ C {lab_pin.sym} 820 100 0 1 {name=l19 lab=vss}
 T {holds every mirror off while en is low} 860 140 0 0 0.2 0.2 {}
 
 T {leg replica, half a stage-2 leg} 0 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5[7:0] L=0.18 W=10 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M5[7:0] L=0.3 W=16 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 370 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l21 lab=o1cm}
 C {lab_pin.sym} 20 430 0 1 {name=l22 lab=rep}
 C {lab_pin.sym} 20 400 0 1 {name=l23 lab=vdd}
-T {eight of the sixteen fingers of a stage-2 PMOS, drawn as single fingers like the extracted core, since the models give a multi-finger device up to 3 % less current at fs, 125 C} 60 440 0 0 0.2 0.2 {}
+T {eight of the sixteen 16/0.3 um fingers of a stage-2 PMOS, drawn as single fingers like the extracted core, since the models give a multi-finger device up to 3 % less current at fs, 125 C} 60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6[7:0] L=0.15 W=5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 570 0 1 {name=l24 lab=rep}
 C {lab_pin.sym} -20 600 0 0 {name=l25 lab=ncas}

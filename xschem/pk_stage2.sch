@@ -19,13 +19,13 @@ C {ipin.sym} -400 -310 0 0 {name=p9 lab=ncas}
 C {ipin.sym} -400 -280 0 0 {name=p10 lab=ctrl}
 
 T {common-source devices} 0 -220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.18 W=160 nf=16 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.3 W=256 nf=16 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=o1n}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=outp}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vdd}
-T {400 uA, gm near 5 mS puts the second pole above twice the unity-gain frequency; overdrive under 0.14 V leaves headroom at ss, 125 C} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M2 L=0.18 W=160 nf=16 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {350 uA at 0.3 um for the stage-2 gain; gm near 5 mS keeps the sample-phase margin; overdrive under 0.14 V leaves headroom at ss, 125 C} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M2 L=0.3 W=256 nf=16 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 -130 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l6 lab=o1p}
 C {lab_pin.sym} 620 -70 0 1 {name=l7 lab=outn}
@@ -69,16 +69,16 @@ C {lab_pin.sym} 920 430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l32 lab=vss}
 
 T {Miller compensation} 1300 -220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -100 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -100 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -130 0 1 {name=l33 lab=o1n}
 C {lab_pin.sym} 1300 -70 0 1 {name=l34 lab=zp}
-T {2 pF sets 100 MHz with the pair gm of 1.3 mS and 100 V/us at 200 uA} 1340 -60 0 0 0.2 0.2 {}
+T {2 pF sets the unity-gain frequency near 100 MHz at ss, -40 C, and 100 V/us at 200 uA} 1340 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1300 100 0 0 {name=R1 L=1.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 70 0 1 {name=l35 lab=zp}
 C {lab_pin.sym} 1300 130 0 1 {name=l36 lab=outp}
 C {lab_pin.sym} 1280 100 0 0 {name=l37 lab=vss}
 T {300 ohm, slightly above 1/gm2, moves the zero into the left half plane} 1340 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -100 0 0 {name=C2 model=cap_mim_m3_1 W=31 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -100 0 0 {name=C2 model=cap_mim_m3_1 W=31 L=33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -130 0 1 {name=l38 lab=o1p}
 C {lab_pin.sym} 1700 -70 0 1 {name=l39 lab=zn}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1700 100 0 0 {name=R2 L=1.3 model=res_high_po_1p41 spiceprefix=X mult=1}
