@@ -69,15 +69,16 @@ cm-mismatch: netlist layout
 # signoff/phase_keeper.toml trim --corner CORNER --samples 0` at 7f74946.
 CROSSINGS        ?= sf_cold sf_hot fs_cold fs_cold_low ff_hot ff_hot_high \
                     ff_cold_high ss_cold_low ss_hot_low
-CROSSING_BENCHES ?= cmloop openloop stability cmhold cmsignal startup trim refstart
+CROSSING_BENCHES ?= cmloop openloop stability cmhold cmsignal startup trim refstart thd
 TRIMMED          ?= tt=18 ss_hot=24 ss_cold=24 ff_cold=9 fs_hot=7
 crossings: netlist layout
 	tclsh scripts/crossings.tcl sweeps/crossings.toml sweeps/crossings.txt $(JOBS) \
 	    "$(CROSSINGS)" "$(CROSSING_BENCHES)" "$(TRIMMED)"
 
-# VDS - VDSAT of the stage-2 stack with the outputs at 1.3 V and 0.5 V, on
+# VDS - VDSAT of the stage-2 stack with the outputs at 1.3 V and 0.5 V, and
+# the tail's room and Rz gm2 with both outputs at ref, on
 # the schematics, outside CI. The prints go to sweeps/headroom.txt.
-HEADROOM_CORNERS ?= fs_hot ss_hot
+HEADROOM_CORNERS ?= fs_hot ss_hot ss_cold
 headroom: netlist layout
 	tclsh scripts/headroom.tcl $(SWEEPS) sweeps/headroom.txt "$(HEADROOM_CORNERS)"
 

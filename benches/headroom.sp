@@ -97,5 +97,25 @@ if closure_mv < 0.001
   echo "sink_bias_low_mv = $&sink_bias_low_mv"
   echo "sink_ctrl_low_mv = $&sink_ctrl_low_mv"
 end
+
+* ---------------------------------------------------------------- balanced outputs
+* The tail's room and the nulling resistor against 1/gm2 with both outputs
+* at ref. The resistor is the kit's head and body in series.
+alterparam difference = 0
+reset
+op
+let closure_mv = abs(v(ctlset) - v(ctrl)) * 1000
+if closure_mv < 0.001
+  let tail_mv = (@m.xcore.xstage1.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xstage1.xm3.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let rz_ohm = @r.xcore.xstage2.xr1.x0.rhead[resistance] + @r.xcore.xstage2.xr1.x0.rbody[resistance]
+  let gm2_ms = @m.xcore.xstage2.xm1.msky130_fd_pr__pfet_01v8[gm] * 1000
+  let rz_gm2 = rz_ohm * gm2_ms / 1000
+  echo "tail_mv = $&tail_mv"
+  echo "rz_ohm = $&rz_ohm"
+  echo "gm2_ms = $&gm2_ms"
+  echo "rz_gm2 = $&rz_gm2"
+else
+  echo "Error: the balanced operating point does not hold its closure, $&closure_mv mV"
+end
 .endc
 .end

@@ -96,9 +96,13 @@ let out_cm   = 1000*(({$op_plot}.v(outp) + {$op_plot}.v(outn))/2 - ref_level)
 let in_cm    = 1000*(({$op_plot}.v(pinp) + {$op_plot}.v(pinn))/2 - ref_level)
 let out_diff = 1000*({$op_plot}.v(outp) - {$op_plot}.v(outn))
 
-* meas does not serve .noise, so the analysis runs at 100 kHz alone
-noise v(outp,outn) vdiff lin 1 100k 100k
+* meas does not serve .noise, so the analysis runs at 100 kHz alone. The
+* summary point keeps every device's contribution, which the post-script
+* groups into the pair, the loads and stage 2.
+noise v(outp,outn) vdiff lin 1 100k 100k 1
 set noise_plot = $curplot
+set filetype = ascii
+write noise_contributions.raw
 setplot const
 let vn = 1e9*{$noise_plot}.inoise_spectrum
 

@@ -100,10 +100,18 @@ let gain_db = db(gain)
 meas ac gain_low find gain_db at=100
 meas ac unity when gain_db=0 fall=last
 let ugf = unity/1e6
+
+* Feedback factor of the amplify phase, from each output to the summing node
+* that its feedback capacitor drives, with the OTA's input capacitance on
+* it. At 1 MHz the injected difference is a hundredth of the output's.
+let feedback = mag((v(sumn) - v(sump))/(v(outp) - v(outn)))
+meas ac beta find feedback at=1e6
 set ac_plot = $curplot
 setplot const
 let ugf = {$ac_plot}.ugf
 let a0  = {$ac_plot}.gain_low
+let beta = {$ac_plot}.beta
+let beta_ugf = beta * ugf
 
 * the same operating point again, after the ac run
 op
@@ -121,6 +129,8 @@ else
   echo "out_diff_mv = $&out_diff"
   echo "ugf_mhz = $&ugf"
   echo "a0_db = $&a0"
+  echo "beta = $&beta"
+  echo "beta_ugf_mhz = $&beta_ugf"
 end
 .endc
 

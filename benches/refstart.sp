@@ -42,12 +42,16 @@ btrim4 trim4  0      v = v(vdd) * ({c4} + ({s4} - {c4}) * v(pick))
 xref   vdd 0 en 0 trim0 trim1 trim2 trim3 trim4 ibias itest pk_iref
 
 * ---------------------------------------------------------------- bias block
-* pk_bias takes ibias into its cascode master. o1cm stands in for the first stage at
-* its typical level, 0.9 V under the supply.
+* pk_bias takes ibias into its cascode master. o1cm comes from a copy of
+* both stage-1 loads side by side, diode-connected and fed the tail's 13.3
+* times ibias, so that it follows the loads' VSG over the corners as the
+* replica PMOS expects.
 
 vib    ibias  ibd    0
 xbias  vdd 0 en ibd o1cm ref ntail vbias vrep vrep pk_bias
-bo1cm  o1cm   0      v = max(v(vdd) - 0.9, 0)
+xo1cm  o1cm o1cm vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=192 nf=12
++ ad=27.84 as=32.48 pd=195.48 ps=228.06 nrd=0.0015 nrs=0.0015 sa=0 sb=0 sd=0 mult=1
+fo1cm  o1cm   0      vib 13.333
 vref   rsrc   0      {vref}
 rref   rsrc   ref    1k
 

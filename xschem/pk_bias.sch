@@ -20,7 +20,7 @@ C {ipin.sym} -400 -280 0 0 {name=p10 lab=sense}
 T {the reference current enters at ncas; rep and sense are joined one level up, where a loop-gain bench breaks them} -400 -240 0 0 0.2 0.2 {}
 
 T {self-biased cascode master} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=R1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l1 lab=ncas}
 C {lab_pin.sym} 0 -70 0 1 {name=l2 lab=ntail}
 C {lab_pin.sym} -20 -100 0 0 {name=l3 lab=vss}
@@ -63,7 +63,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l25 lab=ncas}
 C {lab_pin.sym} 20 630 0 1 {name=l26 lab=rs}
 C {lab_pin.sym} 20 600 0 1 {name=l27 lab=vss}
 T {half of a stage-2 cascode, single fingers} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M7[11:0] L=0.5 W=4.9 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M7[11:0] L=0.5 W=5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 770 0 1 {name=l28 lab=rs}
 C {lab_pin.sym} -20 800 0 0 {name=l29 lab=vbias}
 C {lab_pin.sym} 20 830 0 1 {name=l30 lab=vss}
