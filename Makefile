@@ -139,7 +139,7 @@ model-corners: netlist layout
 # them with the scripts in doc/plots.
 .PHONY: plots
 plots: netlist layout
-	command -v gnuplot >/dev/null || apt-get install -y gnuplot-nox
+	command -v gnuplot >/dev/null || apt-get install -y --no-install-recommends gnuplot-nox
 	tclsh scripts/plots.tcl
 
 clean:

@@ -37,7 +37,7 @@ xckp   kicks outp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xckn   kicks outn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 .option interp
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(ref)
 
 * ---------------------------------------------------------------- runs
 .control
@@ -79,6 +79,14 @@ let delta = cm - tran2.cm
 setscale time
 set wr_singlescale
 wrdata cmstep_kicks.txt delta
+
+* plot data: the step less ref, with and without the ripple of the run
+* without the step
+setplot tran2
+let plot_step = cm - v(ref)
+let plot_clean = plot_step - (tran1.cm - tran1.v(ref))
+set wr_vecnames
+wrdata plot_cmstep.txt plot_step plot_clean
 .endc
 
 .end

@@ -57,7 +57,7 @@ xin    vinp vinn 0 pk_level difference=0
 xref   ref 0 pk_ref
 
 .csparam ref_level = {vref}
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(en) v(hold) v(ref)
 
 * ---------------------------------------------------------------- settling
 * The common mode is averaged over each clock period from the start of the
@@ -92,6 +92,10 @@ while k < 100
 end
 let final_mv = (final - ref_level)*1000
 let settle_us = settle*1e6
+let plot_cm = cm
+set wr_singlescale
+set wr_vecnames
+wrdata plot_startup_ramp.txt plot_cm v(en) v(ref)
 echo "cm_final_mv_1 = $&final_mv"
 echo "cm_settle_us_1 = $&settle_us"
 if abs(final - ref_level) > 15m
@@ -133,6 +137,8 @@ while k < 100
 end
 let final_mv = (final - ref_level)*1000
 let settle_us = settle*1e6
+let plot_cm = cm
+wrdata plot_startup_low.txt plot_cm v(hold) v(ref)
 echo "cm_final_mv_0 = $&final_mv"
 echo "cm_settle_us_0 = $&settle_us"
 if abs(final - ref_level) > 15m

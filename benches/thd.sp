@@ -26,7 +26,7 @@ xsine   vinp vinn 0 pk_sine amplitude=0.2055 frequency=234.375k
 xref    ref 0 pk_ref
 xpins   en ten t0 t1 t2 t3 t4 itest 0 pk_pins code={code}
 
-.save v(outp) v(outn) v(vdd) i(vdd)
+.save v(outp) v(outn) v(vdd) i(vdd) v(p1) v(p2) v(ref)
 
 * ---------------------------------------------------------------- run
 * Data are kept from 1.2 us, the start of the 128 periods measured. Every
@@ -44,13 +44,24 @@ meas tran supply_power_average avg supply_power from=1.2u to=14u
 let power = 1000*supply_power_average
 echo "power_mw = $&power"
 
-linearize v(outp) v(outn)
+linearize v(outp) v(outn) v(ref)
 let output_difference = v(outp) - v(outn)
 let sample_value = output_difference[1,128]
 let sample_time = time[1,128]
 setscale sample_time
 set wr_singlescale
 wrdata thd_samples.txt sample_value
+
+* plot data: both outputs and ref at the sampling instants, and the output
+* with the phases over the whole record
+let plot_outp = v(outp)[1,128]
+let plot_outn = v(outn)[1,128]
+let plot_ref = v(ref)[1,128]
+set wr_vecnames
+wrdata plot_samples.txt plot_outp plot_outn plot_ref
+setplot tran1
+let plot_difference = v(outp) - v(outn)
+wrdata plot_amplify.txt plot_difference v(p1) v(p2)
 .endc
 
 .end

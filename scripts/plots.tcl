@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# plots.tcl   datasheet plots from reruns of thd, cmstep and startup
+# plots.tcl   datasheet plots from the thd, cmstep and startup runs
 # ----------------------------------------------------------------------------
 
 set plots_folder [file dirname [file normalize [info script]]]
@@ -13,51 +13,8 @@ namespace eval plots {
     variable benches   {thd cmstep startup}
     variable out       build/plots
     variable scripts   doc/plots
-    variable tolerance 1e-6
     variable largest   100000
     variable number    $wrdata::number
-
-    # Lines added to each bench's run.sp for its rerun. The new vectors are
-    # written from the bench's own transient plots, named in the order the
-    # deck runs them. The thd samples are read on the deck's own 100 ns
-    # grid, so they fall on its sampling instants.
-    variable saves
-    variable writes
-    set saves(thd) {v(p1) v(p2) v(ref)}
-    set writes(thd) {
-        "setplot tran1"
-        "let plot_difference = v(outp) - v(outn)"
-        "set wr_singlescale"
-        "set wr_vecnames"
-        "wrdata plot_amplify.txt plot_difference v(p1) v(p2)"
-        "linearize v(outp) v(outn) v(ref)"
-        "let plot_outp = v(outp)[1,128]"
-        "let plot_outn = v(outn)[1,128]"
-        "let plot_ref = v(ref)[1,128]"
-        "let plot_time = time[1,128]"
-        "setscale plot_time"
-        "wrdata plot_samples.txt plot_outp plot_outn plot_ref"
-    }
-    set saves(cmstep) {v(ref)}
-    set writes(cmstep) {
-        "setplot tran2"
-        "let plot_step = cm - v(ref)"
-        "let plot_no_step = tran1.cm - tran1.v(ref)"
-        "set wr_singlescale"
-        "set wr_vecnames"
-        "wrdata plot_cmstep.txt plot_step plot_no_step"
-    }
-    set saves(startup) {v(en) v(hold) v(ref)}
-    set writes(startup) {
-        "set wr_singlescale"
-        "set wr_vecnames"
-        "setplot tran1"
-        "let plot_cm = cm"
-        "wrdata plot_startup_ramp.txt plot_cm v(en) v(ref)"
-        "setplot tran2"
-        "let plot_cm = cm"
-        "wrdata plot_startup_low.txt plot_cm v(hold) v(ref)"
-    }
 }
 
 # ---------------------------------------------------------------- data files
@@ -158,7 +115,7 @@ proc plots::spectrum {values} {
 # Rows {instant common_mode_less_ref_mv difference_v} from the outputs and
 # ref at the sampling instants, counted from 1.
 proc plots::sampled_common_mode {path count} {
-    lassign [read_columns $path {plot_time plot_outp plot_outn plot_ref}] times outp outn ref
+    lassign [read_columns $path {sample_time plot_outp plot_outn plot_ref}] times outp outn ref
     if {[llength $times] != $count} {
         error "$path holds [llength $times] samples, expected $count"
     }
@@ -251,71 +208,7 @@ proc plots::window {times values start before after} {
     return $rows
 }
 
-# ---------------------------------------------------------------- deck copy
-
-# The deck text with .save lines for nodes added ahead of .control and
-# lines added ahead of .endc. The deck must hold one control block.
-proc plots::extend_deck {text nodes lines} {
-    set deck_lines [split $text "\n"]
-    set control [lsearch -all -regexp $deck_lines {^\s*\.control\s*$}]
-    set end     [lsearch -all -regexp $deck_lines {^\s*\.endc\s*$}]
-    if {[llength $control] != 1 || [llength $end] != 1 || [lindex $end 0] < [lindex $control 0]} {
-        error "deck holds [llength $control] .control and [llength $end] .endc lines, expected one each in order"
-    }
-    set control [lindex $control 0]
-    set end [lindex $end 0]
-    set added_saves {}
-    if {[llength $nodes] > 0} {
-        set added_saves [list ".save [join $nodes { }]"]
-    }
-    return [join [concat \
-        [lrange $deck_lines 0 [expr {$control - 1}]] \
-        $added_saves \
-        [lrange $deck_lines $control [expr {$end - 1}]] \
-        $lines \
-        [lrange $deck_lines $end end]] "\n"]
-}
-
 # ---------------------------------------------------------------- figures
-
-# Figures a bench printed in an ngspice log, as a dict.
-proc plots::log_figures {path} {
-    variable number
-    if {![file isfile $path]} {
-        error "no log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set figures [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value]} {
-            if {![regexp $number $value]} {
-                error "$path: figure $name is '$value'"
-            }
-            dict set figures $name $value
-        }
-    }
-    if {[dict size $figures] == 0} {
-        error "$path holds no figures"
-    }
-    return $figures
-}
-
-# Every figure of the rerun must equal signoff's, so the plots show the run
-# that signoff judged.
-proc plots::compare_figures {bench signoff_figures rerun_figures} {
-    variable tolerance
-    if {[lsort [dict keys $signoff_figures]] ne [lsort [dict keys $rerun_figures]]} {
-        error "$bench rerun printed [lsort [dict keys $rerun_figures]], signoff's run [lsort [dict keys $signoff_figures]]"
-    }
-    dict for {name value} $signoff_figures {
-        set again [dict get $rerun_figures $name]
-        if {abs($again - $value) > $tolerance * max(abs($value), 1e-3)} {
-            error "$bench rerun gave $name = $again, signoff's run $value"
-        }
-    }
-}
 
 proc plots::summary_figure {summaries bench name} {
     variable number
@@ -357,55 +250,6 @@ proc plots::run_folder {bench} {
     variable out
     variable corner
     return [file join $out signoff spec $bench $corner]
-}
-
-# Copies the bench's run folder, extends its deck and starts ngspice on it
-# with signoff's start-up file. Returns the open pipe.
-proc plots::start_rerun {bench} {
-    variable out
-    variable saves
-    variable writes
-
-    set from [run_folder $bench]
-    set to [file normalize [file join $out rerun $bench]]
-    file delete -force $to
-    file mkdir $to
-    foreach name {run.sp cells.spice} {
-        if {![file isfile [file join $from $name]]} {
-            error "no [file join $from $name]"
-        }
-    }
-    file copy [file join $from cells.spice] $to
-    set channel [open [file join $from run.sp] r]
-    set deck [read $channel]
-    close $channel
-    set channel [open [file join $to run.sp] w]
-    puts -nonewline $channel [extend_deck $deck $saves($bench) $writes($bench)]
-    close $channel
-
-    set init [file normalize [file join $out signoff spice]]
-    if {![file isfile [file join $init .spiceinit]]} {
-        error "no signoff start-up file in $init"
-    }
-    puts "---- rerun of $bench in $to"
-    set script "cd [list $to] && SPICE_USERINIT_DIR=[list $init] ngspice -b run.sp >run.log 2>&1"
-    return [open |[list sh -c $script] r]
-}
-
-# Waits for a rerun, then checks its figures against the deck's own in
-# signoff's run. A post-script's figures are not the deck's and are left out.
-proc plots::finish_rerun {bench channel} {
-    variable out
-    if {[catch {close $channel} message]} {
-        error "$bench rerun failed: $message (see [file join $out rerun $bench run.log])"
-    }
-    set rerun [file join $out rerun $bench]
-    set rerun_figures [log_figures [file join $rerun run.log]]
-    set signoff_figures [dict filter [log_figures [file join [run_folder $bench] run.log]] \
-        script {name value} {dict exists $rerun_figures $name}]
-    compare_figures $bench $signoff_figures $rerun_figures
-    puts "$bench rerun: $rerun_figures"
-    return $rerun
 }
 
 # ---------------------------------------------------------------- captions
@@ -455,15 +299,9 @@ proc plots::main {} {
     }
     file mkdir [file join $out data]
     set summaries [signoff_runs]
-
-    # Two ngspice runs at once at most, the long cmstep rerun beside the
-    # other two.
-    set cmstep_channel [start_rerun cmstep]
-    set channel [start_rerun thd]
-    set thd_folder [finish_rerun thd $channel]
-    set channel [start_rerun startup]
-    set startup_folder [finish_rerun startup $channel]
-    set cmstep_folder [finish_rerun cmstep $cmstep_channel]
+    set thd_folder     [run_folder thd]
+    set cmstep_folder  [run_folder cmstep]
+    set startup_folder [run_folder startup]
 
     set run "signoff sim at $corner, extracted pk_core, design of commit [revision]; make plots"
     set data [file join $out data]
@@ -475,11 +313,11 @@ proc plots::main {} {
     draw thd_spectrum [file join $data thd_spectrum.dat] \
         [format "thd at %s: spectrum of the 128 output samples, THD %.1f dB" $corner $thd_db] $run
 
-    # common mode at the same instants, from the rerun
+    # common mode at the same instants
     set rows [sampled_common_mode [file join $thd_folder plot_samples.txt] [llength $samples]]
     foreach row $rows sample $samples {
         if {abs([lindex $row 2] - $sample) > 1e-5} {
-            error "rerun sample [lindex $row 2] V differs from signoff's $sample V"
+            error "plot sample [lindex $row 2] V differs from the THD sample $sample V"
         }
     }
     write_data [file join $data thd_common_mode.dat] [list $rows]
@@ -491,7 +329,7 @@ proc plots::main {} {
     # amplify phase of the largest sample
     lassign [read_columns [file join $thd_folder plot_amplify.txt] {time plot_difference v(p1) v(p2)}] \
         times differences p1 p2
-    lassign [read_columns [file join $thd_folder plot_samples.txt] {plot_time plot_outp plot_outn plot_ref}] \
+    lassign [read_columns [file join $thd_folder plot_samples.txt] {sample_time plot_outp plot_outn plot_ref}] \
         sample_times
     lassign [largest_amplify [phases $times $p1 $p2] $sample_times $samples] span point
     lassign $span start end
@@ -506,22 +344,22 @@ proc plots::main {} {
     write_data [file join $data amplify_phase.dat] \
         [list $rows [list [list [format %.4f [expr {1e9 * $sample_time}]] $sample_value]]]
     draw amplify_phase [file join $data amplify_phase.dat] \
-        "thd at $corner: outp - outn over the amplify phase of its largest sample" "$run, deck rerun"
+        "thd at $corner: outp - outn over the amplify phase of its largest sample" $run
 
     # common-mode step, ripple removed by the run without the step
-    lassign [read_columns [file join $cmstep_folder plot_cmstep.txt] {time plot_step plot_no_step}] \
-        times step still
+    lassign [read_columns [file join $cmstep_folder plot_cmstep.txt] {time plot_step plot_clean}] \
+        times step clean
     set rows {}
-    foreach time $times with $step without $still {
+    foreach time $times with $step without $clean {
         if {$time >= 3.0e-6 && $time <= 5.5e-6} {
             lappend rows [list [format %.5f [expr {1e6 * $time}]] [format %.4f [expr {1000.0 * $with}]] \
-                [format %.4f [expr {1000.0 * ($with - $without)}]]]
+                [format %.4f [expr {1000.0 * $without}]]]
         }
     }
     write_data [file join $data cm_step.dat] [list $rows]
     draw cm_step [file join $data cm_step.dat] \
         [format "cmstep at %s: 50 mV step on ref at 3.5 us, ringing %.2f %%" $corner \
-            [summary_figure $summaries cmstep ringing_pct]] "$run, deck rerun"
+            [summary_figure $summaries cmstep ringing_pct]] $run
 
     # start-up, both cases from their own start
     lassign [read_columns [file join $startup_folder plot_startup_ramp.txt] {time plot_cm v(en) v(ref)}] \
@@ -533,7 +371,7 @@ proc plots::main {} {
     write_data [file join $data cm_startup.dat] [list $ramp $low]
     draw cm_startup [file join $data cm_startup.dat] \
         [format "startup at %s: output common mode, settled within 5 mV after %.2f us" $corner \
-            [summary_figure $summaries startup cm_settle_us]] "$run, deck rerun" \
+            [summary_figure $summaries startup cm_settle_us]] $run \
         "ref=[lindex $ramp_ref end]"
 }
 

@@ -62,41 +62,7 @@ foreach {case reason} {
     report read_$case $problems
 }
 
-# ---------------------------------------------------------------- reruns
-
-set problems {}
-set deck "title\n.save v(a)\n.control\ntran 1n 1u\n.endc\n.end"
-set extended [split [plots::extend_deck $deck {v(b) v(c)} {"wrdata x.txt v(b)"}] "\n"]
-check_equal "extended deck" $extended \
-    [list title ".save v(a)" ".save v(b) v(c)" .control "tran 1n 1u" "wrdata x.txt v(b)" .endc .end] problems
-check_fails "no control block" {plots::extend_deck "title\n.end" {} {}} problems
-check_fails "two control blocks" {
-    plots::extend_deck "t\n.control\n.endc\n.control\n.endc\n.end" {} {}
-} problems
-check_fails "reversed control block" {plots::extend_deck "t\n.endc\n.control\n.end" {} {}} problems
-report extend_deck $problems
-
-set problems {}
-if {[catch {plots::log_figures [file join $cases plots_run.log]} figures]} {
-    lappend problems "log failed: $figures"
-} else {
-    check_equal "figure names" [dict keys $figures] \
-        {step_final_mv ringing_pct kick_p1_mv kick_p1_pct kick_p2_mv kick_p2_pct} problems
-    check_near "kick_p2_pct" [dict get $figures kick_p2_pct] 0.266007 problems
-    if {[catch {plots::compare_figures cmstep $figures $figures} message]} {
-        lappend problems "same figures differ: $message"
-    }
-    check_fails "moved figure" {
-        plots::compare_figures cmstep $figures [dict replace $figures kick_p2_pct 0.27]
-    } problems
-    check_fails "lost figure" {
-        plots::compare_figures cmstep $figures [dict remove $figures ringing_pct]
-    } problems
-}
-check_fails "nan figure"  {plots::log_figures [file join $cases plots_run_nan.log]} problems
-check_fails "no figures"  {plots::log_figures [file join $cases plots_run_none.log]} problems
-check_fails "no log"      {plots::log_figures [file join $cases plots_run_missing.log]} problems
-report figures $problems
+# ---------------------------------------------------------------- figures
 
 set problems {}
 set summaries {{cmstep tt: step_final=0.049787, period=0.0088938..0.049782, ringing_pct=0, kick_p2_pct=0.26601}}
