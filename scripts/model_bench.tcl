@@ -92,6 +92,11 @@ echo "closure_v = $&closure"
 # reaches the OTA inputs through Cf with Cs, the input capacitance and the
 # wiring against it.
 
+# The nulling zero holds the phase near -90 degrees up to the unity-gain
+# frequency, so the second pole is read from the phase at two to three
+# times it.
+set pole_multiples {2 2.5 3}
+
 set openloop_deck [join [list \
     "model: open-loop gain, poles and feedback factor, amplify phase" \
     $cells $amplify_phase \
@@ -114,6 +119,12 @@ set openloop_deck [join [list \
     "echo \"a0_db = \$&a0_db\"" \
     "echo \"unity_hz = \$&unity_hz\"" \
     "echo \"unity_phase_deg = \$&unity_phase_deg\"" \
+    {*}[concat {*}[lmap multiple $pole_multiples {
+        set name phase_[string map {. _} $multiple]
+        list "let at_frequency = $multiple*unity_hz" \
+             "meas ac $name find phase_deg at=\$&at_frequency" \
+             "echo \"phase_deg = $multiple \$&$name\""
+    }]] \
     ".endc" \
     ".end"] \n]
 
@@ -176,6 +187,56 @@ set sample_noise_deck [join [list \
     ".endc" \
     ".end"] \n]
 
+# ---------------------------------------------------------------- sampling network
+# The sample phase at a set of DC input levels, the 1 kohm source a side
+# into the input switches and Cs, with the top plates at the OTA inputs in
+# unity-gain reset. The phase of the stored difference at 1 MHz gives the
+# network's delay at each level. The switch resistance moves with the
+# level, so the sample's delay does, which makes distortion that grows
+# with the input frequency. Each level has its own alter, op and ac,
+# because alter inside a loop does nothing. The two halves are mirrored,
+# so the delay is even in the level and positive levels suffice.
+
+set sample_levels {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5}
+
+set sampling_lines {}
+foreach level $sample_levels {
+    lappend sampling_lines \
+        "alter vsp dc = [expr {0.9 + $level / 2.0}]" \
+        "alter vsn dc = [expr {0.9 - $level / 2.0}]" \
+        "op" \
+        "let closure = abs(v(ctlset) - v(xdut.ctrl))" \
+        "echo \"closure_v = \$&closure\"" \
+        "ac lin 1 1meg 1meg" \
+        "let stored = v(inp) - v(xload.bp) - v(inn) + v(xload.bn)" \
+        "let delay = cph(-stored)/(-2*pi*frequency)" \
+        "echo \"sample_delay_s = $level \$&delay\"" \
+        "destroy all"
+}
+
+set sampling_deck [join [list \
+    "model: delay of the sampling network against input level, sample phase" \
+    $cells \
+    "vdd    vdd   0 {vdd}" \
+    "vwell  well  0 0.9" \
+    "xpins  en ten t0 t1 t2 t3 t4 itest 0 pk_pins code=$code" \
+    "xhold  p1 p1b p2 p2b p1e p1eb 0 pk_hold phase=1" \
+    "xref   ref 0 pk_ref" \
+    "vsp    sp 0 dc 0.9 ac 0.5" \
+    "vsn    sn 0 dc 0.9 ac -0.5" \
+    "rsp    sp vinp 1k" \
+    "rsn    sn vinn 1k" \
+    "xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top" \
+    "xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load" \
+    "bctl   ctlset 0 v = v(xdut.vbias) + (v(outp) + v(outn))/2 - v(ref)" \
+    "lctl   ctlset xdut.ctrl 1e12" \
+    ".nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-0.9}" \
+    ".control" \
+    "set num_threads=1" \
+    {*}$sampling_lines \
+    ".endc" \
+    ".end"] \n]
+
 # ---------------------------------------------------------------- swing sweep
 # The gain stage on the 10 MHz clock with DC levels, read at the sampling
 # instant, so that the fit holds the transfer that the THD signal meets,
@@ -188,26 +249,38 @@ set sample_noise_deck [join [list \
 # the output saturation, and the slope of their steps between a quarter
 # and two thirds of the value at the end of the amplify phase is the slew
 # rate.
+#
+# Every amplify phase of a level is read, difference and common mode, for
+# the common-mode memory. After the sweep one level is held while ref
+# steps by 50 mV, and the difference against the common mode at those
+# instants is the differential path's sensitivity to its common mode.
 
 set levels    {0 0.15 -0.15 0.2 -0.2 0.3 -0.3 0.35 -0.35 0.4 -0.4 0.425 -0.425 0.45 -0.45 0.9 -0.9}
 # period of pk_clocks
 set period_ns 100.0
 
+# held level, its length and the period of the ref step, in periods
+set coupling_level   0.4
+set coupling_periods 10
+set coupling_step    3
+
 proc sweep_deck {} {
-    global cells levels period_ns code
+    global cells levels period_ns code coupling_level coupling_periods coupling_step
     set start_ns [expr {5.6 * $period_ns}]
     set hold_ns  [expr {3.0 * $period_ns}]
     set points "0 0"
     set index 0
-    foreach level $levels {
+    foreach level [concat $levels [list $coupling_level]] {
         set time [expr {$start_ns + $index * $hold_ns}]
         append points [format " %gn %s %gn %s" $time [lindex $points end] [expr {$time + 1}] $level]
         incr index
     }
-    set count   [llength $levels]
-    set stop_us [expr {($start_ns + $count * $hold_ns) / 1000.0}]
-    set rise_ns [expr {$start_ns + ($count - 2) * $hold_ns + 0.9 * $period_ns + 3.8}]
-    set fall_ns [expr {$rise_ns + $hold_ns}]
+    set count    [llength $levels]
+    set coupling [expr {$start_ns + $count * $hold_ns}]
+    set step_ns  [expr {$coupling + $coupling_step * $period_ns}]
+    set stop_us  [expr {($coupling + ($coupling_periods + 0.6) * $period_ns) / 1000.0}]
+    set rise_ns  [expr {$start_ns + ($count - 2) * $hold_ns + 0.9 * $period_ns + 3.8}]
+    set fall_ns  [expr {$rise_ns + $hold_ns}]
     set slew_lines {}
     foreach {name at} [list rise $rise_ns fall $fall_ns] {
         lappend slew_lines \
@@ -228,7 +301,8 @@ proc sweep_deck {} {
         "xdut   vdd 0 en ten t0 t1 t2 t3 t4 itest inp inn outp outn ref p1 p2 pk_top" \
         "xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load" \
         "xclocks p1 p1b p2 p2b p1e p1eb 0 pk_clocks" \
-        "xref   ref 0 pk_ref" \
+        "vref   sref 0 pwl(0 {vref} ${step_ns}n {vref} [expr {$step_ns + 0.3}]n {vref + 0.05})" \
+        "rref   sref ref 1k" \
         "vlevel level 0 pwl($points)" \
         "bp     sp 0 v = 0.9 + v(level)/2" \
         "bn     sn 0 v = 0.9 - v(level)/2" \
@@ -239,11 +313,28 @@ proc sweep_deck {} {
         "set num_threads=1" \
         "tran 0.2n ${stop_us}u 0 0.2n" \
         "let difference = v(outp) - v(outn)" \
+        "let cm = (v(outp) + v(outn))/2" \
         "let k = 0" \
         "while k < $count" \
         "  let instant = [expr {$start_ns + 2.4 * $period_ns}]n + k*${hold_ns}n" \
         "  meas tran sampled find difference at=\$&instant" \
         "  echo \"swing_v = \$&sampled\"" \
+        "  let k = k + 1" \
+        "end" \
+        "let k = 0" \
+        "while k < [expr {3 * $count}]" \
+        "  let instant = [expr {$start_ns + 1.4 * $period_ns}]n + k*${period_ns}n" \
+        "  meas tran sampled find difference at=\$&instant" \
+        "  meas tran sampled_cm find cm at=\$&instant" \
+        "  echo \"instant_v = \$&sampled \$&sampled_cm\"" \
+        "  let k = k + 1" \
+        "end" \
+        "let k = 0" \
+        "while k < $coupling_periods" \
+        "  let instant = [expr {$coupling + 1.4 * $period_ns}]n + k*${period_ns}n" \
+        "  meas tran sampled find difference at=\$&instant" \
+        "  meas tran sampled_cm find cm at=\$&instant" \
+        "  echo \"coupling_v = \$&sampled \$&sampled_cm\"" \
         "  let k = k + 1" \
         "end" \
         {*}$slew_lines \
@@ -327,17 +418,22 @@ proc read_file {path} {
     return $text
 }
 
-# Starts ngspice on a deck in the background, in the run folder.
+# Starts ngspice on a deck in the background, in the run folder. The
+# channel turns readable when the run ends.
 proc start {name text} {
     global folder running
     write_file [file join $folder $name.sp] $text
-    set running($name) [open "|ngspice -b $name.sp >& $name.log" w]
+    set channel [open "|sh -c {exec ngspice -b $name.sp > $name.log 2>&1}" r]
+    set running($name) $channel
+    fileevent $channel readable [list ended $name]
 }
 
-# Waits for a run to end. close raises the error of a non-zero exit.
-proc finish {name} {
-    global folder running ngspice_errors
+# Collects an ended run and starts the next deck of the queue. close
+# raises the error of a non-zero exit.
+proc ended {name} {
+    global folder running ngspice_errors logs queue
     set channel $running($name)
+    fileevent $channel readable {}
     unset running($name)
     if {[catch {close $channel} message]} {
         fail "ngspice failed on $name.sp: $message"
@@ -346,25 +442,38 @@ proc finish {name} {
     if {[regexp -line $ngspice_errors $log line]} {
         fail "ngspice reported on $name.sp: [string trim $line]"
     }
-    return $log
+    set logs($name) $log
+    incr ::ended_count
+    if {[llength $queue] > 0} {
+        set queue [lassign $queue next text]
+        start $next $text
+    }
 }
 
 array set running {}
+array set logs {}
 cd $folder
 
-# two runs at a time, the two long ones first
-start thd [thd_deck]
-start sweep [sweep_deck]
-set thd_log [finish thd]
-start openloop $openloop_deck
-set openloop_log [finish openloop]
-start noise $noise_deck
-set noise_log [finish noise]
-start sample_noise $sample_noise_deck
-set sample_noise_log [finish sample_noise]
-start cmstep $cmstep_deck
-set cmstep_log [finish cmstep]
-set sweep_log [finish sweep]
+# two runs at a time, the longest first
+set queue [list \
+    thd          [thd_deck] \
+    sweep        [sweep_deck] \
+    cmstep       $cmstep_deck \
+    openloop     $openloop_deck \
+    noise        $noise_deck \
+    sample_noise $sample_noise_deck \
+    sampling     $sampling_deck]
+foreach slot {1 2} {
+    set queue [lassign $queue name text]
+    start $name $text
+}
+set ended_count 0
+while {[array size running] > 0} {
+    vwait ended_count
+}
+foreach name {thd sweep cmstep openloop noise sample_noise sampling} {
+    set ${name}_log $logs($name)
+}
 
 # ---------------------------------------------------------------- fit
 
@@ -390,7 +499,20 @@ if {[catch {
     set unity_deg  [::pk_fit::figure $openloop_log unity_phase_deg]
     set margin_deg [expr {180.0 + $unity_deg}]
     set a0         [expr {pow(10.0, $a0_db / 20.0)}]
-    set pole2_hz   [::pk_fit::second_pole $a0 $unity_hz $margin_deg]
+    set phases     [::pk_fit::rows $openloop_log phase_deg 2]
+    if {[llength $phases] != [llength $pole_multiples]} {
+        error "openloop printed [llength $phases] phases, expected [llength $pole_multiples]"
+    }
+    set pole2_hz   [::pk_fit::second_pole $a0 $unity_hz [concat {*}[lmap row $phases {
+        list [expr {[lindex $row 0] * $unity_hz}] [lindex $row 1]
+    }]]]
+
+    check_closures sampling $sampling_log
+    set delays     [::pk_fit::rows $sampling_log sample_delay_s 2]
+    if {[llength $delays] != [llength $sample_levels]} {
+        error "sampling printed [llength $delays] delays, expected [llength $sample_levels]"
+    }
+    set sampling   [::pk_fit::sample_delay $delays]
 
     set beta       [::pk_fit::figure $openloop_log beta]
     # The test load drives the stage inverting (outp falls as vinp rises),
@@ -398,8 +520,6 @@ if {[catch {
     set swings     [lmap {line value} [regexp -all -inline -line {^swing_v = (\S+)$} $sweep_log] {
         expr {-double($value)}
     }]
-    set transfer   [::pk_fit::stage_transfer $levels $swings $beta 2.0 0.5]
-    set static     [::pk_fit::compression $transfer 0.95]
     set v_high     [tcl::mathfunc::max {*}[lrange $swings end-1 end]]
     set v_low      [tcl::mathfunc::min {*}[lrange $swings end-1 end]]
 
@@ -413,6 +533,43 @@ if {[catch {
     set cm_decay   [::pk_fit::decay $left]
     set cm_gain    [expr {1.0 - [::pk_fit::settled $left $cm_decay] / 50.0}]
     set cm_tau_ns  [expr {-100.0 / log($cm_decay)}]
+
+    # common-mode memory, from every amplify phase of the levels that do
+    # not overdrive the stage
+    set instants   [::pk_fit::rows $sweep_log instant_v 2]
+    if {[llength $instants] != 3 * [llength $levels]} {
+        error "sweep printed [llength $instants] instants, expected [expr {3 * [llength $levels]}]"
+    }
+    set driven     [expr {3 * ([llength $levels] - 2)}]
+    set memory_fit [::pk_fit::kick_memory \
+        [lmap row [lrange $instants 0 $driven-1] {expr {-[lindex $row 0]}}] \
+        [lmap row [lrange $instants 0 $driven-1] {lindex $row 1}] $cm_decay]
+
+    # The first two instants of the held level still carry the overdrive
+    # before it.
+    set coupled    [lrange [::pk_fit::rows $sweep_log coupling_v 2] 2 end]
+    if {[llength $coupled] != $coupling_periods - 2} {
+        error "sweep printed [expr {[llength $coupled] + 2}] coupling instants, expected $coupling_periods"
+    }
+    set coupled_output [expr {-[tcl::mathfunc::max {*}[lmap row $coupled {lindex $row 0}]]}]
+    set cm_coupling [::pk_fit::cm_coupling [lmap row $coupled {
+        list [expr {$beta * (2.0 * $coupling_level + [lindex $row 0])}] [lindex $row 1]
+    }] $coupled_output]
+
+    # The static transfer is fitted without the gain that the common-mode
+    # memory moved at each reading, the second instant of each level. The
+    # overdrive levels come last, so the rows keep the order of the levels.
+    set states     [dict get $memory_fit states]
+    set memory     [dict get $memory_fit memory]
+    set transfer   {}
+    set index      0
+    foreach row [::pk_fit::stage_transfer $levels $swings $beta 2.0 0.5] {
+        lassign $row output input
+        set shift [expr {$memory * [lindex $states [expr {3 * $index + 1}]]}]
+        lappend transfer [list $output [expr {$input - $cm_coupling * $shift * $output}]]
+        incr index
+    }
+    set static     [::pk_fit::compression $transfer 0.95]
 
     set density_nv [::pk_fit::figure $noise_log input_density_nv]
     set noise_uv   [::pk_fit::figure $noise_log output_noise_uv]
@@ -438,24 +595,32 @@ set range_db     [expr {20.0 * log10($full_scale / (2.0 * sqrt(2.0)) / ($sample_
 # transient is noiseless too.
 
 set parameters [list \
-    fit_a0       [dict get $static a0] \
-    fit_k2       [dict get $static k2] \
-    fit_k3       [dict get $static k3] \
-    fit_k5       [dict get $static k5] \
-    fit_k7       [dict get $static k7] \
-    fit_f_unity  $unity_hz \
-    fit_f_pole2  $pole2_hz \
-    fit_slew     $slew \
-    fit_v_high   $v_high \
-    fit_v_low    $v_low \
-    fit_beta     $beta \
-    fit_cm_gain  $cm_gain \
-    fit_cm_decay $cm_decay \
-    fit_v_noise  0.0]
+    fit_a0          [dict get $static a0] \
+    fit_k2          [dict get $static k2] \
+    fit_k3          [dict get $static k3] \
+    fit_k5          [dict get $static k5] \
+    fit_k7          [dict get $static k7] \
+    fit_f_unity     $unity_hz \
+    fit_f_pole2     $pole2_hz \
+    fit_slew        $slew \
+    fit_v_high      $v_high \
+    fit_v_low       $v_low \
+    fit_beta        $beta \
+    fit_tau_s0      [dict get $sampling tau0] \
+    fit_tau_s2      [dict get $sampling tau2] \
+    fit_tau_s4      [dict get $sampling tau4] \
+    fit_tau_s6      [dict get $sampling tau6] \
+    fit_tau_s8      [dict get $sampling tau8] \
+    fit_cm_gain     $cm_gain \
+    fit_cm_decay    $cm_decay \
+    fit_cm_kick     [dict get $memory_fit kick] \
+    fit_cm_memory   [dict get $memory_fit memory] \
+    fit_cm_coupling $cm_coupling \
+    fit_v_noise     0.0]
 
 set lines {}
 foreach {name value} $parameters {
-    lappend lines [format "localparam real %-12s = %.9g;" $name $value]
+    lappend lines [format "localparam real %-15s = %.9g;" $name $value]
 }
 write_file [file join $folder pk_model_parameters.svh] [join $lines \n]
 
@@ -482,6 +647,10 @@ puts [format "a0_ac_db = %.3f"           $a0_db]
 puts [format "compression_pct = %.3f"    [expr {100.0 * (1.0 - $gain_at_swing)}]]
 puts [format "ugf_mhz = %.3f"            [expr {$unity_hz / 1e6}]]
 puts [format "pole2_mhz = %.3f"          [expr {$pole2_hz / 1e6}]]
+puts [format "pole2_over_ugf = %.3f"     [expr {$pole2_hz / $unity_hz}]]
+puts [format "margin_deg = %.2f"         $margin_deg]
+puts [format "sample_delay_ns = %.4f"    [expr {1e9 * [dict get $sampling tau0]}]]
+puts [format "sample_delay_change_ps = %.2f" [expr {1e12 * ([::pk_fit::delay_at $sampling 0.4] - [dict get $sampling tau0])}]]
 puts [format "beta = %.4f"               $beta]
 puts [format "slew_v_per_us = %.2f"      $slew]
 puts [format "v_high = %.4f"             $v_high]
@@ -489,6 +658,9 @@ puts [format "v_low = %.4f"              $v_low]
 puts [format "cm_gain = %.4f"            $cm_gain]
 puts [format "cm_decay = %.4f"           $cm_decay]
 puts [format "cm_tau_ns = %.1f"          $cm_tau_ns]
+puts [format "cm_kick_mv = %.3f"         [expr {1e3 * [dict get $memory_fit kick] * 0.8 ** 2}]]
+puts [format "cm_memory_mv = %.3f"       [expr {1e3 * [dict get $memory_fit memory] * 0.8 ** 2}]]
+puts [format "cm_coupling_per_v = %.5f"  $cm_coupling]
 puts [format "vn_100k_nv = %.2f"         $density_nv]
 puts [format "sample_noise_uv = %.2f"    $sample_uv]
 puts [format "dynamic_range_db = %.2f"   $range_db]

@@ -29,6 +29,29 @@ proc ::pk_fit::figure {text name} {
     return [expr {double($value)}]
 }
 
+# Every line "name = number number ..." of a log, as a list of rows with
+# the given count of numbers. No line, or a garbled one, is an error.
+proc ::pk_fit::rows {text name columns} {
+    variable number
+    set rows {}
+    foreach {line fields} [regexp -all -inline -line "^$name = (.*)\$" $text] {
+        set row [regexp -all -inline {\S+} $fields]
+        if {[llength $row] != $columns} {
+            error "$name: expected $columns numbers, got '$fields'"
+        }
+        foreach field $row {
+            if {![regexp $number $field]} {
+                error "$name: '$field' is not a number"
+            }
+        }
+        lappend rows [lmap field $row {expr {double($field)}}]
+    }
+    if {[llength $rows] == 0} {
+        error "no figure $name"
+    }
+    return $rows
+}
+
 # Columns of a wrdata file, as a list of rows of numbers.
 proc ::pk_fit::read_columns {path columns} {
     variable number
@@ -136,20 +159,62 @@ proc ::pk_fit::stage_transfer {levels outputs beta gain overdrive} {
 # ---------------------------------------------------------------- poles
 
 # Second pole of a two-pole amplifier with DC gain a0 that crosses unity at
-# unity_hz with phase margin margin_deg. Above 89 degrees the second pole
-# is beyond the fit's reach, so ten times the unity-gain frequency stands.
-proc ::pk_fit::second_pole {a0 unity_hz margin_deg} {
+# unity_hz, from its phase at frequencies beyond the crossing, given as
+# pairs of frequency and phase in degrees. The first pole stands at
+# unity_hz / sqrt(a0^2 - 1). Past it, each phase leaves an excess e with
+# tan(e) = f / pole2, and 1 / pole2 is fitted to those by least squares.
+proc ::pk_fit::second_pole {a0 unity_hz phases} {
     variable pi
+    variable number
+    if {$a0 <= 1.0} {
+        error "second pole: DC gain $a0 is not above 1"
+    }
+    if {[llength $phases] < 2 || [llength $phases] % 2 != 0} {
+        error "second pole: phases must be pairs of frequency and degrees, got '$phases'"
+    }
     set first [expr {$unity_hz / sqrt($a0 * $a0 - 1.0)}]
-    set left [expr {$margin_deg * $pi / 180.0 - ($pi / 2.0 - atan($unity_hz / $first))}]
-    if {$left <= 0.0} {
-        error "phase margin $margin_deg deg leaves no room for a first pole at $first Hz"
+    set product 0.0
+    set square  0.0
+    foreach {frequency degrees} $phases {
+        if {![regexp $number $frequency] || ![regexp $number $degrees]} {
+            error "second pole: '$frequency $degrees' is not a frequency and a phase"
+        }
+        set excess [expr {-$degrees * $pi / 180.0 - atan($frequency / $first)}]
+        if {$excess <= 0.0 || $excess >= $pi / 2.0} {
+            error "second pole: phase $degrees deg at $frequency Hz leaves no second pole"
+        }
+        set product [expr {$product + $frequency * tan($excess)}]
+        set square  [expr {$square + $frequency ** 2}]
     }
-    set second [expr {$unity_hz * tan($left)}]
-    if {$margin_deg >= 89.0 || $second > 10.0 * $unity_hz} {
-        return [expr {10.0 * $unity_hz}]
+    return [expr {$square / $product}]
+}
+
+# ---------------------------------------------------------------- sampling network
+
+# Delay of the sampling network against the differential input level,
+# even in the level because the halves are mirrored, tau(v) = tau0 +
+# tau2 v^2 + tau4 v^4 + tau6 v^6 + tau8 v^8, from rows of level and delay.
+# At the slow corners the delay has a sharp peak just off mid-rail, which
+# lower powers smooth away.
+proc ::pk_fit::sample_delay {rows} {
+    set levels {}
+    set delays {}
+    foreach row $rows {
+        lassign $row level delay
+        if {$delay <= 0.0} {
+            error "sampling network: delay $delay s at $level V is not positive"
+        }
+        lappend levels $level
+        lappend delays $delay
     }
-    return $second
+    lassign [series $levels $delays {0 2 4 6 8}] tau0 tau2 tau4 tau6 tau8
+    return [dict create tau0 $tau0 tau2 $tau2 tau4 $tau4 tau6 $tau6 tau8 $tau8]
+}
+
+proc ::pk_fit::delay_at {fit v} {
+    dict with fit {
+        return [expr {$tau0 + $tau2 * $v ** 2 + $tau4 * $v ** 4 + $tau6 * $v ** 6 + $tau8 * $v ** 8}]
+    }
 }
 
 # ---------------------------------------------------------------- common mode
@@ -195,3 +260,57 @@ proc ::pk_fit::settled {errors decay} {
     set step [expr {double([lindex $errors end-1]) - $last}]
     return [expr {$last - $step * $decay / (1.0 - $decay)}]
 }
+
+# The output common mode at successive sampling instants, against the
+# output difference v at each. Each amplify step kicks the common mode by
+# a share of v^2 that is still there at its sampling instant, and the
+# refreshes carry a memory of past kicks, s(n) = decay s(n-1) +
+# (1 - decay) v(n-1)^2. Fitted as cm(n) = offset + kick v(n)^2 + memory s(n)
+# + start decay^n, where the last term is what is left of the start-up.
+proc ::pk_fit::kick_memory {outputs cms decay} {
+    if {[llength $outputs] != [llength $cms]} {
+        error "common-mode memory: [llength $cms] common-mode readings for [llength $outputs] outputs"
+    }
+    if {[llength $outputs] < 6} {
+        error "common-mode memory: [llength $outputs] readings"
+    }
+    if {$decay <= 0.0 || $decay >= 1.0} {
+        error "common-mode memory: decay $decay is not between 0 and 1"
+    }
+    set memory 0.0
+    set previous 0.0
+    set left 1.0
+    set matrix {}
+    set states {}
+    foreach output $outputs {
+        set memory [expr {$decay * $memory + (1.0 - $decay) * $previous ** 2}]
+        lappend matrix [list 1.0 [expr {$output ** 2}] $memory $left]
+        lappend states $memory
+        set previous $output
+        set left [expr {$left * $decay}]
+    }
+    lassign [::math::linearalgebra::leastSquaresSVD $matrix $cms] offset kick memory start
+    return [dict create offset $offset kick $kick memory $memory start $start states $states]
+}
+
+# Input error of the stage against its output common mode at one held
+# level, e = offset + slope cm, from rows of input error and common mode.
+# The slope over the output v at that level is the differential path's
+# sensitivity to its common mode, g = slope / v, in 1/V.
+proc ::pk_fit::cm_coupling {rows output} {
+    if {[llength $rows] < 3} {
+        error "common-mode coupling: [llength $rows] readings"
+    }
+    if {abs($output) < 0.1} {
+        error "common-mode coupling: output $output V is too small to read a gain"
+    }
+    set cms    [lmap row $rows {lindex $row 1}]
+    set errors [lmap row $rows {lindex $row 0}]
+    set span [expr {[tcl::mathfunc::max {*}$cms] - [tcl::mathfunc::min {*}$cms]}]
+    if {$span < 1e-3} {
+        error "common-mode coupling: the common mode moved $span V only"
+    }
+    lassign [series $cms $errors {0 1}] offset slope
+    return [expr {$slope / $output}]
+}
+

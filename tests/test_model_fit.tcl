@@ -79,9 +79,14 @@ report stage_transfer $problems
 
 # ---------------------------------------------------------------- poles
 
-# Phase margin of a two-pole amplifier with poles at 1 MHz and 300 MHz. The
-# fit places the first pole from a0 and the unity-gain frequency alone, so
-# it is held to 1 %.
+# Phase of a two-pole amplifier with poles at 1 MHz and 300 MHz, read at
+# two, two and a half and three times its unity-gain frequency. The fit
+# places the first pole from a0 and the unity-gain frequency alone, so it
+# is held to 1 %, which a factor of two in either pole would break.
+proc two_pole_phase {frequency first second} {
+    return [expr {-(atan($frequency / $first) + atan($frequency / $second)) * 180.0 / acos(-1.0)}]
+}
+
 set first  1e6
 set second 3e8
 set a0     200.0
@@ -93,16 +98,61 @@ for {set step 0} {$step < 200} {incr step} {
     if {$magnitude > 1.0} { set low $middle } else { set high $middle }
 }
 set unity  $middle
-set margin [expr {180.0 - (atan($unity / $first) + atan($unity / $second)) * 180.0 / acos(-1.0)}]
+set phases {}
+foreach multiple {2 2.5 3} {
+    set frequency [expr {$multiple * $unity}]
+    lappend phases $frequency [two_pole_phase $frequency $first $second]
+}
 set problems {}
-if {![near [::pk_fit::second_pole $a0 $unity $margin] $second 1e-2]} {
-    lappend problems "second pole [::pk_fit::second_pole $a0 $unity $margin]"
+set fitted [::pk_fit::second_pole $a0 $unity $phases]
+if {![near $fitted $second 1e-2]} {
+    lappend problems "second pole $fitted, expected $second"
 }
-if {![near [::pk_fit::second_pole $a0 $unity 89.5] [expr {10.0 * $unity}] 1e-9]} {
-    lappend problems "a margin beyond 89 deg does not give ten times the unity-gain frequency"
+foreach {frequency degrees} $phases {
+    lappend farther $frequency [two_pole_phase $frequency $first [expr {2.0 * $second}]]
 }
-lappend problems {*}[refuses {::pk_fit::second_pole $a0 $unity -10} {leaves no room}]
+if {![near [::pk_fit::second_pole $a0 $unity $farther] [expr {2.0 * $second}] 2e-2]} {
+    lappend problems "a second pole twice as far gives [::pk_fit::second_pole $a0 $unity $farther]"
+}
+lappend problems {*}[refuses {::pk_fit::second_pole $a0 $unity {}} {must be pairs}]
+lappend problems {*}[refuses {::pk_fit::second_pole $a0 $unity [lrange $phases 0 2]} {must be pairs}]
+lappend problems {*}[refuses {::pk_fit::second_pole $a0 $unity [list 3e8 -85.0 6e8 -100.0]} {leaves no second pole}]
+lappend problems {*}[refuses {::pk_fit::second_pole $a0 $unity [list 3e8 nan 6e8 -100.0]} {not a frequency and a phase}]
+lappend problems {*}[refuses {::pk_fit::second_pole 0.5 $unity $phases} {not above 1}]
 report second_pole $problems
+
+# Phases as the openloop deck prints them, one per line.
+set log "phase_deg = 2 -108.6\nphase_deg = 2.5 -115.8\nphase_deg = 3 -122.7\n"
+set problems {}
+if {[::pk_fit::rows $log phase_deg 2] ne {{2.0 -108.6} {2.5 -115.8} {3.0 -122.7}}} {
+    lappend problems "rows read wrong: [::pk_fit::rows $log phase_deg 2]"
+}
+lappend problems {*}[refuses {::pk_fit::rows $log unity_deg 2} {no figure unity_deg}]
+lappend problems {*}[refuses {::pk_fit::rows "phase_deg = 2\n" phase_deg 2} {expected 2 numbers}]
+lappend problems {*}[refuses {::pk_fit::rows "phase_deg = 2 x\n" phase_deg 2} {not a number}]
+report rows $problems
+
+# ---------------------------------------------------------------- sampling network
+
+# A known delay, 2.6 ns - 0.1 ns/V^2 v^2 - 0.4 ns/V^4 v^4 + 2 ns/V^6 v^6,
+# must come back from eleven levels.
+set rows {}
+foreach level {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5} {
+    lappend rows [list $level [expr {2.6e-9 - 1e-10 * $level ** 2 - 4e-10 * $level ** 4 + 2e-9 * $level ** 6}]]
+}
+set fit [::pk_fit::sample_delay $rows]
+set problems {}
+if {![near [dict get $fit tau0] 2.6e-9 1e-6]} { lappend problems "tau0 [dict get $fit tau0]" }
+if {![near [dict get $fit tau2] -1e-10 1e-3]} { lappend problems "tau2 [dict get $fit tau2]" }
+if {![near [dict get $fit tau4] -4e-10 1e-3]} { lappend problems "tau4 [dict get $fit tau4]" }
+if {![near [dict get $fit tau6] 2e-9 1e-3]}   { lappend problems "tau6 [dict get $fit tau6]" }
+if {abs([dict get $fit tau8]) > 1e-11}         { lappend problems "tau8 [dict get $fit tau8]" }
+if {![near [::pk_fit::delay_at $fit 0.4] [expr {2.6e-9 - 1.6e-11 - 1.024e-11 + 8.192e-12}] 1e-6]} {
+    lappend problems "delay at 0.4 V [::pk_fit::delay_at $fit 0.4]"
+}
+lappend problems {*}[refuses {::pk_fit::sample_delay [lrange $rows 0 4]} {5 points for 5 coefficients}]
+lappend problems {*}[refuses {::pk_fit::sample_delay [linsert $rows 0 {0.05 -1e-9}]} {not positive}]
+report sample_delay $problems
 
 # ---------------------------------------------------------------- common mode
 
@@ -120,6 +170,51 @@ lappend problems {*}[refuses {::pk_fit::decay {5 5 4 3}} {moved nothing}]
 lappend problems {*}[refuses {::pk_fit::decay {50 49 48 47}} {ratios in reach}]
 lappend problems {*}[refuses {::pk_fit::decay {50 20}} {2 samples}]
 report decay $problems
+
+# A known common mode, 0.9 V + 20 mV/V^2 v^2 + 50 mV/V^2 s with 40 mV left
+# of the start-up, on levels held three periods each, must come back with
+# its memory states.
+set outputs {}
+foreach level {0 0.3 -0.3 0.6 -0.6 0.8 -0.8} {
+    lappend outputs $level $level $level
+}
+set memory 0.0
+set previous 0.0
+set cms {}
+set states {}
+foreach output $outputs {
+    set memory [expr {0.8 * $memory + 0.2 * $previous ** 2}]
+    lappend cms [expr {0.9 + 0.02 * $output ** 2 + 0.05 * $memory + 0.04 * 0.8 ** [llength $states]}]
+    lappend states $memory
+    set previous $output
+}
+set fit [::pk_fit::kick_memory $outputs $cms 0.8]
+set problems {}
+if {![near [dict get $fit offset] 0.9 1e-9]}  { lappend problems "offset [dict get $fit offset]" }
+if {![near [dict get $fit kick] 0.02 1e-6]}   { lappend problems "kick [dict get $fit kick]" }
+if {![near [dict get $fit memory] 0.05 1e-6]} { lappend problems "memory [dict get $fit memory]" }
+if {![near [dict get $fit start] 0.04 1e-6]}  { lappend problems "start [dict get $fit start]" }
+if {![near [lindex [dict get $fit states] 4] [lindex $states 4] 1e-12]} {
+    lappend problems "state [lindex [dict get $fit states] 4], expected [lindex $states 4]"
+}
+lappend problems {*}[refuses {::pk_fit::kick_memory $outputs [lrange $cms 1 end] 0.8} {common-mode readings for}]
+lappend problems {*}[refuses {::pk_fit::kick_memory {0 0.1 0.2} {0.9 0.9 0.9} 0.8} {3 readings}]
+lappend problems {*}[refuses {::pk_fit::kick_memory $outputs $cms 1.0} {not between 0 and 1}]
+report kick_memory $problems
+
+# Input error 1 mV + 0.01/V x 0.8 V x cm at a held 0.8 V output.
+set rows {}
+foreach cm {0.90 0.91 0.93 0.95 0.95} {
+    lappend rows [list [expr {1e-3 + 0.01 * 0.8 * $cm}] $cm]
+}
+set problems {}
+if {![near [::pk_fit::cm_coupling $rows 0.8] 0.01 1e-6]} {
+    lappend problems "coupling [::pk_fit::cm_coupling $rows 0.8], expected 0.01"
+}
+lappend problems {*}[refuses {::pk_fit::cm_coupling $rows 0.05} {too small}]
+lappend problems {*}[refuses {::pk_fit::cm_coupling [lrange $rows 0 1] 0.8} {2 readings}]
+lappend problems {*}[refuses {::pk_fit::cm_coupling {{1e-3 0.9} {1e-3 0.9} {1e-3 0.9}} 0.8} {moved 0.0 V only}]
+report cm_coupling $problems
 
 file delete -force $folder
 
