@@ -74,7 +74,7 @@ einn  pinn sumn diff 0 -0.5
 bctl ctlset 0 v = v(xdut.vbias) + (v(outp) + v(outn))/2 - v(ref)
 lctl ctlset xdut.ctrl 1e12
 
-.nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-0.9}
+.nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-1.03}
 .nodeset v(outp)=0.9 v(outn)=0.9 v(pinp)=0.9 v(pinn)=0.9
 }]
 
@@ -175,7 +175,7 @@ set sample_noise_deck [join [list \
     "ecs    stored 0 vol = 'v(inp) - v(xload.bp) - v(inn) + v(xload.bn)'" \
     "vprobe probe 0 dc 0 ac 1" \
     "rprobe probe 0 1k" \
-    ".nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-0.9}" \
+    ".nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-1.03}" \
     ".control" \
     "set num_threads=1" \
     "op" \
@@ -230,7 +230,7 @@ set sampling_deck [join [list \
     "xload  well well 0 vinp vinn inp inn outp outn p1 p1b p2 p2b p1e p1eb pk_load" \
     "bctl   ctlset 0 v = v(xdut.vbias) + (v(outp) + v(outn))/2 - v(ref)" \
     "lctl   ctlset xdut.ctrl 1e12" \
-    ".nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-0.9}" \
+    ".nodeset v(xdut.ctrl)=0.72 v(xdut.vbias)=0.72 v(xdut.o1cm)={vdd-1.03}" \
     ".control" \
     "set num_threads=1" \
     {*}$sampling_lines \
