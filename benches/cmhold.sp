@@ -32,8 +32,10 @@ rinn   sinn vinn 1k
 * ---------------------------------------------------------------- runs
 * ctrl holds its DC by charge alone, so with mismatch the operating point
 * often needs ngspice's transient fallback and may leave ctrl anywhere. The
-* first 5 us are therefore start-up, which the startup bench shows settles
-* within 2.4 us from outputs and ctrl at 0 V.
+* first 3.5 us are therefore start-up. In this bench's own waveform the
+* common mode came within 0.5 mV of its settled value by 2.1 us at tt,
+* ss_cold and fs_hot (three samples each), and the startup bench settles
+* within 3.0 us from outputs and ctrl at 0 V.
 *
 * The held common mode is read against ref in two ways, as the average over
 * the last ten clock periods and as the mean of the ten values at the
@@ -41,15 +43,15 @@ rinn   sinn vinn 1k
 * further from ref.
 .control
 set num_threads=1
-tran 0.5n 6u
+tran 0.5n 4.5u
 let cm = (v(outp) + v(outn))/2
-meas tran cm_avg avg cm from=5u to=6u
-meas tran cm_max max cm from=5u to=6u
-meas tran cm_min min cm from=5u to=6u
+meas tran cm_avg avg cm from=3.5u to=4.5u
+meas tran cm_max max cm from=3.5u to=4.5u
+meas tran cm_min min cm from=3.5u to=4.5u
 let total = 0
 let k = 1
 while k <= 10
-  let at = 5u + k*100n
+  let at = 3.5u + k*100n
   meas tran sampled find cm at=$&at
   let total = total + sampled
   let k = k + 1
@@ -71,12 +73,12 @@ echo "ripple_mv = $&ripple_mv"
 * average also holds the slewing of each step.
 alterparam difference = 0.4
 reset
-tran 0.5n 6u
+tran 0.5n 4.5u
 let cm = (v(outp) + v(outn))/2
 let total = 0
 let k = 1
 while k <= 10
-  let at = 5u + k*100n
+  let at = 3.5u + k*100n
   meas tran sampled find cm at=$&at
   let total = total + sampled
   let k = k + 1
