@@ -12,7 +12,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := pk_iref pk_bias pk_stage1 pk_stage2 pk_cmfb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim test run settle vdd-sweep cm-mismatch crossings headroom generated trim-table clean
+.PHONY: all netlist sim test run settle vdd-sweep cm-mismatch mismatch-groups crossings headroom generated trim-table clean
 
 all: netlist
 
@@ -61,6 +61,18 @@ cm-mismatch: netlist layout
 	tclsh scripts/cm_mismatch.tcl sweeps/cm_mismatch.txt \
 	    tt $(TT_SAMPLES) build/cm-mismatch/tt/spec/values.csv \
 	    ss_cold $(COLD_SAMPLES) build/cm-mismatch/ss_cold/spec/values.csv
+
+# Held common mode at tt with mismatch on one device group at a time, on
+# the schematics and on equal draws, outside CI. Prints each group's sigma
+# and its share of the every-device variance.
+GROUP_SAMPLES ?= 10
+GROUPS        ?= 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16
+mismatch-groups: netlist
+	tclsh scripts/mismatch_groups.tcl
+	rm -rf build/mismatch-groups-runs
+	-signoff sim sweeps/mismatch_groups.toml cmfirst --corner tt --schematic \
+	    --samples $(GROUP_SAMPLES) -j $(JOBS) --at group=$(GROUPS) --out build/mismatch-groups-runs
+	tclsh scripts/mismatch_groups.tcl shares build/mismatch-groups-runs/spec/cmfirst
 
 # Each block's shortest benches once at every corner crossing at code 18,
 # and at the lock corners at their trimmed codes, outside CI. The prints go
