@@ -24,9 +24,9 @@ namespace eval mismatch_groups {
         7  pk_stage2 {XM5 XM7}
         8  pk_stage2 {XM6 XM8}
         9  pk_cmfb   {*}
-        10 pk_bias   {XM5* XM18*}
-        11 pk_bias   {XM6* XM19*}
-        12 pk_bias   {XM7* XM20*}
+        10 pk_bias   {XM5*}
+        11 pk_bias   {XM6*}
+        12 pk_bias   {XM7*}
         13 pk_bias   {XM8 XM9 XM10 XM11 XM12 XM13}
         14 pk_bias   {XR1 XM1 XM2* XM17 XM3 XM4 XM14 XM15 XM16 XC1}
         15 pk_iref   {*}

@@ -14,12 +14,12 @@ set netlist {.subckt pk_bias vdd vss en ncas o1cm ref ntail vbias rep sense
 XM5[0] rep o1cm vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=10 nf=1
 + sa=0 sb=0 sd=0 mult=1 m=1
 XC1 vbias rep sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-XM18[0] rep o1cm vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=10 nf=1
+XM5[1] rep o1cm vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=10 nf=1
 + sa=0 sb=0 sd=0 mult=1 m=1
 .ends}
 
 set problems {}
-if {[catch {mismatch_groups::edit $netlist pk_bias {pk_bias:XM18*}} edited]} {
+if {[catch {mismatch_groups::edit $netlist pk_bias [list {pk_bias:XM5\[1\]}]} edited]} {
     lappend problems "failed: $edited"
 } else {
     set lines [split $edited "\n"]
@@ -29,7 +29,7 @@ if {[catch {mismatch_groups::edit $netlist pk_bias {pk_bias:XM18*}} edited]} {
     if {![string match "XC1 vbias rep * m=1 mult=\{(group == 0 || group == 14) ? 1 : 1e12\}" [lindex $lines 3]]} {
         lappend problems "capacitor: [lindex $lines 3]"
     }
-    if {![string match "XM18\\\[0\\\] vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 *" [lindex $lines 4]]} {
+    if {![string match "XM5\\\[1\\\] vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 *" [lindex $lines 4]]} {
         lappend problems "inert device: [lindex $lines 4]"
     }
     if {[llength $lines] != [llength [split $netlist "\n"]]} {
