@@ -25,7 +25,7 @@ set mos(refp)      {  24      0.15     1     1      4 }  ;# detector M2 M6, fold
 set mos(biasn)     {   1.5    0.15     1     1      1 }  ;# detector M3 M7 M11 M15
 set mos(biasp)     {   3      0.15     1     1      1 }  ;# detector M4 M8 M12 M16
 set mos(outn)      {   9      0.15     1     1      2 }  ;# detector M9 M13, folded to the row height
-set mos(outp)      {  28      0.18     1     1      4 }  ;# detector M10 M14, folded to the row height
+set mos(outp)      {   7      0.18     1     1      1 }  ;# detector M10 M14
 set mos(logn)      {   0.5    0.15     1     1      1 }  ;# detector M18 M21 M22 M24 M30
 set mos(logn1)     {   1      0.15     1     1      1 }  ;# detector M27 M28 M31 M33 M35 M37 M39
 set mos(logp)      {   1      0.15     1     1      1 }  ;# detector M17 M23 M25 M26 M29

@@ -85,12 +85,12 @@ C {lab_pin.sym} 20 470 0 1 {name=l119 lab=ap}
 C {lab_pin.sym} -20 500 0 0 {name=l120 lab=q2d}
 C {lab_pin.sym} 20 530 0 1 {name=l121 lab=outp}
 C {lab_pin.sym} 20 500 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M10 L=0.18 W=28 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M10 L=0.18 W=7 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 470 0 1 {name=l123 lab=outp}
 C {lab_pin.sym} 180 500 0 0 {name=l124 lab=q2db}
 C {lab_pin.sym} 220 530 0 1 {name=l125 lab=ap}
 C {lab_pin.sym} 220 500 0 1 {name=l126 lab=outp}
-T {9/28 um, PMOS 0.18 um long in an n-well on its output, so CS follows an output between 0.9 V and 1.1 V within the phase at ss, -40 C, 1.7 V, where the NMOS is cut off by its body. A well on vdd raised the PMOS threshold there, longer PMOS stay near threshold, shorter ones leak into ref with en low} 0 540 0 0 0.2 0.2 {}
+T {9/7 um, PMOS 0.18 um long in an n-well on its output, so CS follows an output between 0.9 V and 1.1 V within the phase at ss, -40 C, 1.7 V, where the NMOS is cut off by its body. A well on vdd raised the PMOS threshold there, and shorter PMOS leak into ref with en low. The well takes the gate charge of each edge onto the output, so the PMOS is no wider than the charge sharing needs} 0 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=M11 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 470 0 1 {name=l127 lab=bp}
 C {lab_pin.sym} 480 500 0 0 {name=l128 lab=q2}
@@ -107,12 +107,12 @@ C {lab_pin.sym} 1020 470 0 1 {name=l135 lab=an}
 C {lab_pin.sym} 980 500 0 0 {name=l136 lab=q2d}
 C {lab_pin.sym} 1020 530 0 1 {name=l137 lab=outn}
 C {lab_pin.sym} 1020 500 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M14 L=0.18 W=28 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M14 L=0.18 W=7 nf=1 model=pfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1220 470 0 1 {name=l139 lab=outn}
 C {lab_pin.sym} 1180 500 0 0 {name=l140 lab=q2db}
 C {lab_pin.sym} 1220 530 0 1 {name=l141 lab=an}
 C {lab_pin.sym} 1220 500 0 1 {name=l142 lab=outn}
-T {9/28 um, well on outn, as on outp} 1000 540 0 0 0.2 0.2 {}
+T {9/7 um, well on outn, as on outp} 1000 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=M15 L=0.15 W=1.5 nf=1 model=nfet_01v8 mult=1 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 470 0 1 {name=l143 lab=bn}
 C {lab_pin.sym} 1480 500 0 0 {name=l144 lab=q2}
