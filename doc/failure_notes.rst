@@ -486,8 +486,11 @@ threshold, and an NMOS from ncas to the master's drain only rescaled R1.
 At the 0.5 V output trough the stage-2 cascode kept 33 mV above saturation
 at fs_hot and the sinks 18 mV at ss_cold, from the same ncas level, which
 no single resistor places right at both corners. With the clamp and R1 of
-note 40 the cascode keeps 139 mV at fs_hot and the sinks 51 mV at ss_cold
-(sweeps/headroom.txt).
+note 40 the cascode keeps 139 mV and the sinks 52 mV at fs_hot
+(sweeps/headroom.txt at 8f618e6, which holds fs_hot and ss_hot only). An
+earlier version of this note gave the 52 mV to ss_cold. ss_cold was first
+recorded on commit 5d7c761, with 49.3 mV (headroom bench with the tail and
+Rz gm2 prints of note 48, schematic), and note 48 mends it.
 
 42. Mismatch draws moved by a new device
 ========================================
@@ -498,3 +501,85 @@ and the spreads before and after could not be compared. New devices go at
 the end of the schematic. On equal draws the held common mode's sigma over
 ten samples at tt then rose from 2.18 to 3.12 mV with the changes of note
 40, and its cause within those changes was not isolated.
+
+43. Common-mode loop margin lost to the o1cm pole
+=================================================
+
+With the stage-1 loads lengthened from 0.18 to 0.35 um for gain, the
+phase-1 margin of the common-mode loop at fs_hot fell from 66.8 to
+30.6 degrees on the schematic (cmloop, --schematic, the sizes of commit
+90ba3a2 with the old bypass). The loads' gates, now about three times the area, sit on
+o1cm behind the two 250 kohm sense resistors, and that pole had moved down
+to the loop's crossover. The bypass capacitors from o1p and o1n to o1cm
+went from 5/5 um to 8/8 um (about 130 fF). The margin is 88.8 degrees at
+fs_hot on the schematic and 82.5 degrees on the extracted core (commit
+90ba3a2). Phase 1 keeps at least 82.5 degrees and phase 2 at least 91.8
+degrees at every lock corner and at the nine crossings.
+
+44. Loop benches lost their operating point
+===========================================
+
+After the stage-1 loads were lengthened, stability at tt and cmloop at
+ff_cold printed no figure: no hint for ctrl and vbias gave an operating
+point that held its closures. o1cm now sits about 1.0 V under the supply,
+and the benches' nodeset put it 0.9 V under, a first guess 0.13 V off.
+The nodeset of o1cm is now vdd - 1.03 V in the .ac benches and the
+headroom bench, and both runs give their figures.
+
+45. Sample-phase margin with a larger pair
+==========================================
+
+A 140/0.8 um pair, for input noise, took the sample-phase margin to 49.9
+to 56.4 degrees at fs_hot and at the cold crossings with passives low
+(stability, --schematic). A longer nulling resistor (2.0 against 1.3 um)
+raised the sample-phase unity-gain frequency and gave 49.9 degrees at
+fs_hot, and a shorter one (1.0 um) 54.8 degrees at ss, -40 C with passives
+low. What did help was a smaller second-stage gate: stage-2 PMOS and
+stage-1 loads at 0.3 rather than 0.35 um long, a 96/0.55 um pair, a 3 %
+larger Miller capacitor and a 130 fF rather than 160 fF o1cm bypass. The
+sample-phase margin is then at least 61.4 degrees at every lock corner and
+at the nine crossings on the extracted core, and the amplify-phase loop
+crosses at 31.1 MHz or more (stability, commits 90ba3a2 and 304fd31).
+
+46. Input noise, three attempts
+===============================
+
+The input pair makes 94 to 96 % of the noise at 100 kHz, nearly all of it
+flicker noise, the loads 4 to 6 %, stage 2 and the test load under 0.2 %
+(noise at tt, device contributions from .noise). Each attempt below kept
+the loads and stage 2 of the final design:
+
+- Attempt 1, pair 87/0.5 um (44 um^2): 29.5 nV/rtHz, sample-phase margin
+  61.2 degrees at worst (schematic).
+- Attempt 2, pair 140/0.8 um (112 um^2): 22.2 nV/rtHz, but the
+  sample-phase margin fell to 49.9 degrees at fs_hot (note 45).
+- Attempt 3, pair 112/0.65 um (73 um^2): 24.9 nV/rtHz, sample-phase margin
+  57.3 degrees at ss, -40 C with passives low.
+
+The design keeps a 96/0.55 um pair (53 um^2): 27.9 nV/rtHz at tt on the
+extracted core, with 27.0 nV/rtHz from the pair and 7.0 nV/rtHz from the
+loads. The row's 15 nV/rtHz needs about 3.4 times the pair's area, which
+at the same gm/ID adds about 0.6 pF to each summing node, takes beta from
+0.32 to about 0.27 and the sample-phase margin well under 45 degrees.
+
+47. Reference start-up read on a wrong o1cm
+===========================================
+
+refstart at ss_cold printed a start-up of 9.9 us after the stage-2 PMOS
+and the replica's PMOS moved to 0.3 um. The bench held o1cm at a fixed
+0.9 V under the supply, which left the longer replica PMOS nearly off, so
+the replica loop drove vbias to 0.47 V and the reference crept. o1cm now
+comes from a diode-connected copy of both stage-1 loads fed 13.3 times
+the reference current, as the tail is, and the start-up is 2.37 us at
+ss_cold and 1.05 us at fs_hot (refstart, extracted core, commit 304fd31).
+
+48. Stage-2 sinks at the output trough at ss, -40 C
+===================================================
+
+With the new stage-2 sizes the sinks kept 45.7 mV above saturation at the
+0.5 V trough at ss_cold (49.3 mV on commit 5d7c761), under the 50 mV of
+the design. The clamp of note 40 does not conduct at ss_cold, so a longer
+R1 raises ncas there while the hot corners stay near the clamp, and R1 in
+pk_bias went from 18 to 20 um. The sinks keep 66.8 mV
+at ss_cold and 63.2 mV at fs_hot, the cascodes at least 128.8 mV and the
+PMOS at least 221.8 mV at the 1.3 V peak (make headroom).
