@@ -83,8 +83,9 @@ CROSSINGS        ?= sf_cold sf_hot fs_cold fs_cold_low ff_hot ff_hot_high \
                     ff_cold_high ss_cold_low ss_hot_low
 CROSSING_BENCHES ?= cmloop openloop stability cmhold cmsignal startup trim refstart thd
 TRIMMED          ?= tt=18 ss_hot=24 ss_cold=24 ff_cold=9 fs_hot=7
+CROSSINGS_OUT    ?= sweeps/crossings.txt
 crossings: netlist layout
-	tclsh scripts/crossings.tcl sweeps/crossings.toml sweeps/crossings.txt $(JOBS) \
+	tclsh scripts/crossings.tcl sweeps/crossings.toml $(CROSSINGS_OUT) $(JOBS) \
 	    "$(CROSSINGS)" "$(CROSSING_BENCHES)" "$(TRIMMED)"
 
 # VDS - VDSAT of the stage-2 stack with the outputs at 1.3 V and 0.5 V, and

@@ -29,21 +29,21 @@ quarters of each second-stage sink and vbias the remaining quarter.
 vbias comes from a replica of half of one second-stage leg: a PMOS
 gated from the first stage's common-mode node o1cm over a cascode on ncas
 and a sink. A five-transistor amplifier with a Miller capacitor across the
-sink holds the replica's drain at ref. The replica's sink units are 2 %
-narrower than the legs', which centres the drawn core's held common mode
-on ref. ncas comes from a self-biased cascode master, whose resistor drops
-about 0.38 V at tt and tracks the sinks' saturation voltage over the
-corners. A PMOS diode across that resistor limits its drop to about one
+sink holds the replica's drain at ref. The replica's devices are exact
+copies of the legs' units, single fingers like the extracted core's. ncas
+comes from a self-biased cascode master, whose resistor drops about 0.4 V
+at tt and tracks the sinks' saturation voltage over the corners. A PMOS diode across that resistor limits its drop to about one
 threshold at the hot corners with passives low, where the reference
 current runs 1.9 times high, so that pk_iref's output cascode keeps its
 room. The main legs then balance with their outputs at ref when ctrl
 equals vbias, and the detector only corrects mismatch.
 
 The detector's switches on the outputs are transmission gates whose PMOS
-halves sit in n-wells of their own, tied to their outputs. Their threshold
-then does not rise with the body effect near the top of the swing, and the
-switched capacitor follows an output through 0.9 to 1.1 V within the
-amplify phase at ss, -40 C, 1.7 V, where the NMOS halves are cut off.
+halves (7/0.18 um) sit in n-wells of their own, tied to their outputs.
+Their threshold then does not rise with the body effect near the top of
+the swing, and the switched capacitor follows an output through 0.9 to
+1.1 V within the amplify phase at ss, -40 C, 1.7 V, where the NMOS halves
+are cut off.
 
 While en is low every current is off, the reference start-up branch draws
 nothing, PMOS pull-ups park outp and outn at vdd, ctrl and vbias are held
@@ -324,8 +324,18 @@ that the static gain at x is a0 / h'(x). The fifth and seventh powers are
 needed at the hot corners, where the output PMOS nears triode at the top
 of the swing and the compression sharpens faster than a cube.
 
-On p1 the OTA is reset in unity gain (e = -vout). On p2 the input sampled
-at the fall of p1 is amplified, e = beta (gain vin - vout). The output
+On p1 the OTA is reset in unity gain (e = -vout), and the sampling
+capacitor follows the input v through the sampling network, whose delay
+tau depends on the level.
+
+.. math::
+
+   \frac{dv_s}{dt} = \frac{v - v_s}{\tau(v)}, \qquad
+   \tau(v) = \tau_{s0} + \tau_{s2} v^2 + \tau_{s4} v^4
+            + \tau_{s6} v^6 + \tau_{s8} v^8
+
+On p2 the sample v_s held at the fall of p1 is amplified,
+e = beta (gain v_s - vout). The output
 common mode is refreshed once a period, on the rise of p2, by the sampled
 loop below, where d is cm_decay and g_cm is cm_gain. Between refreshes it
 follows the refreshed value with cm_tau, a fixed 5 ns that only smooths the
@@ -335,6 +345,11 @@ step and is not fitted.
 
    v_{cm}[n+1] = d\,v_{cm}[n] + (1 - d)\left(v_{ref,0}
                  + g_{cm}\,(v_{ref} - v_{ref,0})\right)
+
+The common mode also keeps the kicks of past amplify steps. Each refresh
+takes in the square of the last step's output, s[n+1] = d s[n] + (1 - d)
+vout^2, and the common-mode shift cm_memory s moves the differential
+input error, which becomes h(x)/a0 + cm_coupling cm_memory s x.
 
 The noise of one output sample, v_noise, is added to the stage's target at
 each sample as a Gaussian number with a fixed seed. It is zero in the THD
@@ -357,7 +372,14 @@ k5, k7                DC input levels up to 0.9 V at the output, on the
                       10 MHz bench clock, read at the sampling instants
 f_unity        Hz     unity-gain frequency of the .ac open-loop gain, in the
                       amplify phase with the test load
-f_pole2        Hz     from the phase margin at f_unity
+f_pole2        Hz     least-squares fit of the open-loop phase at 2, 2.5 and
+                      3 times f_unity
+tau_s0 to      s      delay of the stored sample at 1 MHz in the sample
+tau_s8                phase, 11 DC levels from 0 to 0.5 V, 1 kohm source
+cm_kick,       V      output common mode at every amplify phase of the
+cm_memory             transfer sweep
+cm_coupling    1/V    input error against common mode, a 0.4 V level held
+                      through a 50 mV step of ref
 slew           V/us   output slope between 25 % and 65 % of the steps into
                       and out of a 0.9 V input level, which overdrives the
                       stage, mean of the two
@@ -462,7 +484,7 @@ bin   frequency      model (dB)   transistors (dB)
 9. Drawn core
 =============
 
-pk_core is drawn by layout/pk_core.tcl as one Magic cell of 108.5 by 244.5 um.
+pk_core is drawn by layout/pk_core.tcl as one Magic cell of 117.5 by 251.5 um.
 The two halves are mirrored about the centre line, so that every net of
 one half meets the same neighbours and wiring as its partner. From the
 bottom the cell holds the stage-2 sinks, the cascodes and detector NMOS,
@@ -482,22 +504,22 @@ leaves no net clock charge on ctrl over a cycle.
    :width: 40%
 
 The figures of the drawn core from ``signoff run`` of
-signoff/pk_core.toml on the clean clone of commit 2259444 are listed in
+signoff/pk_core.toml on the clean clone of commit 7f2334b are listed in
 the following table.
 
 ====================== =====================================================
 item                   value
 ====================== =====================================================
-area                   26,521 um^2
+area                   29,544 um^2
 DRC                    zero errors in Magic and in the kit's KLayout deck
 LVS                    match with the schematic of pk_core and its three
                        leaves
-wiring capacitance     2,354 fF in 542 capacitors of the extraction
-                       (o1p 228 fF, o1n 229 fF, ctrl 221 fF, each
-                       switched-capacitor plate on an output 117 fF)
-clock charge on ctrl   +0.02 fF (bp) and -0.08 fF (bn) of net coupling
-                       to q1b and q2 less q1 and q2b (signoff extract
-                       at commit 276ff49)
+wiring capacitance     2,566 fF in 527 capacitors of the extraction
+                       (o1p 262 fF, o1n 263 fF, ctrl 228 fF, each
+                       switched-capacitor plate on an output 102 to
+                       105 fF)
+clock charge on ctrl   +0.07 fF (bp) and -0.04 fF (bn) of net coupling
+                       to q1b and q2 less q1 and q2b
 ====================== =====================================================
 
 10. Corner crossings

@@ -13,7 +13,9 @@ commit bcf1f98 (``.ci/run`` on a clean clone), on the first-cut schematics
 with estimated wire loads. Sections 4 and 5 hold the review of that build
 and of the revised plan, with figures from the drawn and extracted core.
 Section 7 holds the review of the model, the logic and the mirrored core,
-and section 8 the review of the complete build with its signal present.
+section 8 the review of the complete build with its signal present, and
+section 9 the review of the held common mode and the revision on gain,
+linearity and noise that answers it.
 
 The findings of the plan review are listed in the following table.
 
@@ -591,20 +593,20 @@ pk_bias as schematics, at code 18.
      - moderate
      - None in this revision. The revision on gain, linearity and noise
        trades the spare unity-gain frequency for gain.
-     - thd at every corner. Open, for that revision.
+     - thd at every corner. Answered in section 9.
    * - R8-7
      - Input noise is 41.5 to 44.0 nV/rtHz against the 15 nV/rtHz stretch
        row.
      - stretch
      - None in this revision, as R8-6.
-     - noise. Open, in signoff/pending.
+     - noise. Answered in section 9, and open in signoff/pending.
    * - R8-8
      - The clock ripple on the common mode is 19.7 to 40.5 mV against the
        2 mV stretch row.
      - stretch
      - None in this revision, as R8-6. The n-wells of R8-1 raised it.
      - cmhold. Run: 19.9 to 43.4 mV (ff_cold), against 19.7 to 40.5 mV on
-       bb7d734. Open, in signoff/pending.
+       bb7d734. Answered in section 9, and open in signoff/pending.
    * - R8-9
      - signoff calls every row schematic, because pk_iref and pk_bias are
        not drawn.

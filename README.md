@@ -175,14 +175,19 @@ their results are recorded in sweeps/ and in the datasheet.
 | `make layout-png` | doc/pk_core_layout.png from the drawn core |
 | `make settle` | amplify-phase residue against step size at tt, ss_hot, ss_cold and fs_cold |
 | `make vdd-sweep` | held common mode at 1.7, 1.8 and 1.9 V at tt |
-| `make crossings` | each block's short benches at nine corner crossings at code 18, and at the five sign-off corners at their trimmed codes, into sweeps/crossings.txt |
+| `make crossings` | each block's short benches and thd at nine corner crossings at code 18, and at the five sign-off corners at their trimmed codes, into sweeps/crossings.txt |
 | `make cm-mismatch` | cmhold on 100 samples at tt and 40 at ss_cold, into sweeps/cm_mismatch.txt |
+| `make mismatch-groups` | cmhold's first run at tt on the schematics with mismatch on one device group at a time, on equal draws, each group's sigma and share |
 | `make plots` | the datasheet plots in doc/ from thd, cmstep and startup at tt, drawn by gnuplot |
-| `make headroom` | VDS - VDSAT of the stage-2 stack with the outputs at 0.5 V and 1.3 V at fs_hot and ss_hot, into sweeps/headroom.txt |
+| `make headroom` | VDS - VDSAT of the stage-2 stack with the outputs at 0.5 V and 1.3 V, and the tail's room and Rz gm2 with both outputs at ref, at fs_hot, ss_hot and ss_cold, into sweeps/headroom.txt |
 | `make model-corners` | the model bench at the five corners, into sweeps/model_corners.txt |
 | `make model-sweeps` | model THD against output swing and input frequency at tt, with transistor spot checks, into sweeps/model_thd_swing.txt and sweeps/model_thd_frequency.txt |
 | `make logic` | the pk_ctrl testbench and reset test in Icarus, as the logic bench |
 | `make flow` | pk_ctrl through the stock OpenROAD flow, as the flow bench, into build/flow |
+
+The ripple bench splits the clock ripple between the test load and the
+detector, each held in one phase while the other is clocked
+(`signoff sim sweeps/sweeps.toml ripple --corner tt`).
 
 `make plots` needs gnuplot (Debian's gnuplot-nox), which it installs with
 apt-get where it is missing and which no other target uses.
@@ -214,7 +219,7 @@ The folders are listed in the following table.
 | flow/ | stock-flow settings, constraints and timing script of pk_ctrl |
 | benches/ | one ngspice deck a bench, the test load and the bench sources |
 | trim/ | production trim procedure and its generated design table |
-| scripts/ | THD and common-mode step post-scripts, the trim command bench, model and logic benches with the model fit, generators, sweep and plot scripts |
+| scripts/ | THD, noise and common-mode step post-scripts, the trim command bench, model and logic benches with the model fit, generators, sweep and plot scripts |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | sweeps/ | configuration of the make-target sweeps and their recorded results |
 | tests/ | own tests, their cases, planted faults |
