@@ -166,7 +166,7 @@ fs_hot    fs        1.7 V   125 C        low
 =============================
 
 Unless a row says otherwise, the figures come from ``signoff run`` of
-signoff/phase_keeper.toml on a clean clone of commit 2259444, over the
+signoff/phase_keeper.toml on a clean clone of commit 7f2334b, over the
 five corners of section 5, with ten fixed-seed mismatch samples where a
 row asks for them. Every transistor figure is simulated on the extracted
 pk_core (capacitance only) with pk_iref and pk_bias as schematics. The
@@ -180,20 +180,20 @@ of the specification are listed in the following table.
 ================= ============= ======= ===== ============ =========
 parameter         limit         typical worst worst at     source
 ================= ============= ======= ===== ============ =========
-THD, 1.6 Vpp      <= -60 dB     -95.7   -70.4 fs_hot       extracted
-unity-gain freq.  >= 40 MHz     162.5   103.5 ss_cold      extracted
-power             <= 2.8 mW     2.19    2.19  tt           extracted
-diff. PM, sample  >= 45 deg     82.9    75.2  ss_cold      extracted
-diff. PM, amplify >= 60 deg     90.5    90.5  tt           extracted
-replica loop PM   >= 60 deg     83.6    82.3  fs_hot       extracted
-CM loop PM, p1    >= 45 deg     83.3    56.6  fs_hot       extracted
-CM loop PM, p2    >= 45 deg     98.2    81.2  fs_hot       extracted
-held CM less ref  +/-15 mV      0.42    -8.40 ss_cold, 9   extracted
-CM ringing        <= 5 %        0.0     0.10  ff_cold      extracted
-CM settling       <= 10 us      2.1     3.0   ss_cold      extracted
+THD, 1.6 Vpp      <= -60 dB     -102.2  -70.8 fs_hot       extracted
+unity-gain freq.  >= 40 MHz     160.8   105.6 ss_cold      extracted
+power             <= 2.8 mW     2.16    2.16  tt           extracted
+diff. PM, sample  >= 45 deg     69.0    64.9  fs_hot       extracted
+diff. PM, amplify >= 60 deg     86.2    84.7  ff_cold      extracted
+replica loop PM   >= 60 deg     83.1    82.2  fs_hot       extracted
+CM loop PM, p1    >= 45 deg     95.2    83.8  fs_hot       extracted
+CM loop PM, p2    >= 45 deg     110.8   100.3 ss_cold      extracted
+held CM less ref  +/-15 mV      +2.48   +6.73 fs_hot, 5    extracted
+CM ringing        <= 5 %        0.0     0.32  ff_cold      extracted
+CM settling       <= 10 us      2.3     3.1   ss_cold      extracted
 trimmed current   +/-4 %        -0.38   -1.95 ff_cold, 10  schematic
 reference start   <= 5 us       1.53    2.37  ss_cold      schematic
-model THD delta   +/-3 dB       -1.4    -1.4  tt           model
+model THD delta   +/-3 dB       +1.2    +1.2  tt           model
 logic failures    0             0       0     RTL          logic
 reset unknowns    0             0       0     RTL          logic
 setup slack, slow >= 0 ns       35.71   35.71 ss, 100 C    flow
@@ -201,17 +201,44 @@ hold slack, slow  >= 0 ns       1.31    1.31  ss, 100 C    flow
 setup slack, fast >= 0 ns       38.52   38.52 ff, -40 C    flow
 hold slack, fast  >= 0 ns       0.32    0.32  ff, -40 C    flow
 route violations  0             0       0     routed       flow
-CM clock ripple   <= 2 mV       26.8    43.4  ff_cold      extracted
-input noise       <= 15 nV/rtHz 42.3    44.0  ss_hot       extracted
+CM clock ripple   <= 2 mV       17.3    32.7  ff_cold      extracted
+input noise       <= 15 nV/rtHz 27.9    29.6  fs_hot       extracted
 ================= ============= ======= ===== ============ =========
 
 The last two rows are stretch rows of the specification and are unmet.
 The clock ripple is dominated by the switching of the test load, and the
-input noise by the flicker noise of the input pair. Both stand in
-signoff/pending. The phase-1 margin of the common-mode loop at fs_hot fell
-from 63.3 to 56.6 degrees with the changes of this revision, and the
-reference takes up to 2.37 us to start, against 1.16 us before, because
-its larger output mirror puts about 13 pF on its gate node.
+input noise by the flicker noise of the input pair, whose area the
+sample-phase margin bounds. Both stand in signoff/pending.
+
+The open-loop gain and the noise of the same run are listed in the
+following table. The DC gain is read at 100 Hz, beta is the amplify
+phase's feedback factor at 1 MHz, and beta times the unity-gain frequency
+is where the amplify-phase loop closes. The noise figures are densities
+at 100 kHz referred to the OTA's input through the noise gain of the
+amplify phase (3.12 at tt): the row's figure, the macro's own devices,
+and the shares of the input pair, the stage-1 loads and stage 2, grouped
+from the device contributions of .noise by the post-script
+scripts/noise.tcl.
+
+============================ ======= ======= ======= ======= ======= =========
+figure                       tt      ss_hot  ss_cold ff_cold fs_hot  unit
+============================ ======= ======= ======= ======= ======= =========
+DC gain                      68.5    66.9    68.9    69.4    65.3    dB
+beta                         0.321   0.321   0.321   0.320   0.318
+beta x unity-gain freq.      51.5    42.6    33.9    63.9    91.9    MHz
+noise, row                   27.9    29.3    27.0    27.8    29.6    nV/rtHz
+noise, macro's own           27.9    29.2    27.0    27.8    29.6    nV/rtHz
+noise, input pair            27.0    28.1    26.1    27.0    28.5    nV/rtHz
+noise, stage-1 loads         7.0     8.0     6.7     6.6     7.7     nV/rtHz
+noise, stage 2               0.8     0.8     0.7     0.8     0.9     nV/rtHz
+============================ ======= ======= ======= ======= ======= =========
+
+At the nine crossings of section 10 the DC gain is at least 64.3 dB
+(openloop, schematic, the sizes of commit 90ba3a2), the unity-gain
+frequency is lowest at sf, -40 C with 99.2 MHz (openloop, extracted,
+commit 304fd31), and the amplify-phase loop closes at 31.1 MHz or more
+(stability, extracted, commits 90ba3a2 and 304fd31). Before this
+revision the DC gain was 45 to 57 dB and the noise 41.5 to 44.0 nV/rtHz.
 
 The project's own rows, from the same run, check that a settled value is
 the right one, that the common mode holds while the stage amplifies, with
@@ -222,32 +249,31 @@ rate. They are listed in the following table.
 =================== =========== ======= ======== ============ =========
 parameter           limit       typical worst    worst at     source
 =================== =========== ======= ======== ============ =========
-output swing        >= 1.6 V    1.630   1.614    ff_cold      extracted
-CM after ramp start +/-15 mV    -0.42   -1.28    ss_cold      extracted
-CM after low start  +/-15 mV    -0.33   -1.01    ss_hot       extracted
-CM with THD signal  +/-15 mV    0.91    7.75     ss_cold, 3   extracted
-CM, 0.4 V input     +/-15 mV    0.22    -6.54    ss_hot, 9    extracted
-CM, ref 0.875 V     +/-15 mV    0.67    1.52     fs_hot       extracted
-CM, ref 0.925 V     +/-15 mV    0.88    1.48     ff_cold      extracted
-CM kick, p1         <= 5 %      0.05    1.38     ff_cold      extracted
-CM kick, p2         <= 5 %      0.35    0.48     fs_hot       extracted
+output swing        >= 1.6 V    1.641   1.640    fs_hot       extracted
+CM after ramp start +/-15 mV    +1.27   +1.94    ff_cold      extracted
+CM after low start  +/-15 mV    +1.25   +1.93    ff_cold      extracted
+CM with THD signal  +/-15 mV    +2.71   +9.19    ss_cold, 2   extracted
+CM, 0.4 V input     +/-15 mV    +1.90   +5.90    ss_cold, 6   extracted
+CM, ref 0.875 V     +/-15 mV    +2.37   +5.44    fs_hot       extracted
+CM, ref 0.925 V     +/-15 mV    +2.29   +4.42    fs_hot       extracted
+CM kick, p1         <= 5 %      0.73    0.82     ff_cold      extracted
+CM kick, p2         <= 5 %      0.33    1.26     ff_cold      extracted
 trim span, code 0   <= 0.65     0.597   0.608    ss_cold      schematic
 trim span, code 31  >= 1.45     1.663   1.652    ss_cold      schematic
-ibias cascode room  >= 150 mV   473.6   210.4    fs_hot       schematic
-idle supply         <= 1 uA     0.0088  0.0088   tt           extracted
-idle current of ref +/-0.1 uA   0.00003 -0.0135  fs_hot       extracted
-model slew rate     >= 100 V/us 109.6   109.6    tt           extracted
+ibias cascode room  >= 150 mV   435.1   202.0    fs_hot       schematic
+idle supply         <= 1 uA     0.0151  0.0151   tt           extracted
+idle current of ref +/-0.1 uA   0.00002 -0.0032  fs_hot       extracted
+model slew rate     >= 100 V/us 113.0   113.0    tt           extracted
 =================== =========== ======= ======== ============ =========
 
 The common mode with the THD signal is read at the 43 sampling instants of
 one signal period after 2.5 us, and its figure is the instant furthest
-from ref. Its means over the ten samples of each corner are +0.43 to
-+2.09 mV. The held common mode's means are -0.54 to +1.08 mV, with a
-sigma of 3.3 to 3.7 mV. The kick rows read each kick, landed 4 ns into its
-phase, through the next phase change at three sampling instants and over
-three clock periods. The idle supply reads 0.0040 to 0.0577 uA at the
-other corners and 0.438 uA at fs_hot, where the stretch row holds it. The
-trim figures are taken at 27 C and 1.8 V.
+from ref. The means and spreads of the held common mode are given in
+section 11. The kick rows read each kick, landed 4 ns into its phase,
+through the next phase change at three sampling instants and over three
+clock periods. The idle supply reads 0.0017 to 0.0637 uA at the other
+corners and 0.427 uA at fs_hot, where the stretch row holds it. The trim
+figures are taken at 27 C and 1.8 V.
 
 The THD spectrum at tt, the output common mode less ref at the 128
 sampling instants of the same run, and the output over the amplify phase
@@ -525,7 +551,39 @@ clock charge on ctrl   +0.07 fF (bp) and -0.04 fF (bn) of net coupling
 10. Corner crossings
 ====================
 
-``make crossings`` ran cmloop, openloop, stability, cmhold, cmsignal,
+The loops and the THD of this revision at the nine crossings of the
+corners, at code 18, are listed in the following table. The margins and
+the amplify-phase crossover come from single ``signoff sim`` runs of
+cmloop and stability on the extracted core (commits 90ba3a2, 304fd31 and
+323c2ae, which share the OTA), the DC gain from openloop on the schematics
+with the sizes of 90ba3a2, and the THD from ``make crossings
+CROSSING_BENCHES=thd`` on the extracted core of commit 323c2ae
+(sweeps/crossings_thd.txt). Every crossing runs at 1.7 V, except the ff,
+-40 C crossing at 1.9 V.
+
+============= ======== ====== ====== ======= ======== ======= =======
+crossing      passives CM p1  CM p2  sample  amplify  DC gain THD
+                       (deg)  (deg)  (deg)   (MHz)    (dB)    (dB)
+============= ======== ====== ====== ======= ======== ======= =======
+sf, -40 C     high     97.6   110.2  67.9    31.3     67.6    @sf_cold@
+sf, 125 C     low      92.8   111.0  65.6    67.1     65.1    @sf_hot@
+fs, -40 C     high     95.3   106.8  66.7    31.1     68.6    @fs_cold@
+fs, -40 C     low      83.0   92.9   61.7    57.9     68.9    @fs_cold_low@
+ff, 125 C     low      91.2   109.7  65.6    68.9     64.3    @ff_hot@
+ff, 125 C     high     102.3  117.8  73.4    35.2     64.9    @ff_hot_high@
+ff, -40 C     high     97.6   112.7  70.3    31.4     69.0    @ff_cold_high@
+ss, -40 C     low      82.9   91.8   61.4    59.3     68.9    @ss_cold_low@
+ss, 125 C     low      87.5   106.9  64.4    68.3     66.1    @ss_hot_low@
+============= ======== ====== ====== ======= ======== ======= =======
+
+The amplify column is the crossover of the amplify-phase loop, which is
+beta times the unity-gain frequency. The THD at the hot crossings with
+passives low is set by the test load's reset switches, whose PMOS bodies
+at 0.9 V are forward-biased by the output peaks (phase-keeper design
+review, section 9, R10-5).
+
+The rest of this section is the record of the design before this
+revision. ``make crossings`` ran cmloop, openloop, stability, cmhold, cmsignal,
 startup, trim and refstart once at each of nine crossings of the corners
 at code 18, and at the five sign-off corners at the codes that the trim
 bench picks there, on the extracted core of commit ad1e305. That commit
@@ -754,20 +812,21 @@ mean and sigma in mV against ref.
 ========= ================ ================ ================
 corner    no input         0.4 V input      THD signal
 ========= ================ ================ ================
-tt        +0.42, 3.31      +0.22, 2.80      +0.91, 3.50
-ss_hot    +0.31, 3.36      -0.26, 2.69      +0.43, 3.51
-ss_cold   -0.54, 3.43      +1.99, 3.20      +2.09, 4.73
-ff_cold   +1.08, 3.28      +1.01, 2.80      +1.32, 3.06
-fs_hot    +0.87, 3.65      +0.03, 2.79      +1.26, 3.63
+tt        +2.48, 1.65      +1.90, 1.48      +2.71, 1.73
+ss_hot    +2.77, 1.78      +2.51, 1.38      +3.46, 1.38
+ss_cold   +1.16, 1.70      +2.77, 1.84      +4.89, 2.16
+ff_cold   +2.79, 1.65      +1.53, 1.56      +2.54, 1.84
+fs_hot    +5.01, 1.49      +3.95, 1.49      +5.42, 1.50
 ========= ================ ================ ================
 
-Every sample holds within 8.4 mV with no input and within 7.8 mV with the
+Every sample holds within 6.8 mV with no input and within 9.2 mV with the
 THD signal, whose figure is the sampling instant furthest from ref. The
-means lie within 2.1 mV of ref. The spread is about 40 % wider than on
-commit af7b2bc (sigma 2.1 to 2.6 mV). On the same draws at tt it grew
-from 2.18 to 3.12 mV with the changes to ncas and to pk_iref's output
-stack (phase-keeper failure notes, note 40), and its cause within those
-changes was not isolated.
+spread is about half of commit 2259444's (sigma 3.3 to 3.7 mV), because
+the replica PMOS and the stage-2 PMOS, which set most of it, have 2.7
+times their former gate area (phase-keeper failure notes, note 49). The
+means sit 1.2 to 5.0 mV above ref. With the replica at the legs' width
+the drawn core's wiring and the test load's ripple lift the common mode
+at the sampling instants, most at fs_hot (note 55).
 
 ``make cm-mismatch`` on commit d0ef1fb ran cmhold with 100 samples at tt
 and 40 at ss_cold, the ss_cold run started beside the tt run by hand with

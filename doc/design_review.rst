@@ -625,3 +625,165 @@ pk_bias as schematics, at code 18.
        8 cores with an empty HOME, took 39.5 minutes (spec 29 minutes,
        faults 10 minutes) and ended in SIGNOFF PASS for both
        configurations. Closed.
+
+9. Review of the held common mode, and the revision on gain
+===========================================================
+
+The review of the macro with the common mode held while amplifying
+(findings R10-1 to R10-6) and the reading of the two work orders drawn
+from it (R11-1 to R11-5) are answered in the following table, with the
+rows R8-6 to R8-8 of section 8. Unless a row says otherwise, the figures
+come from the sign-off run of commit 7f2334b on a clean clone (``signoff run``, extracted
+pk_core with pk_iref and pk_bias as schematics, code 18). The loop
+figures at the nine crossings come from single ``signoff sim`` runs of
+stability and cmloop on the extracted core of commits 90ba3a2 and
+304fd31, which carry the same OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R10-1, R11-4
+     - The held common mode's sigma over ten samples grew to 3.3 to
+       3.7 mV, and 2.95 mV over 100 samples at tt.
+     - moderate
+     - ``make mismatch-groups`` gives mismatch to one device group at a
+       time on equal draws. On the design of commit 5d7c761 the replica
+       PMOS set 68 % of the variance and the stage-2 PMOS 20 % (failure
+       note 49). Two attempts with a whole-leg replica cost the
+       common-mode loop 10.7 degrees and were withdrawn. The third is the
+       revision itself: the replica PMOS and the stage-2 PMOS at 0.3 um,
+       2.7 times their gate area.
+     - @R101@
+   * - R10-2
+     - cm_pm_phase1 was 56.6 degrees at fs_hot.
+     - moderate
+     - The pole of o1cm, behind the 250 kohm sense resistors, set the
+       common-mode loop's margin. The bypass capacitors from o1p and o1n
+       to o1cm are 130 fF (8/8 um, failure note 43). The narrower
+       output-switch PMOS of R8-8 do not move it.
+     - cm_pm_phase1 and cm_pm_phase2 at every corner. Run: cm_pm_phase1 83.8 degrees (fs_hot) and cm_pm_phase2 100.3 degrees (ss_cold) at worst, against 56.6 and 81.2.
+       At the nine crossings on the extracted core phase 1 keeps at least
+       82.5 degrees and phase 2 at least 91.8. Closed.
+   * - R10-3
+     - The reference starts in 2.37 us against the plan's 2 us.
+     - moderate
+     - None in this revision. The revision that draws pk_iref answers it.
+       refstart's o1cm now comes from a copy of the stage-1 loads
+       (failure note 47).
+     - ref_startup. Run: 2.37 us at ss_cold, 1.05 us at fs_hot. Open, for that revision.
+   * - R10-4
+     - The replica was skewed by 2 % to cancel a +1.7 to +4.8 mV shift of
+       the drawn core whose cause was not named.
+     - moderate
+     - The replica sink units are 5 um, as the legs'. On copies of the
+       extraction at fs_hot (failure note 55) the detector's wiring moves
+       the held common mode by +2.8 mV at the sampling instants and
+       +1.1 mV over the period, ctrl's many small couplings together
+       about +1.9 mV and no single one of them more than 0.1 mV, and the
+       plate couplings less than 0.2 mV. The rest, +2.7 mV at the
+       sampling instants, remains with every wiring capacitance of the
+       detector removed.
+     - cm_held's means at every corner. Run: the means over ten samples are +2.48 (tt), +2.77 (ss_hot),
+       +1.16 (ss_cold), +2.79 (ff_cold) and +5.01 mV (fs_hot), within 3 mV
+       at four corners. Open at fs_hot.
+   * - R10-5
+     - THD at ff, 125 C, 1.7 V with passives low was -65.6 dB.
+     - moderate
+     - The revision raised the DC gain by 12 to 20 dB, which left this
+       figure at -65.8 dB (schematic, commit 90ba3a2). It is set by the
+       test load. Its reset switches' PMOS bodies sit at 0.9 V, so the
+       output peaks at 1.3 V forward-bias their drain junctions by 0.4 V,
+       which at 125 C draws a current that is odd in the output. The same
+       design with those bodies on vdd gives -80.5 dB there and -80.8 dB
+       at fs_hot (thd, schematic, a copy of the bench). The bench is left
+       as it is in this revision, since it is the measuring instrument of
+       the locked rows, and a change of the test load is for the
+       specification's owner to decide.
+     - thd at every corner, and at the crossings (sweeps/crossings_thd.txt).
+       Run: @R105@. Open.
+   * - R10-6
+     - The model's second pole stood at ten times the unity-gain
+       frequency at four corners.
+     - moderate
+     - The second pole is fitted by least squares from the open-loop
+       phase at 2, 2.5 and 3 times the unity-gain frequency. The model
+       also tracks its input through the sampling network's fitted delay
+       (R7-4, failure note 53), and its common mode keeps the kicks of
+       past amplify steps and moves the differential gain through them
+       (R7-3).
+     - ``make model-corners``. Run: @R106@
+   * - R11-1
+     - The second-pole rule of the plan was already failed by the landed
+       design, whose margins come from the nulling zero.
+     - serious
+     - The guard is the measured margins. ``make headroom`` prints Rz gm2
+       with both outputs at ref: 3.16 at fs_hot, 2.68 at ss_hot and 2.34 at
+       ss_cold (schematic, commit 323c2ae, sweeps/headroom.txt).
+     - diff_pm_sample and diff_pm_amplify at every corner. Run: diff_pm_sample 64.9 degrees (fs_hot) and diff_pm_amplify 84.7 degrees (ff_cold) at worst.
+       At the nine crossings the sample phase keeps at least 61.4 degrees
+       (ss, -40 C, passives low) and the amplify phase at least 84.3.
+       Closed.
+   * - R11-2
+     - The low-power mode would put the stage-2 sinks in triode.
+     - serious
+     - None in this revision. The revision that adds the mode answers it.
+       The sinks now keep at least 63 mV at the 0.5 V trough in the full
+       mode at fs_hot, ss_hot and ss_cold (sweeps/headroom.txt).
+     - ``make headroom`` in both modes. Open, for that revision.
+   * - R11-3
+     - CI reached its 60-minute ceiling with no share for either work
+       order.
+     - moderate
+     - cmhold reads after a 3.5 us lead instead of 5 us, from its own
+       start-up at tt, ss_cold and fs_hot, which takes about 195 of
+       cmhold's 780 us of simulated time. Model agreement at every corner
+       stays a make target.
+     - The clean-clone CI time. Run: ``.ci/run`` on a clean clone of 7f2334b passed in
+       62.9 minutes (spec 48.1, faults 14.3), with other runs of this
+       revision on three of the eight cores for its first 30 minutes and on
+       six for its last 13, so the time that the revision adds was not
+       measured alone. Open.
+   * - R11-5
+     - Sizing the pair for noise lowers the feedback factor, which a
+       floor on the unity-gain frequency does not see.
+     - moderate
+     - openloop prints beta and beta times the unity-gain frequency. The
+       pair was held to 96/0.55 um by the sample-phase margin, before the
+       feedback factor bound (failure note 45).
+     - openloop and stability at every corner and crossing. Run: beta 0.318 to 0.321 and beta times the unity-gain frequency 33.9 MHz at worst (ss_cold) in openloop, and the amplify-phase loop crosses at 31.1 MHz or more at the nine crossings.
+       Closed.
+   * - R8-6
+     - THD had 7 dB of margin at a crossing, and DC gain was 45 to 57 dB.
+     - moderate
+     - The stage-1 loads and the stage-2 PMOS are 0.3 um long (were
+       0.18) and the pair 96/0.55 um (was 52/0.3).
+     - openloop and thd at every corner. Run: DC gain 65.3 to 69.4 dB at the five corners and at least 64.3 dB at the crossings (schematic), the unity-gain frequency 105.6 MHz at ss_cold and 99.2 MHz at sf, -40 C against the 90 MHz target, THD -70.8 dB at fs_hot at worst (-70.4 before). The THD at the hot crossings with passives low stays with R10-5. Closed
+   * - R8-7
+     - Input noise was 41.5 to 44.0 nV/rtHz against 15.
+     - stretch
+     - Three attempts on the pair's area (failure note 46), held by the
+       sample-phase margin. The noise bench prints the OTA's own noise and
+       the shares of the pair, the loads and stage 2 from .noise. The
+       row's figure is referred to the OTA's input through the noise gain
+       of the amplify phase (3.12 at tt), not to the stage's input, and it
+       equals the OTA's own figure within 0.1 %, since the test load's
+       switches add under 0.2 % of the power.
+     - noise. Run: 27.0 to 29.6 nV/rtHz (fs_hot), against 41.5 to 44.0. Open, in signoff/pending.
+   * - R8-8
+     - The clock ripple on the common mode was 19.7 to 40.5 mV against
+       2 mV.
+     - stretch
+     - The ripple bench (benches/ripple.sp) splits the ripple. The
+       detector's share was the gate charge that R8-1's n-wells put on the
+       outputs, and the output-side PMOS are now 7/0.18 um (failure notes
+       50 to 52). The test load's own share, 16 to 43 mV, arrives within
+       0.3 ns of the start of the sample phase and no loop of the macro
+       can hold it.
+     - cmhold and the ripple bench. Run: 17.3 to 32.7 mV (ff_cold), against 19.9 to 43.4 mV. Open, in
+       signoff/pending.

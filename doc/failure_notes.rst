@@ -581,5 +581,136 @@ With the new stage-2 sizes the sinks kept 45.7 mV above saturation at the
 the design. The clamp of note 40 does not conduct at ss_cold, so a longer
 R1 raises ncas there while the hot corners stay near the clamp, and R1 in
 pk_bias went from 18 to 20 um. The sinks keep 66.8 mV
-at ss_cold and 63.2 mV at fs_hot, the cascodes at least 128.8 mV and the
-PMOS at least 221.8 mV at the 1.3 V peak (make headroom).
+at ss_cold and 63.3 mV at fs_hot, the cascodes at least 129.5 mV, the PMOS
+at least 221.0 mV at the 1.3 V peak and the tail at least 101.2 mV
+(``make headroom`` at commit 323c2ae, sweeps/headroom.txt).
+
+49. Held common-mode spread set by the replica PMOS
+===================================================
+
+Mismatch was given to one device group at a time by setting the kit's
+mismatch scale (mult) of every device outside the group to 1e12, which
+keeps every draw in place (``make mismatch-groups``). On cmhold's first run
+at tt on the schematics of commit 5d7c761, ten samples, the replica PMOS of
+pk_bias (8 x 10/0.18 um) set 68 % of the variance of the sampled common
+mode, the stage-2 PMOS 20 %, the replica sink units 13 %, the ctrl sinks
+8 % and every other group under 2 %. The group deviations of each sample
+added up to its all-device deviation within 0.05 mV. On the same seeds the
+drawn core spreads more than the schematics (2.8 against 2.0 mV), while a
+2 % step of the replica current moves both by 2.2 to 2.3 mV, so most of
+that difference lies in the drawn core's own devices.
+
+- Attempt 1, a replica of a whole leg: sigma fell from 2.04 to 1.70 mV on
+  30 equal draws, but its larger gm from o1cm took the common-mode loop's
+  phase-1 margin at fs_hot from 56.6 to 45.9 degrees (extracted core).
+  Withdrawn.
+- Attempt 2, the same with a doubled replica-loop capacitor: 46.0 degrees.
+  Withdrawn.
+- Attempt 3, the replica PMOS (8 x 16/0.3 um) and the stage-2 PMOS
+  (256/0.3 um) with 2.7 times their gate area, the sizes of note 45: on
+  equal draws at tt on the schematics the sampled common mode's sigma fell
+  from 1.72 to 1.35 mV over thirty samples, and the two enlarged groups to
+  0.67 times their former sigma. The replica PMOS still sets 52 % of the
+  variance, ahead of the unchanged replica sink units (24 %), the stage-2
+  PMOS (15 %) and the ctrl sinks (15 %) (``make mismatch-groups`` deck at
+  5d7c761 and debb59d). @ATTEMPT3@
+
+50. Clock ripple, attempt 1: dummy gates on the detector outputs
+================================================================
+
+The ripple bench (benches/ripple.sp) holds the test load or the detector
+in one phase while the other is clocked. On the extracted core of commit
+5d7c761 the detector alone gave 17.7 to 20.8 mV at tt and 19.9 to 23.7 mV
+at ff_cold, and the load alone 16.2 to 16.7 and 32.0 to 33.4 mV, against
+26.8 and 43.4 mV with both clocked. On the schematic at tt the detector's
+share was 18.7 mV with the output switches' n-wells on the outputs and
+2.5 mV with them on vdd, since each 28/0.18 um gate swings 1.8 V against a
+body that is the output. A PMOS of the same size on each output, gate on
+q2d and the other terminals on the output, was to return the opposite
+charge, but q2d moves about 0.3 ns after q2db and the outputs take the two
+charges one after the other. The ripple fell only from 28.5 to 26.3 mV
+(ripple bench at tt, schematic, dummies added to pk_cmfb's netlist).
+
+51. Clock ripple, attempt 2: output-switch wells on vdd
+=======================================================
+
+With the output switches' n-wells back on vdd and their PMOS widened to
+42/0.18 um, the detector's share fell to 7.0 to 7.8 mV at tt and the
+ripple to 19.3 mV at tt and 34.9 mV at ff_cold, but the common mode with
+the THD signal at ss_cold rose from +1.7 to +5.4 mV, most of what note 36
+had gained (ripple and cmsignal benches on a copy of the extraction of
+commit 3a9c4f1). Not kept.
+
+52. Clock ripple, attempt 3: a narrower output-switch PMOS
+==========================================================
+
+With their wells on the outputs the output switches' PMOS no longer meet
+the body effect, so they need far less than the 28 um chosen against a
+well on vdd. At 14, 7 and 3.5 um, on copies of the extraction, the common
+mode with the THD signal at ss_cold stays within +1.6 to +2.2 mV against
++1.7 mV, and the detector's share at tt falls to 11.1 to 13.0, 7.2 to 8.1
+and 5.5 to 6.0 mV. The PMOS is now 7/0.18 um. What is left is the test
+load's own switching. Its peak comes within 0.3 ns of the start of the
+sample phase, when the bottom plates of Cs, 32 mV under the input at
+ff_cold, overshoot as the input switches close. The step reaches the
+outputs through Cs and the closing reset switches, +21.8 mV at ff_cold,
+and no loop of the macro acts within that time (ripple bench at tt,
+ff_cold and fs_hot, extracted, commit f248088).
+
+53. Model THD at ss_cold set by the sampling network
+====================================================
+
+The model bench of commit 5d7c761, refitted on the runs of the redrawn
+core at ss_cold, gave -87.7 dB against -77.5 dB for the transistors. The
+common-mode memory fitted in the same run holds 1.7 mV for a 0.8 V output,
+and its coupling into the differential path moves the model's THD by only
+0.03 dB. The gap was the sampling network. Its delay at ss_cold is 3.14 ns
+at zero input, peaks at 3.20 ns near 0.1 V, where both switch devices are
+weakest, and falls to 2.87 ns at 0.5 V, and the delay times the input's
+slope is an odd error at the sampling instant. The model now tracks its
+input through the fitted delay, and the difference at ss_cold is
+-0.05 dB (``make model-corners`` at 0242392). A quartic over +/-0.45 V
+missed the delay at 0 V by 59 ps, because it could not follow the peak at
+0.1 V. An even polynomial to the eighth power over 0 to 0.5 V stays within
+31 ps.
+
+54. Model bench stopped before its first deck
+=============================================
+
+The model bench now runs its decks from a queue, each opened as a pipeline
+so that its end raises a file event. Tcl refuses to read a pipeline whose
+standard output is redirected, so the first run at ss_cold stopped before
+its first deck. Each deck now runs through ``sh -c``, whose standard output
+is the pipe.
+
+55. Held common mode without the replica skew
+=============================================
+
+With the replica sink units back at the legs' 5 um, cmhold on the
+extracted core of commit 304fd31 gave +2.59 (tt), +3.36 (ss_hot), +0.94
+(ss_cold), +2.63 (ff_cold) and +5.38 mV (fs_hot) at the sampling instants,
+and period averages of +0.88 to +2.07 mV. The cause was looked for on
+copies of the fs_hot extraction, with cmhold's first run alone
+(sampled and period average, against +5.49 and +1.30 mV as extracted):
+
+- every wiring capacitance on the detector's nets and ctrl removed (184):
+  +2.70 and +0.21 mV,
+- those on ctrl alone (79): +3.54 and -0.17 mV, while ctrl's couplings
+  to the clocks, to vbias, to the outputs and vss, to the plates and to sp
+  and sn, each set removed alone, moved it by 0.1 mV or less,
+- those on the four plates (33): +5.63 and +2.49 mV,
+- the two stages' own wiring (252): +5.29 and +1.42 mV.
+
+The common mode already sits at its sampled value 3 ns before the end of
+the amplify phase (+5.58 mV), so the charge of the output switches as they
+open is not the cause. ctrl's share is spread over many small couplings,
+none of which the layout can drop alone. The +2.7 mV that remains with no
+detector wiring is the circuit's own: the charge balance sets the common
+mode at the end of p2, while the sinks answer ctrl's whole waveform over
+the period.
+
+The output-side PMOS of note 52, narrower, then moved the means over ten
+samples to +2.48 (tt), +2.77 (ss_hot), +1.16 (ss_cold), +2.79 (ff_cold)
+and +5.01 mV (fs_hot) (sign-off run of commit 7f2334b). Four corners lie
+within 3 mV of ref. fs_hot, whose test load makes the largest ripple,
+does not, and no skew was put back to hide it.

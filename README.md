@@ -64,7 +64,7 @@ and a model of the whole macro that the pk_ctrl testbench drives.
 
 Unless a row says otherwise, every figure below comes from one run:
 `signoff run signoff/phase_keeper.toml` on a clean clone of commit
-2259444, over the corners tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V,
+7f2334b, over the corners tt, ss_hot (1.7 V, 125 C), ss_cold (1.7 V,
 -40 C), ff_cold (1.9 V, -40 C) and fs_hot (fs, 1.7 V, 125 C, passives
 low), at trim code 18. Every transistor figure is simulated on the
 extracted pk_core (capacitance only) with pk_iref and pk_bias as
@@ -75,22 +75,22 @@ and where.
 
 | row | limit | worst figure | bench | where |
 |---|---|---|---|---|
-| thd_typical | at most -60 dB | -95.7 dB | thd | tt |
-| thd | at most -60 dB | -70.4 dB | thd | fs_hot |
-| ugf | at least 40 MHz | 103.5 MHz | openloop | ss_cold |
-| ugf_extracted (pk_core.toml) | at least 40 MHz | 103.5 MHz | openloop | ss_cold |
-| power | at most 2.8 mW | 2.19 mW | thd | tt |
-| diff_pm_sample | at least 45 deg | 75.2 deg | stability | ss_cold |
-| diff_pm_amplify | at least 60 deg | 90.5 deg | stability | tt |
-| replica_pm | at least 60 deg | 82.3 deg | stability | fs_hot |
-| cm_pm_phase1 | at least 45 deg | 56.6 deg | cmloop | fs_hot |
-| cm_pm_phase2 | at least 45 deg | 81.2 deg | cmloop | fs_hot |
-| cm_held | within 15 mV | -8.40 mV | cmhold | ss_cold, sample 9 of 10 |
-| cm_ringing | at most 5 % | 0.10 % | cmstep | ff_cold |
-| cm_settle | at most 10 us | 3.0 us | startup | ss_cold |
+| thd_typical | at most -60 dB | -102.2 dB | thd | tt |
+| thd | at most -60 dB | -70.8 dB | thd | fs_hot |
+| ugf | at least 40 MHz | 105.6 MHz | openloop | ss_cold |
+| ugf_extracted (pk_core.toml) | at least 40 MHz | 105.6 MHz | openloop | ss_cold |
+| power | at most 2.8 mW | 2.16 mW | thd | tt |
+| diff_pm_sample | at least 45 deg | 64.9 deg | stability | fs_hot |
+| diff_pm_amplify | at least 60 deg | 84.7 deg | stability | ff_cold |
+| replica_pm | at least 60 deg | 82.2 deg | stability | fs_hot |
+| cm_pm_phase1 | at least 45 deg | 83.8 deg | cmloop | fs_hot |
+| cm_pm_phase2 | at least 45 deg | 100.3 deg | cmloop | ss_cold |
+| cm_held | within 15 mV | +6.73 mV | cmhold | fs_hot, sample 5 of 10 |
+| cm_ringing | at most 5 % | 0.32 % | cmstep | ff_cold |
+| cm_settle | at most 10 us | 3.1 us | startup | ss_cold |
 | iref_trimmed | within 4 % | -1.95 % | trim | ff_cold, 27 C, 1.8 V, sample 10 of 10 |
 | ref_startup | at most 5 us | 2.37 us | refstart | ss_cold |
-| model_agreement | within 3 dB | -1.42 dB | model | tt |
+| model_agreement | within 3 dB | +1.22 dB | model | tt |
 | logic_bench | 0 failures | 0 of 264 checks | logic | RTL |
 | logic_reset | 0 unknown outputs | 0 | logic | RTL |
 | setup_slack_slow | at least 0 ns | 35.71 ns | flow | ss, 100 C, 1.60 V, 5 % derate |
@@ -98,8 +98,8 @@ and where.
 | setup_slack_fast | at least 0 ns | 38.52 ns | flow | ff, -40 C, 1.95 V, 5 % derate |
 | hold_slack_fast | at least 0 ns | 0.32 ns | flow | ff, -40 C, 1.95 V, 5 % derate |
 | route_violations | 0 | 0 | flow | detailed route |
-| cm_ripple (stretch) | at most 2 mV | 43.4 mV, unmet | cmhold | ff_cold |
-| input_noise (stretch) | at most 15 nV/rtHz | 44.0 nV/rtHz, unmet | noise | ss_hot |
+| cm_ripple (stretch) | at most 2 mV | 32.7 mV, unmet | cmhold | ff_cold |
+| input_noise (stretch) | at most 15 nV/rtHz | 29.6 nV/rtHz, unmet | noise | fs_hot |
 
 The project's own rows, from the same run, are listed in the following
 table. They check that a settled value is the right one, that the common
@@ -109,49 +109,47 @@ of the reference's output cascode and the model's slew rate.
 
 | row | limit | worst figure | bench | where |
 |---|---|---|---|---|
-| thd_swing | at least 1.6 V | 1.614 V | thd | ff_cold |
-| cm_start_final_ramp | within 15 mV | -1.28 mV | startup | ss_cold |
-| cm_start_final_low | within 15 mV | -1.01 mV | startup | ss_hot |
-| cm_held_signal | within 15 mV | +7.75 mV | cmsignal | ss_cold, sample 3 of 10 |
-| cm_held_diff_input | within 15 mV | -6.54 mV | cmhold | ss_hot, sample 9 of 10 |
-| cm_held_ref_low | within 15 mV | +1.52 mV | cmhold | fs_hot, ref 0.875 V |
-| cm_held_ref_high | within 15 mV | +1.48 mV | cmhold | ff_cold, ref 0.925 V |
-| cm_kick_phase1 | at most 5 % | 1.38 % | cmstep | ff_cold |
-| cm_kick_phase2 | at most 5 % | 0.48 % | cmstep | fs_hot |
+| thd_swing | at least 1.6 V | 1.640 V | thd | fs_hot |
+| cm_start_final_ramp | within 15 mV | +1.94 mV | startup | ff_cold |
+| cm_start_final_low | within 15 mV | +1.93 mV | startup | ff_cold |
+| cm_held_signal | within 15 mV | +9.19 mV | cmsignal | ss_cold, sample 2 of 10 |
+| cm_held_diff_input | within 15 mV | +5.90 mV | cmhold | ss_cold, sample 6 of 10 |
+| cm_held_ref_low | within 15 mV | +5.44 mV | cmhold | fs_hot, ref 0.875 V |
+| cm_held_ref_high | within 15 mV | +4.42 mV | cmhold | fs_hot, ref 0.925 V |
+| cm_kick_phase1 | at most 5 % | 0.82 % | cmstep | ff_cold |
+| cm_kick_phase2 | at most 5 % | 1.26 % | cmstep | ff_cold |
 | trim_span_low | at most 0.65 | 0.608 | trim | ss_cold, 27 C, 1.8 V |
 | trim_span_high | at least 1.45 | 1.652 | trim | ss_cold, 27 C, 1.8 V |
-| ibias_room | at least 150 mV | 210.4 mV | refstart | fs_hot |
-| idle_supply | at most 1 uA | 0.0088 uA | idle | tt |
-| idle_supply_corners (stretch) | at most 1 uA | 0.44 uA | idle | fs_hot |
-| idle_ref | within 0.1 uA | -0.0135 uA | idle | fs_hot |
-| model_slew | at least 100 V/us | 109.6 V/us | model | tt |
+| ibias_room | at least 150 mV | 202.0 mV | refstart | fs_hot |
+| idle_supply | at most 1 uA | 0.0151 uA | idle | tt |
+| idle_supply_corners (stretch) | at most 1 uA | 0.43 uA | idle | fs_hot |
+| idle_ref | within 0.1 uA | -0.0032 uA | idle | fs_hot |
+| model_slew | at least 100 V/us | 113.0 V/us | model | tt |
 
-The means of the ten samples of cm_held lie within -0.54 to +1.08 mV of
-ref at every corner, and those of cm_held_signal within +0.43 to
-+2.09 mV. `make crossings` on commit ad1e305 ran every block's short
-benches at nine corner crossings and at the sign-off corners at their
-trimmed codes, and missed no row but the stretch ripple row
-(sweeps/crossings.txt, datasheet section 10).
+This revision traded unity-gain frequency for gain, linearity and noise.
+The stage-1 loads and the stage-2 PMOS are 0.3 um long, the input pair
+96/0.55 um, and the open-loop DC gain is 65.3 to 69.4 dB against 45 to
+57 dB before. The held common mode's sigma over ten samples is 1.49 to
+1.78 mV at every corner (3.3 to 3.7 mV before), and its means lie within
++1.16 to +2.79 mV of ref at four corners and at +5.01 mV at fs_hot, with
+the replica at the legs' width. @CMM@
 
-The drawn core (signoff/pk_core.toml, run on the same clone of 2259444)
-has zero DRC errors in Magic and the kit's KLayout deck, matches its
-schematic in LVS, and measures 26,521 um^2 with 2,354 fF of wiring
-capacitance. Its two halves are mirrored (note 23). The planted faults are
-caught in the same runs: the swapped replica-amplifier inputs move
-cm_start_final_ramp to 573 to 686 mV, the halved bias-master width moves
-the model's slew rate to 53.4 V/us, the count compare slip in pk_ctrl
+The drawn core (signoff/pk_core.toml, run on the same clone of 7f2334b)
+has zero DRC errors, matches its schematic in LVS, and measures
+29,544 um^2 with 2,566 fF of wiring capacitance. Its two halves are
+mirrored (note 23). The planted faults are caught in the same runs:
+the swapped replica-amplifier inputs move
+cm_start_final_ramp to 582 to 698 mV, the halved bias-master width moves
+the model's slew rate to 54.4 V/us, the count compare slip in pk_ctrl
 fails 3 checks of the logic bench, and the cross-wired pair finger fails
-LVS.
+LVS. `.ci/run` on that clone took 62.9 minutes, with other runs of this
+revision on three to six of the eight cores for most of it.
 
 signoff/pending holds only the two stretch rows. The review of the
-complete build (phase-keeper design review, section 8) leaves open for
-the next revisions the gain, the linearity at the crossings, the noise
-and the ripple, the drawing of pk_iref and pk_bias, and the model's
-disagreement at ss_cold and against frequency (section 7).
-
-`make cm-mismatch` on commit d0ef1fb puts the worst of 100 samples of
-cm_held at tt at +6.93 mV (mean +0.32 mV, sigma 2.95 mV) and the worst of
-40 at ss_cold at -8.40 mV (sweeps/cm_mismatch.txt).
+revision (phase-keeper design review, section 9) leaves open the held
+common mode's centring at fs_hot, the THD at the hot crossings with
+passives low, which the test load's reset switches set, and, for the next
+revision, the drawing of pk_iref and pk_bias and the reference's start-up.
 
 ## 3. Set-up and use
 
