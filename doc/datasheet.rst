@@ -431,40 +431,43 @@ transistors'.
 -----------------------------
 
 The parameters and figures that the model bench fitted at each corner
-(``make model-corners`` at commit f598c8c, recorded in
+(``make model-corners`` at commit 066b5c8, recorded in
 sweeps/model_corners.txt) are listed in the following table. The
 compression is the fall of the fitted gain at 0.8 V of output against
-small signals, and a negative value is an expansion. The dynamic range is
-the estimate of section 8.2.
+small signals. The sampling delay change is the delay at 0.4 V of input
+less that at 0 V. The dynamic range is the estimate of section 8.2.
 
 ================== ======== ======== ======== ======== ======== ==========
 figure             tt       ss_hot   ss_cold  ff_cold  fs_hot   unit
 ================== ======== ======== ======== ======== ======== ==========
-a0                 51.0     55.0     54.2     44.4     50.5     dB
-compression        2.0      31.2     -7.6     1.6      49.5     %
-f_unity            168.8    135.5    109.4    207.5    280.2    MHz
-f_pole2            1688     1355     620      2075     2802     MHz
-beta               0.321    0.321    0.321    0.321    0.318
-slew               112.7    114.5    66.5     110.8    247.7    V/us
-v_high             1.639    1.391    1.633    1.740    1.173    V
-cm_gain            0.981    0.976    0.885    0.998    0.969
-cm_decay           0.650    0.652    0.840    0.653    0.644
-input noise        42.2     44.0     41.5     42.2     44.0     nV/rtHz
-sample noise       322      353      274      301      388      uV rms
-dynamic range      64.9     64.1     66.3     65.5     63.3     dB
-THD, model         -96.0    -79.0    -77.9    -91.6    -71.3    dB
-THD, transistors   -94.9    -79.0    -74.0    -93.7    -71.5    dB
-THD delta          -1.1     0.0      -3.9     +2.1     +0.2     dB
+a0                 64.7     63.9     64.2     65.1     64.1     dB
+compression        -1.3     43.8     1.5      3.2      83.6     %
+f_unity            160.7    132.6    105.5    199.7    288.7    MHz
+f_pole2            268.6    257.8    213.6    269.5    126.2    MHz
+beta               0.321    0.321    0.321    0.320    0.318
+slew               113.0    114.0    63.5     120.4    277.8    V/us
+v_high             1.647    1.387    1.632    1.773    1.126    V
+sampling delay     2.65     2.99     3.15     2.32     2.46     ns
+delay change       -25      -40      -270     -11      -27      ps
+cm_gain            1.007    1.006    0.975    1.010    1.004
+cm_decay           0.649    0.651    0.667    0.649    0.646
+cm_coupling        0.0004   0.0002   0.0005   0.0003   0.0116   1/V
+input noise        27.9     29.3     27.1     27.8     29.6     nV/rtHz
+sample noise       301      335      247      279      376      uV rms
+dynamic range      65.5     64.6     67.2     66.1     63.5     dB
+THD, model         -101.0   -83.7    -77.9    -103.0   -70.5    dB
+THD, transistors   -102.3   -83.8    -77.5    -106.2   -70.8    dB
+THD delta          +1.2     +0.1     -0.4     +3.2     +0.3     dB
 ================== ======== ======== ======== ======== ======== ==========
 
-v_low mirrors v_high within 1.2 mV at every corner. f_pole2 stands at ten
-times f_unity wherever the phase margin at f_unity leaves the second pole
-beyond the fit's reach, which is every corner but ss_cold. The input noise
-is the density at 100 kHz, dominated by the flicker noise of the input
-pair. The specification judges the model's THD at tt alone, where the
-delta is -1.1 dB against a limit of 3 dB. At ss_cold the model gives
-3.9 dB less distortion than the transistors, whose THD there has a memory
-that the model leaves out (phase-keeper design review, section 7).
+v_low mirrors v_high within 0.7 mV at every corner. The second pole is
+fitted from the open-loop phase at 2 to 3 times f_unity. At fs_hot the
+nulling zero's lead lies in the same range, so the fitted pole falls
+below f_unity there and stands for the pair of them rather than for a
+pole of the circuit. The specification judges the model's THD at tt
+alone, where the delta is +1.2 dB against a limit of 3 dB. The delta is
+within 0.4 dB at ss_hot, ss_cold and fs_hot, and +3.2 dB at ff_cold, where
+both figures lie beyond -100 dB.
 
 8.4 THD against swing and frequency
 -----------------------------------
@@ -565,19 +568,22 @@ CROSSING_BENCHES=thd`` on the extracted core of commit 323c2ae
 crossing      passives CM p1  CM p2  sample  amplify  DC gain THD
                        (deg)  (deg)  (deg)   (MHz)    (dB)    (dB)
 ============= ======== ====== ====== ======= ======== ======= =======
-sf, -40 C     high     97.6   110.2  67.9    31.3     67.6    @sf_cold@
-sf, 125 C     low      92.8   111.0  65.6    67.1     65.1    @sf_hot@
-fs, -40 C     high     95.3   106.8  66.7    31.1     68.6    @fs_cold@
-fs, -40 C     low      83.0   92.9   61.7    57.9     68.9    @fs_cold_low@
-ff, 125 C     low      91.2   109.7  65.6    68.9     64.3    @ff_hot@
-ff, 125 C     high     102.3  117.8  73.4    35.2     64.9    @ff_hot_high@
-ff, -40 C     high     97.6   112.7  70.3    31.4     69.0    @ff_cold_high@
-ss, -40 C     low      82.9   91.8   61.4    59.3     68.9    @ss_cold_low@
-ss, 125 C     low      87.5   106.9  64.4    68.3     66.1    @ss_hot_low@
+sf, -40 C     high     97.6   110.2  67.9    31.3     67.6    -82.7
+sf, 125 C     low      92.8   111.0  65.6    67.1     65.1    -87.4
+fs, -40 C     high     95.3   106.8  66.7    31.1     68.6    -79.6
+fs, -40 C     low      83.0   92.9   61.7    57.9     68.9    -81.3
+ff, 125 C     low      91.2   109.7  65.6    68.9     64.3    -64.7
+ff, 125 C     high     102.3  117.8  73.4    35.2     64.9    -69.2
+ff, -40 C     high     97.6   112.7  70.3    31.4     69.0    -88.9
+ss, -40 C     low      82.9   91.8   61.4    59.3     68.9    -79.4
+ss, 125 C     low      87.5   106.9  64.4    68.3     66.1    -87.0
 ============= ======== ====== ====== ======= ======== ======= =======
 
 The amplify column is the crossover of the amplify-phase loop, which is
-beta times the unity-gain frequency. The THD at the hot crossings with
+beta times the unity-gain frequency. The same record holds the lock
+corners at the codes that the trim bench picks there: -102.2 dB at tt
+(code 18), -84.8 dB at ss_hot and -77.6 dB at ss_cold (code 24),
+-107.9 dB at ff_cold (code 9) and -71.4 dB at fs_hot (code 7). The THD at the hot crossings with
 passives low is set by the test load's reset switches, whose PMOS bodies
 at 0.9 V are forward-biased by the output peaks (phase-keeper design
 review, section 9, R10-5).

@@ -663,10 +663,12 @@ stability and cmloop on the extracted core of commits 90ba3a2 and
    * - R10-2
      - cm_pm_phase1 was 56.6 degrees at fs_hot.
      - moderate
-     - The pole of o1cm, behind the 250 kohm sense resistors, set the
-       common-mode loop's margin. The bypass capacitors from o1p and o1n
-       to o1cm are 130 fF (8/8 um, failure note 43). The narrower
-       output-switch PMOS of R8-8 do not move it.
+     - The pole of o1cm, behind the 250 kohm sense resistors, sits in
+       the common-mode loop. With the longer stage-1 loads of this
+       revision it took phase 1 to 30.6 degrees at fs_hot, and bypass
+       capacitors of 130 fF from o1p and o1n to o1cm (8/8 um, failure
+       note 43) take it to 83.8. The narrower output-switch PMOS of R8-8
+       do not move it.
      - cm_pm_phase1 and cm_pm_phase2 at every corner. Run: cm_pm_phase1 83.8 degrees (fs_hot) and cm_pm_phase2 100.3 degrees (ss_cold) at worst, against 56.6 and 81.2.
        At the nine crossings on the extracted core phase 1 keeps at least
        82.5 degrees and phase 2 at least 91.8. Closed.
@@ -706,7 +708,10 @@ stability and cmloop on the extracted core of commits 90ba3a2 and
        the locked rows, and a change of the test load is for the
        specification's owner to decide.
      - thd at every corner, and at the crossings (sweeps/crossings_thd.txt).
-       Run: @R105@. Open.
+       Run: THD -70.8 dB at fs_hot at worst over the lock corners,
+       and -64.7 dB at ff, 125 C, 1.7 V, passives low and -69.2 dB with
+       passives high, every other crossing -79.4 dB or better (make
+       crossings CROSSING_BENCHES=thd at 323c2ae, extracted). Open.
    * - R10-6
      - The model's second pole stood at ten times the unity-gain
        frequency at four corners.
@@ -717,7 +722,11 @@ stability and cmloop on the extracted core of commits 90ba3a2 and
        (R7-4, failure note 53), and its common mode keeps the kicks of
        past amplify steps and moves the differential gain through them
        (R7-3).
-     - ``make model-corners``. Run: @R106@
+     - ``make model-corners``. Run: ``make model-corners`` at 066b5c8 on the redrawn core: the
+       THD delta is +1.2 dB at tt, within 0.4 dB at ss_hot, ss_cold and
+       fs_hot, and +3.2 dB at ff_cold, where both figures lie beyond
+       -100 dB. The second pole stands at 0.44 to 2.0 times the unity-gain
+       frequency, no longer at ten times. Open at ff_cold.
    * - R11-1
      - The second-pole rule of the plan was already failed by the landed
        design, whose margins come from the nulling zero.
@@ -763,7 +772,7 @@ stability and cmloop on the extracted core of commits 90ba3a2 and
      - moderate
      - The stage-1 loads and the stage-2 PMOS are 0.3 um long (were
        0.18) and the pair 96/0.55 um (was 52/0.3).
-     - openloop and thd at every corner. Run: DC gain 65.3 to 69.4 dB at the five corners and at least 64.3 dB at the crossings (schematic), the unity-gain frequency 105.6 MHz at ss_cold and 99.2 MHz at sf, -40 C against the 90 MHz target, THD -70.8 dB at fs_hot at worst (-70.4 before). The THD at the hot crossings with passives low stays with R10-5. Closed
+     - openloop and thd at every corner. Run: DC gain 65.3 to 69.4 dB at the five corners and at least 64.3 dB at the crossings (schematic), the unity-gain frequency 105.6 MHz at ss_cold and 99.2 MHz at sf, -40 C against the 90 MHz target, THD -70.8 dB at fs_hot at worst (-70.4 before). The THD at the hot crossings with passives low stays with R10-5. Closed.
    * - R8-7
      - Input noise was 41.5 to 44.0 nV/rtHz against 15.
      - stretch
