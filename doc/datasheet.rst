@@ -472,7 +472,7 @@ both figures lie beyond -100 dB.
 8.4 THD against swing and frequency
 -----------------------------------
 
-``make model-sweeps`` at commit f598c8c ran the model with the
+``make model-sweeps`` at commit 7c14a0f ran the model with the
 parameters of tt. Its THD against the differential output swing, at the
 THD test frequency of 234.375 kHz, is listed in the following table
 (sweeps/model_thd_swing.txt).
@@ -480,34 +480,31 @@ THD test frequency of 234.375 kHz, is listed in the following table
 ================ ================ ==========
 target (Vpp)     swing (Vpp)      THD (dB)
 ================ ================ ==========
-0.20             0.1983           -139.71
-0.40             0.3965           -127.37
-0.60             0.5948           -119.12
-0.80             0.7931           -112.70
-1.00             0.9913           -107.45
-1.20             1.1896           -103.07
-1.40             1.3878           -99.46
-1.60             1.5861           -96.54
-1.80             1.7843           -94.34
+0.20             0.1996           -143.97
+0.40             0.3993           -131.82
+0.60             0.5989           -123.96
+0.80             0.7985           -117.91
+1.00             0.9982           -112.92
+1.20             1.1978           -108.68
+1.40             1.3974           -105.00
+1.60             1.5971           -101.72
+1.80             1.7967           -98.62
 ================ ================ ==========
 
-Against input frequency the model's THD is flat, because the model holds
-an ideal sample of the input at the fall of p1, while the transistors'
-THD rises with frequency. The transistor figures come from the thd deck of
-the same run with the sine moved to the bin named, at the thd bench's input
-of 0.2055 V a side (1.63 Vpp at the output), against 1.59 Vpp for the
-model. The model's frequency
-record therefore covers the OTA alone and not the sampling network, and
-no figure above 234 kHz should be taken from it. The spot checks are
+Against input frequency the model's THD rises through its sampling
+network, whose delay depends on the input level. The transistor figures
+come from the thd deck of the same run with the sine moved to the bin
+named, at the thd bench's input of 0.2055 V a side (1.64 Vpp at the
+output), against 1.59 to 1.60 Vpp for the model. The spot checks are
 listed in the following table (sweeps/model_thd_frequency.txt).
 
 ===== ============== ============ =================
 bin   frequency      model (dB)   transistors (dB)
 ===== ============== ============ =================
-3     0.234 MHz      -96.54       -94.88
-21    1.641 MHz      -96.54       -81.72
-41    3.203 MHz      -96.54       -77.58
-61    4.766 MHz      -96.54       -75.10
+3     0.234 MHz      -101.72      -102.25
+21    1.641 MHz      -84.81       -81.83
+41    3.203 MHz      -79.07       -78.07
+61    4.766 MHz      -75.74       -74.66
 ===== ============== ============ =================
 
 9. Drawn core
