@@ -278,7 +278,7 @@ figures are taken at 27 C and 1.8 V.
 The THD spectrum at tt, the output common mode less ref at the 128
 sampling instants of the same run, and the output over the amplify phase
 of the largest sample, drawn by gnuplot from ``make plots`` on the design
-of commit d0ef1fb, are shown below.
+of commit 066b5c8, are shown below.
 
 .. image:: thd_spectrum.png
    :width: 80%

@@ -714,3 +714,12 @@ samples to +2.48 (tt), +2.77 (ss_hot), +1.16 (ss_cold), +2.79 (ff_cold)
 and +5.01 mV (fs_hot) (sign-off run of commit 7f2334b). Four corners lie
 within 3 mV of ref. fs_hot, whose test load makes the largest ripple,
 does not, and no skew was put back to hide it.
+
+56. Model THD at ff_cold beyond 3 dB
+====================================
+
+On the redrawn core the model gives -103.0 dB at ff_cold against -106.2 dB
+for the transistors, 3.2 dB apart, while tt, ss_hot, ss_cold and fs_hot
+agree within 1.2 dB (``make model-corners`` at commit 066b5c8). Both
+figures lie beyond -100 dB. The cause was not looked for in this
+revision.
