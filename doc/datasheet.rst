@@ -831,19 +831,22 @@ means sit 1.2 to 5.0 mV above ref. With the replica at the legs' width
 the drawn core's wiring and the test load's ripple lift the common mode
 at the sampling instants, most at fs_hot (note 55).
 
-``make cm-mismatch`` on commit d0ef1fb ran cmhold with 100 samples at tt
-and 40 at ss_cold, the ss_cold run started beside the tt run by hand with
-the same command line. Its results (sweeps/cm_mismatch.txt) are listed in
-the following table, in mV against ref.
+``make cm-mismatch`` on commit 48947f7 ran cmhold with 100 samples at tt
+and 40 at ss_cold. Its results (sweeps/cm_mismatch.txt) are listed in the
+following table, in mV against ref.
 
 ========= =============== ======== ======== ======== ======== ===========
 corner    input           samples  mean     sigma    worst    worst at
 ========= =============== ======== ======== ======== ======== ===========
-tt        none            100      +0.32    2.95     +6.93    sample 13
-tt        0.4 V           100      +0.22    2.43     +6.31    sample 13
-ss_cold   none            40       -0.30    2.86     -8.40    sample 9
-ss_cold   0.4 V           40       +1.71    2.90     +6.69    sample 13
+tt        none            100      +2.08    2.23     +6.55    sample 13
+tt        0.4 V           100      +1.50    1.97     +5.84    sample 13
+ss_cold   none            40       +1.34    2.08     +5.40    sample 13
+ss_cold   0.4 V           40       +3.39    3.67     +16.10   sample 29
 ========= =============== ======== ======== ======== ======== ===========
 
-Every sample holds within 8.4 mV, against -14.03 mV at tt on commit
-af7b2bc.
+The sigma at tt is 2.23 mV against 2.95 mV on commit d0ef1fb. At ss_cold
+with the 0.4 V input, samples 26 and 29 sit at +14.8 and +16.1 mV while
+the other 38 lie within -2.1 to +7.9 mV, so sample 29 misses the 15 mV of
+the own row cm_held_diff_input, which CI runs on ten samples. It is a
+steady state, not a start-up (phase-keeper failure notes, note 57), and it
+stands in signoff/pending.

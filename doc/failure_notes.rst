@@ -723,3 +723,16 @@ for the transistors, 3.2 dB apart, while tt, ss_hot, ss_cold and fs_hot
 agree within 1.2 dB (``make model-corners`` at commit 066b5c8). Both
 figures lie beyond -100 dB. The cause was not looked for in this
 revision.
+
+57. Held common mode with a DC input at ss, -40 C, two samples high
+===================================================================
+
+``make cm-mismatch`` on commit 48947f7 gave, at ss_cold with the 0.4 V
+differential input, +14.8 mV on sample 26 and +16.1 mV on sample 29,
+while the other 38 samples lie within -2.1 to +7.9 mV and the same two
+samples hold +3.2 mV or less with no input. Sample 29's deck, run by hand
+to 8.5 us, reads +16.2 to +16.4 mV in every window from 2.5 us on, so it
+is a steady state and not the shorter lead of cmhold. Its ncas, sink
+drains, ctrl, vbias and stage-1 nodes average within 15 mV of sample 1's
+over the clock period. The cause was not found in this revision, and the
+case stands in signoff/pending.

@@ -132,7 +132,12 @@ The stage-1 loads and the stage-2 PMOS are 0.3 um long, the input pair
 57 dB before. The held common mode's sigma over ten samples is 1.49 to
 1.78 mV at every corner (3.3 to 3.7 mV before), and its means lie within
 +1.16 to +2.79 mV of ref at four corners and at +5.01 mV at fs_hot, with
-the replica at the legs' width. @CMM@
+the replica at the legs' width. `make cm-mismatch` on commit 48947f7
+(sweeps/cm_mismatch.txt) gives a sigma of 2.23 mV over 100 samples at tt
+(2.95 mV before), with a mean of +2.08 mV and a worst of +6.55 mV. At
+ss_cold with the 0.4 V input two of 40 samples sit at +14.8 and +16.1 mV,
+the second beyond the 15 mV of cm_held_diff_input, whose CI row runs ten
+samples. That case stands in signoff/pending.
 
 The drawn core (signoff/pk_core.toml, run on the same clone of 7f2334b)
 has zero DRC errors, matches its schematic in LVS, and measures
@@ -145,7 +150,7 @@ fails 3 checks of the logic bench, and the cross-wired pair finger fails
 LVS. `.ci/run` on that clone took 62.9 minutes, with other runs of this
 revision on three to six of the eight cores for most of it.
 
-signoff/pending holds only the two stretch rows. The review of the
+signoff/pending holds the two stretch rows and that mismatch case. The review of the
 revision (phase-keeper design review, section 9) leaves open the held
 common mode's centring at fs_hot, the THD at the hot crossings with
 passives low, which the test load's reset switches set, and, for the next
