@@ -177,38 +177,43 @@ source column says whether a figure comes from the extracted core, the
 pk_iref schematic, the model, the logic testbenches or the flow. The rows
 of the specification are listed in the following table.
 
-================= ============= ======= ===== ============ =========
-parameter         limit         typical worst worst at     source
-================= ============= ======= ===== ============ =========
-THD, 1.6 Vpp      <= -60 dB     -102.2  -70.8 fs_hot       extracted
-unity-gain freq.  >= 40 MHz     160.8   105.6 ss_cold      extracted
-power             <= 2.8 mW     2.16    2.16  tt           extracted
-diff. PM, sample  >= 45 deg     69.0    64.9  fs_hot       extracted
-diff. PM, amplify >= 60 deg     86.2    84.7  ff_cold      extracted
-replica loop PM   >= 60 deg     83.1    82.2  fs_hot       extracted
-CM loop PM, p1    >= 45 deg     95.2    83.8  fs_hot       extracted
-CM loop PM, p2    >= 45 deg     110.8   100.3 ss_cold      extracted
-held CM less ref  +/-15 mV      +2.48   +6.73 fs_hot, 5    extracted
-CM ringing        <= 5 %        0.0     0.32  ff_cold      extracted
-CM settling       <= 10 us      2.3     3.1   ss_cold      extracted
-trimmed current   +/-4 %        -0.38   -1.95 ff_cold, 10  schematic
-reference start   <= 5 us       1.53    2.37  ss_cold      schematic
-model THD delta   +/-3 dB       +1.2    +1.2  tt           model
-logic failures    0             0       0     RTL          logic
-reset unknowns    0             0       0     RTL          logic
-setup slack, slow >= 0 ns       35.71   35.71 ss, 100 C    flow
-hold slack, slow  >= 0 ns       1.31    1.31  ss, 100 C    flow
-setup slack, fast >= 0 ns       38.52   38.52 ff, -40 C    flow
-hold slack, fast  >= 0 ns       0.32    0.32  ff, -40 C    flow
-route violations  0             0       0     routed       flow
-CM clock ripple   <= 2 mV       17.3    32.7  ff_cold      extracted
-input noise       <= 15 nV/rtHz 27.9    29.6  fs_hot       extracted
-================= ============= ======= ===== ============ =========
+================= ============= ======= ==================== ============ =========
+parameter         limit         typical worst                worst at     source
+================= ============= ======= ==================== ============ =========
+THD, 1.6 Vpp      <= -60 dB     -102.2  -70.8                fs_hot       extracted
+unity-gain freq.  >= 40 MHz     160.8   105.6                ss_cold      extracted
+power             <= 2.8 mW     2.16    2.16                 tt           extracted
+diff. PM, sample  >= 45 deg     69.0    64.9                 fs_hot       extracted
+diff. PM, amplify >= 60 deg     86.2    84.7                 ff_cold      extracted
+replica loop PM   >= 60 deg     83.1    82.2                 fs_hot       extracted
+CM loop PM, p1    >= 45 deg     95.2    83.8                 fs_hot       extracted
+CM loop PM, p2    >= 45 deg     110.8   100.3                ss_cold      extracted
+held CM less ref  +/-15 mV      +2.48   +6.73 mV with no     fs_hot, 5;   extracted
+                                        input; unmet with    ss_cold, 29
+                                        the 0.4 V input,
+                                        +16.1 mV at ss_cold
+                                        (make cm-mismatch)
+CM ringing        <= 5 %        0.0     0.32                 ff_cold      extracted
+CM settling       <= 10 us      2.3     3.1                  ss_cold      extracted
+trimmed current   +/-4 %        -0.38   -1.95                ff_cold, 10  schematic
+reference start   <= 5 us       1.53    2.37                 ss_cold      schematic
+model THD delta   +/-3 dB       +1.2    +1.2                 tt           model
+logic failures    0             0       0                    RTL          logic
+reset unknowns    0             0       0                    RTL          logic
+setup slack, slow >= 0 ns       35.71   35.71                ss, 100 C    flow
+hold slack, slow  >= 0 ns       1.31    1.31                 ss, 100 C    flow
+setup slack, fast >= 0 ns       38.52   38.52                ff, -40 C    flow
+hold slack, fast  >= 0 ns       0.32    0.32                 ff, -40 C    flow
+route violations  0             0       0                    routed       flow
+CM clock ripple   <= 2 mV       17.3    32.7                 ff_cold      extracted
+input noise       <= 15 nV/rtHz 27.9    29.6                 fs_hot       extracted
+================= ============= ======= ==================== ============ =========
 
-The last two rows are stretch rows of the specification and are unmet.
-The clock ripple is dominated by the switching of the test load, and the
-input noise by the flicker noise of the input pair, whose area the
-sample-phase margin bounds. Both stand in signoff/pending.
+The held CM row is unmet with the 0.4 V differential input at ss_cold
+(section 11). The last two rows are stretch rows of the specification and
+are unmet. The clock ripple is dominated by the switching of the test
+load, and the input noise by the flicker noise of the input pair, whose
+area the sample-phase margin bounds. Both stand in signoff/pending.
 
 The open-loop gain and the noise of the same run are listed in the
 following table. The DC gain is read at 100 Hz, beta is the amplify
@@ -846,7 +851,8 @@ ss_cold   0.4 V           40       +3.39    3.67     +16.10   sample 29
 
 The sigma at tt is 2.23 mV against 2.95 mV on commit d0ef1fb. At ss_cold
 with the 0.4 V input, samples 26 and 29 sit at +14.8 and +16.1 mV while
-the other 38 lie within -2.1 to +7.9 mV, so sample 29 misses the 15 mV of
-the own row cm_held_diff_input, which CI runs on ten samples. It is a
+the other 38 lie within -2.1 to +7.9 mV, so sample 29 is beyond the 15 mV of
+the specification's held common-mode row, which CI's row
+cm_held_diff_input runs on ten samples. It is a
 steady state, not a start-up (phase-keeper failure notes, note 57), and it
 stands in signoff/pending.

@@ -664,10 +664,10 @@ stability and cmloop on the extracted core of commits 90ba3a2 and
        100 samples at tt give a sigma of 2.23 mV (target 2.4 mV, 2.95 mV
        before), a mean of +2.08 mV and a worst of +6.55 mV, and 1.97 mV
        with the 0.4 V input. 40 samples at ss_cold give 2.08 mV with no
-       input, but 3.67 mV with the 0.4 V input, where samples 26 and 29
-       hold +14.8 and +16.1 mV in a steady state that a 8.5 us run of
-       sample 29 shows unchanged from 2.5 us on (failure note 57). Closed
-       for the spread at tt, and open for that case, in signoff/pending.
+       input. Closed for the spread at tt. With the 0.4 V input at
+       ss_cold, sample 29 of 40 holds +16.1 mV, beyond the
+       specification's held common-mode row: open in signoff/pending
+       (failure note 57).
    * - R10-2
      - cm_pm_phase1 was 56.6 degrees at fs_hot.
      - moderate

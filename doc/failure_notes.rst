@@ -734,5 +734,8 @@ samples hold +3.2 mV or less with no input. Sample 29's deck, run by hand
 to 8.5 us, reads +16.2 to +16.4 mV in every window from 2.5 us on, so it
 is a steady state and not the shorter lead of cmhold. Its ncas, sink
 drains, ctrl, vbias and stage-1 nodes average within 15 mV of sample 1's
-over the clock period. The cause was not found in this revision, and the
-case stands in signoff/pending.
+over the clock period. Sample 29 is beyond the 15 mV of the
+specification's held common-mode row, which sets no input condition and
+which CI's row cm_held_diff_input runs on ten samples, so the row is unmet
+in that case. The cause was not found in this revision, and the case
+stands in signoff/pending.

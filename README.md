@@ -85,7 +85,7 @@ and where.
 | replica_pm | at least 60 deg | 82.2 deg | stability | fs_hot |
 | cm_pm_phase1 | at least 45 deg | 83.8 deg | cmloop | fs_hot |
 | cm_pm_phase2 | at least 45 deg | 100.3 deg | cmloop | ss_cold |
-| cm_held | within 15 mV | +6.73 mV | cmhold | fs_hot, sample 5 of 10 |
+| cm_held | within 15 mV | +6.73 mV with no input; unmet with the 0.4 V input, +16.1 mV at ss_cold (make cm-mismatch) | cmhold | fs_hot, sample 5 of 10; ss_cold, sample 29 of 40, commit 48947f7 |
 | cm_ringing | at most 5 % | 0.32 % | cmstep | ff_cold |
 | cm_settle | at most 10 us | 3.1 us | startup | ss_cold |
 | iref_trimmed | within 4 % | -1.95 % | trim | ff_cold, 27 C, 1.8 V, sample 10 of 10 |
@@ -136,8 +136,9 @@ the replica at the legs' width. `make cm-mismatch` on commit 48947f7
 (sweeps/cm_mismatch.txt) gives a sigma of 2.23 mV over 100 samples at tt
 (2.95 mV before), with a mean of +2.08 mV and a worst of +6.55 mV. At
 ss_cold with the 0.4 V input two of 40 samples sit at +14.8 and +16.1 mV,
-the second beyond the 15 mV of cm_held_diff_input, whose CI row runs ten
-samples. That case stands in signoff/pending.
+the second beyond the 15 mV of the specification's held common-mode row,
+which CI's row cm_held_diff_input runs on ten samples. That case stands
+in signoff/pending.
 
 The drawn core (signoff/pk_core.toml, run on the same clone of 7f2334b)
 has zero DRC errors, matches its schematic in LVS, and measures
