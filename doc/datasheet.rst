@@ -851,8 +851,8 @@ ss_cold   0.4 V           40       +3.39    3.67     +16.10   sample 29
 
 The sigma at tt is 2.23 mV against 2.95 mV on commit d0ef1fb. At ss_cold
 with the 0.4 V input, samples 26 and 29 sit at +14.8 and +16.1 mV while
-the other 38 lie within -2.1 to +7.9 mV, so sample 29 is beyond the 15 mV of
-the specification's held common-mode row, which CI's row
-cm_held_diff_input runs on ten samples. It is a
-steady state, not a start-up (phase-keeper failure notes, note 57), and it
-stands in signoff/pending.
+the other 38 lie within -2.1 to +7.9 mV, so sample 29 is beyond the 15 mV
+of the specification's held common-mode row, which CI's row
+cm_held_diff_input runs on ten samples. It is a steady state, not a
+start-up (phase-keeper failure notes, note 57), and it stands in
+signoff/pending.
